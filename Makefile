@@ -1,0 +1,43 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+RTL := $(wildcard rtl/*.sv)
+PYTHON ?= python3
+CONFIG := signoff/wavstep.toml
+
+.PHONY: all netlists rtl convert test signoff clean
+
+all: netlists rtl
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem, so the folder is made first.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) -N $(@F) $<
+	@test -s $@
+
+# LOGIC
+rtl: build/rtl/wavstep_logic.vvp
+
+build/rtl/wavstep_logic.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(RTL)
+
+# MAIN JOB
+convert: all
+	signoff sim $(CONFIG) convert16 --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

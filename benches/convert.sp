@@ -1,0 +1,92 @@
+WAVSTEP whole core, five DC conversions back to back
+* Run by wavstep.bench, which puts the models, the cells and the core ahead of this deck and may
+* set fine (0 for P = 16, 1 for P = 32) and the five inputs u1 to u5 in volts differential.
+
+.param fine=0
+.param u1=-0.513 u2=-0.243 u3=0.011 u4=0.263 u5=0.519
+.param vddd=vdd
+.param period=50n
+.param conversion={(18 + 16*fine)*period}
+.param first={2*period}
+.param stop={first + 5*conversion + 0.8*period}
+
+* SUPPLIES
+vvdda vdda_source 0 {vdd}
+rvdda vdda_source vdda 0.5
+cvdda vdda 0 1n
+vvddd vddd_source 0 {vddd}
+rvddd vddd_source vddd 0.5
+cvddd vddd 0 1n
+
+* REFERENCES
+vrefp refp_source 0 {vdd/2 + 0.3}
+rrefp refp_source vrefp 10
+crefp vrefp 0 1n
+vrefn refn_source 0 {vdd/2 - 0.3}
+rrefn refn_source vrefn 10
+crefn vrefn 0 1n
+vcm cm_source 0 {vdd/2}
+rcm cm_source vcm 100
+ibias 0 ibias 10u
+
+* INPUT
+* Each input is applied 5 ns into its conversion's reset cycle and held through the loop cycles.
+vinp inp_source 0 pwl(0 {vdd/2 + u1/2}
++ {first + 1*conversion + 5n} {vdd/2 + u1/2} {first + 1*conversion + 6n} {vdd/2 + u2/2}
++ {first + 2*conversion + 5n} {vdd/2 + u2/2} {first + 2*conversion + 6n} {vdd/2 + u3/2}
++ {first + 3*conversion + 5n} {vdd/2 + u3/2} {first + 3*conversion + 6n} {vdd/2 + u4/2}
++ {first + 4*conversion + 5n} {vdd/2 + u4/2} {first + 4*conversion + 6n} {vdd/2 + u5/2})
+vinn inn_source 0 pwl(0 {vdd/2 - u1/2}
++ {first + 1*conversion + 5n} {vdd/2 - u1/2} {first + 1*conversion + 6n} {vdd/2 - u2/2}
++ {first + 2*conversion + 5n} {vdd/2 - u2/2} {first + 2*conversion + 6n} {vdd/2 - u3/2}
++ {first + 3*conversion + 5n} {vdd/2 - u3/2} {first + 3*conversion + 6n} {vdd/2 - u4/2}
++ {first + 4*conversion + 5n} {vdd/2 - u4/2} {first + 4*conversion + 6n} {vdd/2 - u5/2})
+rinp inp_source inp 50
+rinn inn_source inn 50
+
+* CLOCK AND CONTROLS
+vclock clock_source 0 pulse(0 {vdd} 0 200p 200p {period/2 - 200p} {period})
+xclock clk clock_source vdda 0 sg13g2_buf_4
+vreset reset_source 0 pwl(0 0 110n 0 110.2n {vddd})
+xreset rst_n reset_source vddd 0 sg13g2_buf_1
+vstart start_source 0 pwl(0 0 120n 0 120.2n {vddd})
+xstart start start_source vddd 0 sg13g2_buf_1
+vfine fine_source 0 {fine*vddd}
+xfine fine fine_source vddd 0 sg13g2_buf_1
+
+* CORE
+xcore vdda 0 vddd inp inn vrefp vrefn vcm ibias clk rst_n start fine
++ data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
++ wavstep_core
+
+* OUTPUT LOADS
+xload15 load15 data15 vddd 0 sg13g2_inv_1
+xload14 load14 data14 vddd 0 sg13g2_inv_1
+xload13 load13 data13 vddd 0 sg13g2_inv_1
+xload12 load12 data12 vddd 0 sg13g2_inv_1
+xload11 load11 data11 vddd 0 sg13g2_inv_1
+xload10 load10 data10 vddd 0 sg13g2_inv_1
+xload9 load9 data9 vddd 0 sg13g2_inv_1
+xload8 load8 data8 vddd 0 sg13g2_inv_1
+xload7 load7 data7 vddd 0 sg13g2_inv_1
+xload6 load6 data6 vddd 0 sg13g2_inv_1
+xload5 load5 data5 vddd 0 sg13g2_inv_1
+xload4 load4 data4 vddd 0 sg13g2_inv_1
+xload3 load3 data3 vddd 0 sg13g2_inv_1
+xload2 load2 data2 vddd 0 sg13g2_inv_1
+xload1 load1 data1 vddd 0 sg13g2_inv_1
+xload0 load0 data0 vddd 0 sg13g2_inv_1
+xloadvalid loadvalid valid vddd 0 sg13g2_inv_1
+
+* MEASUREMENTS
+.save v(clk) v(valid) v(xcore.reset) v(xcore.d1) v(xcore.d2) v(xcore.d3) v(xcore.d4) v(xcore.d5)
++ v(xcore.d6) v(xcore.d7) v(data15) v(data14) v(data13) v(data12) v(data11) v(data10) v(data9) v(data8)
++ v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) i(vvdda)
+.tran 0.5n {stop}
+.meas tran vdda_current avg i(vvdda) from={first} to={first + 5*conversion}
+.meas tran vdda_mw param={-1000*vdda_current*vdd}
+.control
+run
+linearize
+wrdata conversions.txt v(clk) v(valid) v(xcore.reset) v(xcore.d1) v(xcore.d2) v(xcore.d3) v(xcore.d4) v(xcore.d5) v(xcore.d6) v(xcore.d7) v(data15) v(data14) v(data13) v(data12) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
+.endc

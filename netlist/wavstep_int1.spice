@@ -1,0 +1,30 @@
+.subckt wavstep_int1 INP INN OUTP OUTN VCM VREFP VREFN D1 D2 D3 D4 D5 D6 D7 DACFORCE DACFORCEVAL
++ PHI1 PHI1_B PHI2 PHI2_B TOPCM TOPCM_B TOPSUM TOPSUM_B RESET2 RESET2_B IBIAS VDDA VSS
+
+* INPUT AND FEEDBACK CHARGE
+* The P side charges the summing node at the OTA's negative input, so OUTP follows INP.
+xsampler INP INN SUMP SUMN VCM PHI1 PHI1_B PHI2 PHI2_B TOPCM TOPCM_B TOPSUM TOPSUM_B VDDA VSS wavstep_sampler
+xdac SUMP SUMN VCM VREFP VREFN D1 D2 D3 D4 D5 D6 D7 DACFORCE DACFORCEVAL PHI2 PHI2_B
++ TOPCM TOPCM_B TOPSUM TOPSUM_B VDDA VSS wavstep_cdac
+
+* AMPLIFIER
+xota SUMN SUMP OUTP OUTN VCM IBIAS PHI1 PHI1_B PHI2 PHI2_B VDDA VSS wavstep_ota
+
+* INTEGRATING CAPACITORS
+* Ci1 = 4.0 pF, twice Cs1, sets b1 = a1 = 1/2; the bottom plate faces the low-impedance output.
+XCIP SUMP OUTP cap_cmim w=51.6u l=51.6u m=1
+XCIN SUMN OUTN cap_cmim w=51.6u l=51.6u m=1
+
+* RESET SWITCHES
+* Mid-rail TG, L = 0.3u as in the sampler; 4u/8u shorts 4 pF well inside half a cycle.
+XMRNP SUMP RESET2 OUTP VSS sg13_lv_nmos w=4u l=0.3u ng=1 m=1
+XMRPP SUMP RESET2_B OUTP VDDA sg13_lv_pmos w=8u l=0.3u ng=1 m=1
+XMRNN SUMN RESET2 OUTN VSS sg13_lv_nmos w=4u l=0.3u ng=1 m=1
+XMRPN SUMN RESET2_B OUTN VDDA sg13_lv_pmos w=8u l=0.3u ng=1 m=1
+
+* WIRE LOADS
+XCWSP SUMP VSS cparasitic c=40f
+XCWSN SUMN VSS cparasitic c=40f
+XCWOP OUTP VSS cparasitic c=400f
+XCWON OUTN VSS cparasitic c=400f
+.ends wavstep_int1

@@ -1,0 +1,29 @@
+.subckt wavstep_int2 INP INN OUTP OUTN VCM VREFP VREFN D1 D2 D3 D4 D5 D6 D7 DACFORCE DACFORCEVAL
++ PHI1 PHI1_B PHI2 PHI2_B TOPCM TOPCM_B TOPSUM TOPSUM_B RESET2 RESET2_B IBIAS VDDA VSS
+
+* INPUT AND FEEDBACK CHARGE
+xsampler INP INN SUMP SUMN VCM PHI1 PHI1_B PHI2 PHI2_B TOPCM TOPCM_B TOPSUM TOPSUM_B VDDA VSS wavstep_sampler2
+xdac SUMP SUMN VCM VREFP VREFN D1 D2 D3 D4 D5 D6 D7 DACFORCE DACFORCEVAL PHI2 PHI2_B
++ TOPCM TOPCM_B TOPSUM TOPSUM_B VDDA VSS wavstep_cdac2
+
+* AMPLIFIER
+xota SUMN SUMP OUTP OUTN VCM IBIAS PHI1 PHI1_B PHI2 PHI2_B VDDA VSS wavstep_ota2
+
+* INTEGRATING CAPACITORS
+* Ci2 = 0.5 pF equals Cs2 and Cdac2, so c1 = a2 = 1.
+XCIP SUMP OUTP cap_cmim w=18.2u l=18.2u m=1
+XCIN SUMN OUTN cap_cmim w=18.2u l=18.2u m=1
+
+* RESET SWITCHES
+XMRNP SUMP RESET2 OUTP VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
+XMRPP SUMP RESET2_B OUTP VDDA sg13_lv_pmos w=4u l=0.3u ng=1 m=1
+XMRNN SUMN RESET2 OUTN VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
+XMRPN SUMN RESET2_B OUTN VDDA sg13_lv_pmos w=4u l=0.3u ng=1 m=1
+
+* WIRE LOADS
+* The outputs run to seven comparators, so their wire is the longest in the core.
+XCWSP SUMP VSS cparasitic c=20f
+XCWSN SUMN VSS cparasitic c=20f
+XCWOP OUTP VSS cparasitic c=100f
+XCWON OUTN VSS cparasitic c=100f
+.ends wavstep_int2

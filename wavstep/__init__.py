@@ -1,0 +1,1 @@
+"""WAVSTEP reference code: the loop, its matched filter and the bench measurements."""

@@ -1,0 +1,45 @@
+import numpy as np
+
+# LOOP COEFFICIENTS
+B1 = 0.5
+A1 = 0.5
+C1 = 1.0
+A2 = 1.0
+VREF = 0.6
+LEVELS = 7
+FORCED = (4, 3)
+
+
+def thresholds(vref=VREF):
+    """The seven flash thresholds on x2, in volts differential."""
+    return np.array([(2 * k - 8) / 7 * vref / 2 for k in range(1, LEVELS + 1)])
+
+
+def feedback(m, vref=VREF):
+    return (2 * m - LEVELS) / LEVELS * vref
+
+
+def decide(x2, vref=VREF, offsets=None):
+    levels = thresholds(vref) + (0 if offsets is None else np.asarray(offsets))
+    return int(np.sum(x2 > levels))
+
+
+def convert(u, cycles, vref=VREF, b1=B1, a1=A1, c1=C1, a2=A2, offset1=0.0, offset2=0.0, comparator_offsets=None):
+    """Decisions m[0..P+1] of one conversion of the constant or sampled input u.
+
+    cycles is P. offset1 and offset2 are the OTAs' input offsets: each
+    integrator starts its conversion at its own offset, which it then
+    holds as a constant error on its summing node.
+    """
+    samples = np.broadcast_to(np.asarray(u, dtype=float), (cycles + 1,))
+    x1 = x2 = 0.0
+    decisions = []
+    for n in range(cycles + 2):
+        m = FORCED[n] if n < len(FORCED) else decide(x2, vref, comparator_offsets)
+        decisions.append(m)
+        if n == cycles + 1:
+            break
+        v = feedback(m, vref)
+        x1, x2 = (x1 + b1 * samples[n] - a1 * v + offset1 * (b1 + a1),
+                  x2 + c1 * (x1 - offset1) - a2 * v + offset2 * (c1 + a2))
+    return np.array(decisions)
