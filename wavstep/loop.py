@@ -27,12 +27,12 @@ def decide(x2, vref=VREF, offsets=None):
 def convert(u, cycles, vref=VREF, b1=B1, a1=A1, c1=C1, a2=A2, offset1=0.0, offset2=0.0, comparator_offsets=None):
     """Decisions m[0..P+1] of one conversion of the constant or sampled input u.
 
-    cycles is P. offset1 and offset2 are the OTAs' input offsets: each
-    integrator starts its conversion at its own offset, which it then
-    holds as a constant error on its summing node.
+    cycles is P. offset1 and offset2 are the OTAs' input offsets. The reset leaves each
+    integrator's output at its OTA's offset, and every transfer adds the offset times the
+    capacitors on its summing node over the integrating capacitor.
     """
     samples = np.broadcast_to(np.asarray(u, dtype=float), (cycles + 1,))
-    x1 = x2 = 0.0
+    x1, x2 = offset1, offset2
     decisions = []
     for n in range(cycles + 2):
         m = FORCED[n] if n < len(FORCED) else decide(x2, vref, comparator_offsets)
@@ -40,6 +40,6 @@ def convert(u, cycles, vref=VREF, b1=B1, a1=A1, c1=C1, a2=A2, offset1=0.0, offse
         if n == cycles + 1:
             break
         v = feedback(m, vref)
-        x1, x2 = (x1 + b1 * samples[n] - a1 * v + offset1 * (b1 + a1),
-                  x2 + c1 * (x1 - offset1) - a2 * v + offset2 * (c1 + a2))
+        x1, x2 = (x1 + b1 * samples[n] - a1 * v + (b1 + a1) * offset1,
+                  x2 + c1 * x1 - a2 * v + (c1 + a2) * offset2)
     return np.array(decisions)
