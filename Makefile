@@ -9,9 +9,17 @@ RTL := $(wildcard rtl/*.sv)
 PYTHON ?= python3
 CONFIG := signoff/wavstep.toml
 
-.PHONY: all netlists rtl convert test signoff clean
+.PHONY: all deps netlists rtl convert test signoff clean
 
-all: netlists rtl
+all: deps netlists rtl
+
+# PYTHON PACKAGES
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # NETLISTS
 netlists: $(NETLISTS)

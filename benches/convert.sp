@@ -1,14 +1,16 @@
 WAVSTEP whole core, five DC conversions back to back
 * Run by wavstep.bench, which puts the models, the cells and the core ahead of this deck and may
-* set fine (0 for P = 16, 1 for P = 32) and the five inputs u1 to u5 in volts differential.
+* set fine (0 for P = 16, 1 for P = 32), the number of conversions and the inputs u1 to u5 in
+* volts differential.
 
 .param fine=0
+.param count=5
 .param u1=-0.513 u2=-0.243 u3=0.011 u4=0.263 u5=0.519
 .param vddd=vdd
 .param period=50n
 .param conversion={(18 + 16*fine)*period}
 .param first={2*period}
-.param stop={first + 5*conversion + 0.8*period}
+.param stop={first + count*conversion + 0.8*period}
 
 * SUPPLIES
 vvdda vdda_source 0 {vdd}
@@ -83,7 +85,7 @@ xloadvalid loadvalid valid vddd 0 sg13g2_inv_1
 + v(xcore.d6) v(xcore.d7) v(data15) v(data14) v(data13) v(data12) v(data11) v(data10) v(data9) v(data8)
 + v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) i(vvdda)
 .tran 0.5n {stop}
-.meas tran vdda_current avg i(vvdda) from={first} to={first + 5*conversion}
+.meas tran vdda_current avg i(vvdda) from={first} to={first + count*conversion}
 .meas tran vdda_mw param={-1000*vdda_current*vdd}
 .control
 run

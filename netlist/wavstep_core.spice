@@ -9,11 +9,16 @@ xclock CLK RESET FORCE FORCEVAL PHI1 PHI1_B PHI1E PHI1E_B PHI2 PHI2_B TOPCM TOPC
 xbias IBIAS IB1 IB2 VSS wavstep_bias
 
 * LOOP
-xint1 INP INN X1P X1N VCM VREFP VREFN D1 D2 D3 D4 D5 D6 D7 DACFORCE DACFORCEVAL
+xint1 INP INN X1P X1N VCM VREFP VREFN
++ PUPB1 PDN1 NUPB1 NDN1 PUPB2 PDN2 NUPB2 NDN2 PUPB3 PDN3 NUPB3 NDN3 PUPB4 PDN4 NUPB4 NDN4 PUPB5 PDN5 NUPB5 NDN5 PUPB6 PDN6 NUPB6 NDN6 PUPB7 PDN7 NUPB7 NDN7
 + PHI1 PHI1_B PHI2 PHI2_B TOPCM TOPCM_B TOPSUM TOPSUM_B RESET2 RESET2_B IB1 VDDA VSS wavstep_int1
-xint2 X1P X1N X2P X2N VCM VREFP VREFN D1 D2 D3 D4 D5 D6 D7 DACFORCE DACFORCEVAL
+xint2 X1P X1N X2P X2N VCM VREFP VREFN
++ PUPB1 PDN1 NUPB1 NDN1 PUPB2 PDN2 NUPB2 NDN2 PUPB3 PDN3 NUPB3 NDN3 PUPB4 PDN4 NUPB4 NDN4 PUPB5 PDN5 NUPB5 NDN5 PUPB6 PDN6 NUPB6 NDN6 PUPB7 PDN7 NUPB7 NDN7
 + PHI1 PHI1_B PHI2 PHI2_B TOPCM TOPCM_B TOPSUM TOPSUM_B RESET2 RESET2_B IB2 VDDA VSS wavstep_int2
-xflash X2P X2N VREFP VREFN COMPCLK D1 D2 D3 D4 D5 D6 D7 VDDA VSS wavstep_flash
+* The flash holds the DAC drivers, which both DACs share.
+xflash X2P X2N VREFP VREFN COMPCLK DACFORCE DACFORCEVAL PHI2 PHI2_B D1 D2 D3 D4 D5 D6 D7
++ PUPB1 PDN1 NUPB1 NDN1 PUPB2 PDN2 NUPB2 NDN2 PUPB3 PDN3 NUPB3 NDN3 PUPB4 PDN4 NUPB4 NDN4 PUPB5 PDN5 NUPB5 NDN5 PUPB6 PDN6 NUPB6 NDN6 PUPB7 PDN7 NUPB7 NDN7
++ VDDA VSS wavstep_flash
 
 * LOGIC
 * The control and decimator run as RTL under d_cosim. The run folder holds the compiled

@@ -1,10 +1,12 @@
-.subckt wavstep_int2 INP INN OUTP OUTN VCM VREFP VREFN D1 D2 D3 D4 D5 D6 D7 DACFORCE DACFORCEVAL
+.subckt wavstep_int2 INP INN OUTP OUTN VCM VREFP VREFN
++ PUPB1 PDN1 NUPB1 NDN1 PUPB2 PDN2 NUPB2 NDN2 PUPB3 PDN3 NUPB3 NDN3 PUPB4 PDN4 NUPB4 NDN4 PUPB5 PDN5 NUPB5 NDN5 PUPB6 PDN6 NUPB6 NDN6 PUPB7 PDN7 NUPB7 NDN7
 + PHI1 PHI1_B PHI2 PHI2_B TOPCM TOPCM_B TOPSUM TOPSUM_B RESET2 RESET2_B IBIAS VDDA VSS
 
 * INPUT AND FEEDBACK CHARGE
 xsampler INP INN SUMP SUMN VCM PHI1 PHI1_B PHI2 PHI2_B TOPCM TOPCM_B TOPSUM TOPSUM_B VDDA VSS wavstep_sampler2
-xdac SUMP SUMN VCM VREFP VREFN D1 D2 D3 D4 D5 D6 D7 DACFORCE DACFORCEVAL PHI2 PHI2_B
-+ TOPCM TOPCM_B TOPSUM TOPSUM_B VDDA VSS wavstep_cdac2
+xdac SUMP SUMN VCM VREFP VREFN
++ PUPB1 PDN1 NUPB1 NDN1 PUPB2 PDN2 NUPB2 NDN2 PUPB3 PDN3 NUPB3 NDN3 PUPB4 PDN4 NUPB4 NDN4 PUPB5 PDN5 NUPB5 NDN5 PUPB6 PDN6 NUPB6 NDN6 PUPB7 PDN7 NUPB7 NDN7
++ PHI2 PHI2_B TOPCM TOPCM_B TOPSUM TOPSUM_B VDDA VSS wavstep_cdac2
 
 * AMPLIFIER
 xota SUMN SUMP OUTP OUTN VCM IBIAS PHI1 PHI1_B PHI2 PHI2_B VDDA VSS wavstep_ota2
@@ -19,6 +21,16 @@ XMRNP SUMP RESET2 OUTP VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
 XMRPP SUMP RESET2_B OUTP VDDA sg13_lv_pmos w=4u l=0.3u ng=1 m=1
 XMRNN SUMN RESET2 OUTN VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
 XMRPN SUMN RESET2_B OUTN VDDA sg13_lv_pmos w=4u l=0.3u ng=1 m=1
+
+* START-UP CLEAR
+* The summing nodes also go to VCM in the reset phase. A loop that powered up with its outputs and
+* summing nodes at ground keeps its NMOS input pair off and cannot leave that state by itself;
+* through these switches the sinks of the output stage see VCM and the pair turns on. In normal
+* operation the outputs sit at VCM, so the switches carry only the OTA's offset and CM error.
+XMCNP SUMP RESET2 VCM VSS sg13_lv_nmos w=5u l=0.3u ng=1 m=1
+XMCPP SUMP RESET2_B VCM VDDA sg13_lv_pmos w=10u l=0.3u ng=1 m=1
+XMCNN SUMN RESET2 VCM VSS sg13_lv_nmos w=5u l=0.3u ng=1 m=1
+XMCPN SUMN RESET2_B VCM VDDA sg13_lv_pmos w=10u l=0.3u ng=1 m=1
 
 * WIRE LOADS
 * The outputs run to seven comparators, so their wire is the longest in the core.

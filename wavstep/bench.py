@@ -53,7 +53,7 @@ def deck_body(path, **parameters):
     lines = Path(path).read_text().splitlines()[1:]
     text = "\n".join(lines)
     for name, value in parameters.items():
-        text, count = re.subn(rf"(?m)^\.param {name}=\S+", f".param {name}={value}", text)
+        text, count = re.subn(rf"(?m)^(\.param(?: \w+=\S+)*) {name}=\S+", rf"\1 {name}={value}", text)
         if count != 1:
             sys.exit(f"wavstep.bench: {path} has no single '.param {name}=' line")
     return text
@@ -89,14 +89,32 @@ def convert(fine):
     print(f"vdda_mw = {logged(log, 'vdda_mw'):.4f}")
 
 
+def offset():
+    """One conversion at P = 32 with both inputs at VCM; the result is the input-referred offset."""
+    setting = environment()
+    folder = Path(setting["dir"])
+    vdd = float(setting["vdd"])
+    body = deck_body(ROOT / "benches/convert.sp", fine=1, count=1, u1=0)
+    simulate("offset", body, folder)
+    time, columns = measure.read_columns(folder / "conversions.txt", COLUMNS)
+    found = measure.decisions(time, columns, vdd / 2, 32)
+    if len(found) != 1:
+        sys.exit(f"wavstep.bench: {len(found)} conversions were recorded where one was run")
+    print(f"* decisions {''.join(map(str, found[0]))}")
+    print(f"offset_mv = {1000 * decimate.estimate(found[0]):.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wavstep.bench")
     commands = parser.add_subparsers(dest="command", required=True)
     one = commands.add_parser("convert", help="five DC conversions of the whole core")
     one.add_argument("--fine", type=int, choices=(0, 1), required=True)
+    commands.add_parser("offset", help="one conversion at P = 32 with the input at VCM")
     args = parser.parse_args(argv)
     if args.command == "convert":
         convert(args.fine)
+    else:
+        offset()
 
 
 if __name__ == "__main__":

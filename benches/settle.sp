@@ -1,0 +1,70 @@
+WAVSTEP first integrator, full-scale DAC step
+* The first integrator with the second as its load and the clock generator driving both.
+* Two reset cycles, then one loop cycle with m = 7 and the input at VCM, so x1 steps by
+* a1 v = -0.3 V in phase 2 of the third cycle.
+
+.param period=50n
+.csparam half={vdd/2}
+
+* SUPPLIES AND REFERENCES
+vvdda vdda_source 0 {vdd}
+rvdda vdda_source vdda 0.5
+cvdda vdda 0 1n
+vrefp refp_source 0 {vdd/2 + 0.3}
+rrefp refp_source vrefp 10
+crefp vrefp 0 1n
+vrefn refn_source 0 {vdd/2 - 0.3}
+rrefn refn_source vrefn 10
+crefn vrefn 0 1n
+vcm cm_source 0 {vdd/2}
+rcm cm_source vcm 100
+ibias 0 ibias 10u
+xbias ibias ib1 ib2 0 wavstep_bias
+
+* INPUT AT VCM
+rinp cm_source inp 50
+rinn cm_source inn 50
+
+* CLOCK AND CONTROLS
+vclock clock_source 0 pulse(0 {vdd} 0 200p 200p {period/2 - 200p} {period})
+xclockbuffer clk clock_source vdda 0 sg13g2_buf_4
+vreset reset_source 0 pwl(0 {vdd} 75n {vdd} 75.2n 0)
+xresetbuffer reset reset_source vdda 0 sg13g2_buf_1
+vforce force_source 0 0
+xforcebuffer force force_source vdda 0 sg13g2_buf_1
+xforcevalbuffer forceval force_source vdda 0 sg13g2_buf_1
+xclock clk reset force forceval phi1 phi1_b phi1e phi1e_b phi2 phi2_b topcm topcm_b topsum topsum_b
++ reset2 reset2_b compclk dacforce dacforceval vdda 0 wavstep_clkgen
+
+* CODE m = 7 FROM KIT BUFFERS
+* The flash's own DAC drivers, with every comparator output high.
+.include ../build/xschem/wavstep_dacdrive.spice
+vcode code_source 0 {vdd}
+xcodebuffer code code_source vdda 0 sg13g2_buf_2
+xdrive code code code code code code code dacforce dacforceval phi2 phi2_b
++ pupb1 pdn1 nupb1 ndn1 pupb2 pdn2 nupb2 ndn2 pupb3 pdn3 nupb3 ndn3 pupb4 pdn4 nupb4 ndn4 pupb5 pdn5 nupb5 ndn5 pupb6 pdn6 nupb6 ndn6 pupb7 pdn7 nupb7 ndn7
++ vdda 0 wavstep_dacdrive
+
+* INTEGRATORS
+xint1 inp inn x1p x1n vcm vrefp vrefn
++ pupb1 pdn1 nupb1 ndn1 pupb2 pdn2 nupb2 ndn2 pupb3 pdn3 nupb3 ndn3 pupb4 pdn4 nupb4 ndn4 pupb5 pdn5 nupb5 ndn5 pupb6 pdn6 nupb6 ndn6 pupb7 pdn7 nupb7 ndn7
++ phi1 phi1_b phi2 phi2_b topcm topcm_b topsum topsum_b reset2 reset2_b ib1 vdda 0 wavstep_int1
+xint2 x1p x1n x2p x2n vcm vrefp vrefn
++ pupb1 pdn1 nupb1 ndn1 pupb2 pdn2 nupb2 ndn2 pupb3 pdn3 nupb3 ndn3 pupb4 pdn4 nupb4 ndn4 pupb5 pdn5 nupb5 ndn5 pupb6 pdn6 nupb6 ndn6 pupb7 pdn7 nupb7 ndn7
++ phi1 phi1_b phi2 phi2_b topcm topcm_b topsum topsum_b reset2 reset2_b ib2 vdda 0 wavstep_int2
+
+* MEASUREMENTS
+.tran 0.05n 160n
+.control
+run
+let x1 = v(x1p) - v(x1n)
+meas tran start when v(topsum)=$&half rise=1 from=110n
+meas tran finish when v(topsum)=$&half fall=1 from=110n
+meas tran before find x1 at=$&start
+meas tran final find x1 at=$&finish
+let outside = abs(x1 - final) gt 3e-4
+let window = (time gt start) * (time lt finish)
+let settle_ns = (vecmax(outside * window * time) - start) * 1e9
+let step_mv = (final - before) * 1000
+print settle_ns step_mv
+.endc

@@ -1,0 +1,49 @@
+WAVSTEP start-up of the integrators, clock generator and bias
+* Supply, references and common mode ramp from 0 V in 200 ns. The clock runs throughout and the
+* controls hold the integrators in reset, as the logic does while START is low.
+
+.param period=50n
+
+* SUPPLIES AND REFERENCES
+vvdda vdda_source 0 pwl(0 0 200n {vdd})
+rvdda vdda_source vdda 0.5
+cvdda vdda 0 1n
+vrefp refp_source 0 pwl(0 0 200n {vdd/2 + 0.3})
+rrefp refp_source vrefp 10
+crefp vrefp 0 1n
+vrefn refn_source 0 pwl(0 0 200n {vdd/2 - 0.3})
+rrefn refn_source vrefn 10
+crefn vrefn 0 1n
+vcm cm_source 0 pwl(0 0 200n {vdd/2})
+rcm cm_source vcm 100
+ibias 0 ibias pwl(0 0 200n 10u)
+xbias ibias ib1 ib2 0 wavstep_bias
+rinp cm_source inp 50
+rinn cm_source inn 50
+
+* CLOCK AND CONTROLS
+vclock clock_source 0 pulse(0 {vdd} 0 200p 200p {period/2 - 200p} {period})
+xclockbuffer clk clock_source vdda 0 sg13g2_buf_4
+xresetbuffer reset vdda vdda 0 sg13g2_buf_1
+xforcebuffer force 0 vdda 0 sg13g2_buf_1
+xclock clk reset force force phi1 phi1_b phi1e phi1e_b phi2 phi2_b topcm topcm_b topsum topsum_b
++ reset2 reset2_b compclk dacforce dacforceval vdda 0 wavstep_clkgen
+
+* LOOP
+xint1 inp inn x1p x1n vcm vrefp vrefn
++ pupb1 pdn1 nupb1 ndn1 pupb2 pdn2 nupb2 ndn2 pupb3 pdn3 nupb3 ndn3 pupb4 pdn4 nupb4 ndn4 pupb5 pdn5 nupb5 ndn5 pupb6 pdn6 nupb6 ndn6 pupb7 pdn7 nupb7 ndn7
++ phi1 phi1_b phi2 phi2_b topcm topcm_b topsum topsum_b reset2 reset2_b ib1 vdda 0 wavstep_int1
+xint2 x1p x1n x2p x2n vcm vrefp vrefn
++ pupb1 pdn1 nupb1 ndn1 pupb2 pdn2 nupb2 ndn2 pupb3 pdn3 nupb3 ndn3 pupb4 pdn4 nupb4 ndn4 pupb5 pdn5 nupb5 ndn5 pupb6 pdn6 nupb6 ndn6 pupb7 pdn7 nupb7 ndn7
++ phi1 phi1_b phi2 phi2_b topcm topcm_b topsum topsum_b reset2 reset2_b ib2 vdda 0 wavstep_int2
+xflash x2p x2n vrefp vrefn compclk dacforce dacforceval phi2 phi2_b d1 d2 d3 d4 d5 d6 d7
++ pupb1 pdn1 nupb1 ndn1 pupb2 pdn2 nupb2 ndn2 pupb3 pdn3 nupb3 ndn3 pupb4 pdn4 nupb4 ndn4 pupb5 pdn5 nupb5 ndn5 pupb6 pdn6 nupb6 ndn6 pupb7 pdn7 nupb7 ndn7
++ vdda 0 wavstep_flash
+
+* MEASUREMENTS
+* Read 1 us after the ramp, in the middle of phase 1.
+.tran 0.1n 1.22u
+.meas tran cm1 find par('(v(x1p) + v(x1n))/2 - v(vcm)') at=1.2125u
+.meas tran cm2 find par('(v(x2p) + v(x2n))/2 - v(vcm)') at=1.2125u
+.meas tran cm_error_mv param='1000*max(abs(cm1), abs(cm2))'
+.end
