@@ -8,6 +8,8 @@ from pathlib import Path
 from . import decimate, measure
 
 ROOT = Path(__file__).resolve().parent.parent
+# The core and the benches use kit cells that no listed cell holds.
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 INPUTS = (-0.513, -0.243, 0.011, 0.263, 0.519)
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|Unable to open|no such vector", re.M)
 COLUMNS = ["clk", "valid", "reset", *(f"d{k}" for k in range(1, 8)), *(f"data{k}" for k in range(15, -1, -1))]
@@ -34,6 +36,7 @@ def simulate(deck_name, body, folder):
         f"* {deck_name}",
         f'.include "{setting["header"]}"',
         f'.include "{setting["netlist"]}"',
+        f'.include "{Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS}"',
         f'.include "{ROOT / "netlist/wavstep_core.spice"}"',
         body,
         ".end",
