@@ -17,6 +17,9 @@ vphi2b phi2b 0 0
 * Unity DC feedback instead has a second solution with inputs and outputs at ground, where the pair is off.
 * The SC CMFB capacitors carry no DC charge in steady state (both refresh plates go to VCM),
 * so VC is tied at DC to the output common mode through a huge inductor.
+* Output loads are the integrators' wire estimates plus the junctions of the switches that are off.
+* The reset copies close both switches of RESET2: the feedback switch across Ci and the start-up
+* clear switch from the summing node to VCM, so the OTA sees a divider rather than unity feedback.
 
 .subckt int1_integ oap oan obp obn sp sn vdda phi1 phi1b phi2 phi2b vcm0
 rcm vcm0 vcm 100
@@ -30,8 +33,8 @@ xcdp sp vcm0 cap_cmim w=36.5u l=36.5u m=1
 xcdn sn vcm0 cap_cmim w=36.5u l=36.5u m=1
 xcpp sp 0 cparasitic C=300f
 xcpn sn 0 cparasitic C=300f
-xcop obp 0 cparasitic C=60f
-xcon obn 0 cparasitic C=60f
+xcop obp 0 cparasitic C=460f
+xcon obn 0 cparasitic C=460f
 lfp sp vcm0 1e9
 lfn sn vcm0 1e9
 bvc vcx 0 v=(v(oap)+v(oan))/2
@@ -44,14 +47,19 @@ ibias ibias 0 10u
 xota sp sn oap oan vcm ibias phi1 phi1b phi2 phi2b vdda 0 wavstep_ota
 xcip obp sn cap_cmim w=51.6u l=51.6u m=1
 xcin obn sp cap_cmim w=51.6u l=51.6u m=1
-xrnp obp vdda sn 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xrpp obp 0 sn vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xrnn obn vdda sp 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xrpn obn 0 sp vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+* feedback and clear switches as in wavstep_int1
+xrnp obp vdda sn 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=1
+xrpp obp 0 sn vdda sg13_lv_pmos w=8u l=0.3u ng=1 m=1
+xrnn obn vdda sp 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=1
+xrpn obn 0 sp vdda sg13_lv_pmos w=8u l=0.3u ng=1 m=1
+xclearnp sn vdda vcm 0 sg13_lv_nmos w=20u l=0.3u ng=1 m=1
+xclearpp sn 0 vcm vdda sg13_lv_pmos w=40u l=0.3u ng=1 m=1
+xclearnn sp vdda vcm 0 sg13_lv_nmos w=20u l=0.3u ng=1 m=1
+xclearpn sp 0 vcm vdda sg13_lv_pmos w=40u l=0.3u ng=1 m=1
 xcpp sp 0 cparasitic C=300f
 xcpn sn 0 cparasitic C=300f
-xcop obp 0 cparasitic C=60f
-xcon obn 0 cparasitic C=60f
+xcop obp 0 cparasitic C=460f
+xcon obn 0 cparasitic C=460f
 lfp sp vcm0 1e9
 lfn sn vcm0 1e9
 bvc vcx 0 v=(v(oap)+v(oan))/2
@@ -71,8 +79,8 @@ xcdn sn vcm0 cap_cmim w=18.2u l=18.2u m=1
 xcpp sp 0 cparasitic C=100f
 xcpn sn 0 cparasitic C=100f
 * seven comparator inputs and the flash wiring
-xcop obp 0 cparasitic C=100f
-xcon obn 0 cparasitic C=100f
+xcop obp 0 cparasitic C=200f
+xcon obn 0 cparasitic C=200f
 lfp sp vcm0 1e9
 lfn sn vcm0 1e9
 bvc vcx 0 v=(v(oap)+v(oan))/2
@@ -85,14 +93,19 @@ ibias ibias 0 10u
 xota sp sn oap oan vcm ibias phi1 phi1b phi2 phi2b vdda 0 wavstep_ota2
 xcip obp sn cap_cmim w=18.2u l=18.2u m=1
 xcin obn sp cap_cmim w=18.2u l=18.2u m=1
-xrnp obp vdda sn 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xrpp obp 0 sn vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xrnn obn vdda sp 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xrpn obn 0 sp vdda sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+* feedback and clear switches as in wavstep_int2
+xrnp obp vdda sn 0 sg13_lv_nmos w=2u l=0.3u ng=1 m=1
+xrpp obp 0 sn vdda sg13_lv_pmos w=4u l=0.3u ng=1 m=1
+xrnn obn vdda sp 0 sg13_lv_nmos w=2u l=0.3u ng=1 m=1
+xrpn obn 0 sp vdda sg13_lv_pmos w=4u l=0.3u ng=1 m=1
+xclearnp sn vdda vcm 0 sg13_lv_nmos w=5u l=0.3u ng=1 m=1
+xclearpp sn 0 vcm vdda sg13_lv_pmos w=10u l=0.3u ng=1 m=1
+xclearnn sp vdda vcm 0 sg13_lv_nmos w=5u l=0.3u ng=1 m=1
+xclearpn sp 0 vcm vdda sg13_lv_pmos w=10u l=0.3u ng=1 m=1
 xcpp sp 0 cparasitic C=100f
 xcpn sn 0 cparasitic C=100f
-xcop obp 0 cparasitic C=100f
-xcon obn 0 cparasitic C=100f
+xcop obp 0 cparasitic C=200f
+xcon obn 0 cparasitic C=200f
 lfp sp vcm0 1e9
 lfn sn vcm0 1e9
 bvc vcx 0 v=(v(oap)+v(oan))/2
