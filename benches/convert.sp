@@ -1,59 +1,51 @@
-WAVSTEP whole core, five DC conversions back to back
-* Run by wavstep.bench, which puts the models, the cells and the core ahead of this deck and may
-* set fine (0 for P = 16, 1 for P = 32), the number of conversions and the inputs u1 to u5 in
-* volts differential.
+WAVSTEP whole core, one DC conversion from power-up
+* Run by wavstep.bench, which puts the models, the cells and the core ahead of this deck and sets
+* fine (0 for P = 16, 1 for P = 32) and the input u in volts differential.
 
 .param fine=0
-.param count=5
-.param u1=-0.513 u2=-0.243 u3=0.011 u4=0.263 u5=0.519
+.param u=0.263
 .param vddd=vdd
 .param period=50n
 .param conversion={(18 + 16*fine)*period}
-.param first={2*period}
-.param stop={first + count*conversion + 0.8*period}
+.param first={period}
+.param stop={first + conversion + 0.8*period}
 
 * SUPPLIES
-vvdda vdda_source 0 {vdd}
+* The run starts from a power-up, because the whole core has no operating point that ngspice can
+* find: every supply, reference and bias ramps from 0 V in 20 ns.
+.param ramp=20n
+vvdda vdda_source 0 pwl(0 0 {ramp} {vdd})
 rvdda vdda_source vdda 0.5
 cvdda vdda 0 1n
-vvddd vddd_source 0 {vddd}
+vvddd vddd_source 0 pwl(0 0 {ramp} {vddd})
 rvddd vddd_source vddd 0.5
 cvddd vddd 0 1n
 
 * REFERENCES
-vrefp refp_source 0 {vdd/2 + 0.3}
+vrefp refp_source 0 pwl(0 0 {ramp} {vdd/2 + 0.3})
 rrefp refp_source vrefp 10
 crefp vrefp 0 1n
-vrefn refn_source 0 {vdd/2 - 0.3}
+vrefn refn_source 0 pwl(0 0 {ramp} {vdd/2 - 0.3})
 rrefn refn_source vrefn 10
 crefn vrefn 0 1n
-vcm cm_source 0 {vdd/2}
+vcm cm_source 0 pwl(0 0 {ramp} {vdd/2})
 rcm cm_source vcm 100
-ibias 0 ibias 10u
+ibias 0 ibias pwl(0 0 {ramp} 10u)
 
 * INPUT
-* Each input is applied 5 ns into its conversion's reset cycle and held through the loop cycles.
-vinp inp_source 0 pwl(0 {vdd/2 + u1/2}
-+ {first + 1*conversion + 5n} {vdd/2 + u1/2} {first + 1*conversion + 6n} {vdd/2 + u2/2}
-+ {first + 2*conversion + 5n} {vdd/2 + u2/2} {first + 2*conversion + 6n} {vdd/2 + u3/2}
-+ {first + 3*conversion + 5n} {vdd/2 + u3/2} {first + 3*conversion + 6n} {vdd/2 + u4/2}
-+ {first + 4*conversion + 5n} {vdd/2 + u4/2} {first + 4*conversion + 6n} {vdd/2 + u5/2})
-vinn inn_source 0 pwl(0 {vdd/2 - u1/2}
-+ {first + 1*conversion + 5n} {vdd/2 - u1/2} {first + 1*conversion + 6n} {vdd/2 - u2/2}
-+ {first + 2*conversion + 5n} {vdd/2 - u2/2} {first + 2*conversion + 6n} {vdd/2 - u3/2}
-+ {first + 3*conversion + 5n} {vdd/2 - u3/2} {first + 3*conversion + 6n} {vdd/2 - u4/2}
-+ {first + 4*conversion + 5n} {vdd/2 - u4/2} {first + 4*conversion + 6n} {vdd/2 - u5/2})
+vinp inp_source 0 pwl(0 0 {ramp} {vdd/2 + u/2})
+vinn inn_source 0 pwl(0 0 {ramp} {vdd/2 - u/2})
 rinp inp_source inp 50
 rinn inn_source inn 50
 
 * CLOCK AND CONTROLS
 vclock clock_source 0 pulse(0 {vdd} 0 200p 200p {period/2 - 200p} {period})
 xclock clk clock_source vdda 0 sg13g2_buf_4
-vreset reset_source 0 pwl(0 0 110n 0 110.2n {vddd})
+vreset reset_source 0 pwl(0 0 60n 0 60.2n {vddd})
 xreset rst_n reset_source vddd 0 sg13g2_buf_1
-vstart start_source 0 pwl(0 0 120n 0 120.2n {vddd})
+vstart start_source 0 pwl(0 0 70n 0 70.2n {vddd})
 xstart start start_source vddd 0 sg13g2_buf_1
-vfine fine_source 0 {fine*vddd}
+vfine fine_source 0 pwl(0 0 {ramp} {fine*vddd})
 xfine fine fine_source vddd 0 sg13g2_buf_1
 
 * CORE
@@ -84,11 +76,14 @@ xloadvalid loadvalid valid vddd 0 sg13g2_inv_1
 .save v(clk) v(valid) v(xcore.reset) v(xcore.d1) v(xcore.d2) v(xcore.d3) v(xcore.d4) v(xcore.d5)
 + v(xcore.d6) v(xcore.d7) v(data15) v(data14) v(data13) v(data12) v(data11) v(data10) v(data9) v(data8)
 + v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) i(vvdda)
-.tran 0.5n {stop}
-.meas tran vdda_current avg i(vvdda) from={first} to={first + count*conversion}
+.tran 0.5n {stop} uic
+.meas tran vdda_current avg i(vvdda) from={first} to={first + conversion}
 .meas tran vdda_mw param={-1000*vdda_current*vdd}
+* The control block ends with quit: in batch mode ngspice would otherwise start the transient a
+* second time, and the co-simulated logic can hang there.
 .control
 run
 linearize
 wrdata conversions.txt v(clk) v(valid) v(xcore.reset) v(xcore.d1) v(xcore.d2) v(xcore.d3) v(xcore.d4) v(xcore.d5) v(xcore.d6) v(xcore.d7) v(data15) v(data14) v(data13) v(data12) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
+quit
 .endc

@@ -66,5 +66,9 @@ let outside = abs(x1 - final) gt 3e-4
 let window = (time gt start) * (time lt finish)
 let settle_ns = (vecmax(outside * window * time) - start) * 1e9
 let step_mv = (final - before) * 1000
-print settle_ns step_mv
+* Design review R2: the DAC bottom plates leave the reference only after their top plates have left
+* the summing node.
+meas tran plates_free when v(pupb1)=$&half rise=1 from=$&finish
+let dac_margin_ns = (plates_free - finish) * 1e9
+print settle_ns step_mv dac_margin_ns
 .endc

@@ -52,3 +52,71 @@ Whole-core simulation cost
   logic, and each clock edge sets off a cascade of gate transitions that the step control follows.
 * Fixes so far: the whole-core decks use a 0.5 ns print step, and one set of DAC drivers in the
   flash serves both DACs.
+
+OTA1 cascode in triode at slow_hot
+----------------------------------
+
+* OTA1 had 65 dB of gain at slow_hot against the 66 dB budget. The room between the stage-1
+  output and the tail is about 0.31 V there, and the input cascode sat 0.02 V short of saturation.
+* A shorter cascode made it worse, because shorter channels have a higher threshold in this kit
+  (0.367 V at 0.3 um against 0.319 V at 0.5 um).
+* Fix: a wide cascode at L = 0.7 um in weak inversion, with the tail diode resized to split the
+  headroom. OTA1 now has 67.8 dB at slow_hot.
+
+CMFB margin lost with long mirror devices
+-----------------------------------------
+
+* Lengthening the controlled loads and their diodes to 2 um dropped the first OTA's common-mode
+  phase margin to about 30 degrees, from the extra gate capacitance on the control node.
+* Fix: those devices stay at L = 1 um.
+
+Nulling resistor too large for settling
+---------------------------------------
+
+* An rppd nulling resistor of 1 x 6 um met every stability budget with 90 MHz of crossover at
+  slow_hot, but its zero sat below the second pole. The slow pole-zero pair pushed the first
+  integrator's settling at slow_hot to 20.23 ns, past the specification's 20 ns.
+* Fix: 1 x 4 um (about 1.1 kOhm). Settling at slow_hot is 19.28 ns, with a crossover of 78.3 MHz
+  against the plan's 81 MHz budget.
+
+Reset-phase margin of the second OTA
+------------------------------------
+
+* With the first stability bench, which modelled the reset as a short feedback switch alone, the
+  second OTA had 42.3 degrees at fast_cold against the project's 45 degree row.
+* Cause: the bench did not model the real reset network. Both integrators close a feedback switch
+  at L = 0.3 um and the start-up clear switch to VCM, which together form a divider.
+* Fix: the bench carries both switches, and the second OTA's nulling resistor grew from 1 x 8 um to
+  1 x 16 um of rppd. The margin is now 92.3 degrees at fast_cold.
+
+SR latch with state-dependent load in the comparator
+----------------------------------------------------
+
+* A first SR latch of NAND gates gave hysteresis. A +1 mV input after -40 mV decided low.
+* Cause: the NAND input load on the regeneration nodes depended on the held state.
+* Fix: inverters buffer both regeneration nodes and drive a NOR latch.
+
+Comparator tail memory
+----------------------
+
+* The floating tail node kept charge from the previous x2, so the thresholds depended on the size
+  of the previous step.
+* Fix: a PMOS reset device on the tail.
+
+Kickback moves the outer thresholds
+-----------------------------------
+
+* The flash bench finds the outer thresholds (comparators 1 and 7) more than 4.9 mV outward and
+  the inner five within 5.7 mV. The error comes from kickback onto x2 and onto the shared ladder
+  taps, and it moves with the tap decoupling: 8 um taps gave -11 mV on the inner thresholds, 11 um
+  taps over +9 mV.
+* We chose 9 um decoupling capacitors. The loop tolerates 21 mV of threshold error, so the
+  remaining error is inside its budget, but the value rests on the bench's model of the second
+  OTA's output and is checked again in the whole core.
+
+ngspice control language redirection
+------------------------------------
+
+* ``>`` and ``<`` inside a ``let`` of a ``.control`` block are output and input redirection, so
+  ``let window = (time > start)`` wrote a file named ``start)`` and left the vector empty.
+* Fix: ``gt`` and ``lt``.

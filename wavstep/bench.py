@@ -22,12 +22,13 @@ def environment():
         sys.exit(f"wavstep.bench: {missing.args[0]} is not set; run this through signoff")
 
 
-def simulate(deck_name, body, folder):
-    """Run a deck body after the corner's header, the cells and the core, in the run folder."""
+def write_deck(deck_name, body, folder):
+    """A deck of the corner's header, the cells, the core and a bench body, in its run folder."""
     setting = environment()
     logic = ROOT / "build/rtl/wavstep_logic.vvp"
     if not logic.is_file():
         sys.exit(f"wavstep.bench: {logic} is missing; run make rtl")
+    folder.mkdir(parents=True, exist_ok=True)
     link = folder / "wavstep_logic.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(logic)
@@ -42,13 +43,31 @@ def simulate(deck_name, body, folder):
         ".end",
         "",
     ]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{deck_name}.log").write_text(log)
-    if done.returncode != 0 or ERRORS.search(log):
-        line = next((line for line in log.splitlines() if ERRORS.search(line)), f"exit code {done.returncode}")
-        sys.exit(f"wavstep.bench: ngspice failed in {folder / deck_name}.log: {line.strip()}")
-    return log
+    return deck
+
+
+def simulate(runs):
+    """Run decks, each in its own folder and each on one thread, side by side. Returns their logs."""
+    started = [(deck, subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=subprocess.PIPE,
+                                       stderr=subprocess.STDOUT, text=True)) for deck in runs]
+    logs = []
+    for deck, process in started:
+        log = process.communicate()[0]
+        deck.with_suffix(".log").write_text(log)
+        if process.returncode != 0 or ERRORS.search(log):
+            line = next((line for line in log.splitlines() if ERRORS.search(line)), f"exit code {process.returncode}")
+            sys.exit(f"wavstep.bench: ngspice failed in {deck.with_suffix('.log')}: {line.strip()}")
+        logs.append(log)
+    return logs
+
+
+def conversion(folder, log, vdd, cycles):
+    """The decisions of the one conversion that a run recorded."""
+    time, columns = measure.read_columns(folder / "conversions.txt", COLUMNS)
+    found = measure.decisions(time, columns, vdd / 2, cycles)
+    if len(found) != 1:
+        sys.exit(f"wavstep.bench: {folder} recorded {len(found)} conversions where one was run")
+    return found[0], measure.results(time, columns, vdd / 2), logged(log, "vdda_mw")
 
 
 def deck_body(path, **parameters):
@@ -70,26 +89,27 @@ def logged(log, name):
 
 
 def convert(fine):
+    """Five DC conversions, each from its own power-up and reset, run side by side."""
     setting = environment()
     folder = Path(setting["dir"])
     vdd = float(setting["vdd"])
     cycles = 32 if fine else 16
     bits = 12 if fine else 10
-    log = simulate("convert", deck_body(ROOT / "benches/convert.sp", fine=int(fine)), folder)
-    time, columns = measure.read_columns(folder / "conversions.txt", COLUMNS)
-    found = measure.decisions(time, columns, vdd / 2, cycles)
-    if len(found) != len(INPUTS):
-        sys.exit(f"wavstep.bench: {len(found)} conversions were recorded where {len(INPUTS)} were run")
-    codes = [decimate.code(one) for one in found]
+    decks = [write_deck("convert", deck_body(ROOT / "benches/convert.sp", fine=int(fine), u=u), folder / f"input{k}")
+             for k, u in enumerate(INPUTS, 1)]
+    logs = simulate(decks)
+    runs = [conversion(deck.parent, log, vdd, cycles) for deck, log in zip(decks, logs)]
+    codes = [decimate.code(decisions) for decisions, _, _ in runs]
     worst, errors = measure.dc_error(INPUTS, codes, bits)
-    words = measure.results(time, columns, vdd / 2)
-    for k, (decisions, code, error) in enumerate(zip(found, codes, errors), 1):
-        print(f"* input {INPUTS[k - 1]:+.3f} V: decisions {''.join(map(str, decisions))}")
+    mismatches = 0
+    for k, ((decisions, words, _), code, error) in enumerate(zip(runs, codes, errors), 1):
+        print(f"* input {INPUTS[k - 1]:+.3f} V: decisions {''.join(map(str, decisions))}, DATA {words}")
         print(f"code{k} = {code}")
         print(f"error{k}_lsb = {error:.4f}")
-    print(f"data_mismatches = {sum(word != code for word, code in zip(words, codes)) + abs(len(codes) - len(words))}")
+        mismatches += words != [code]
+    print(f"data_mismatches = {mismatches}")
     print(f"dc_error_lsb = {worst:.4f}")
-    print(f"vdda_mw = {logged(log, 'vdda_mw'):.4f}")
+    print(f"vdda_mw = {sum(power for _, _, power in runs) / len(runs):.4f}")
 
 
 def offset():
@@ -97,14 +117,11 @@ def offset():
     setting = environment()
     folder = Path(setting["dir"])
     vdd = float(setting["vdd"])
-    body = deck_body(ROOT / "benches/convert.sp", fine=1, count=1, u1=0)
-    simulate("offset", body, folder)
-    time, columns = measure.read_columns(folder / "conversions.txt", COLUMNS)
-    found = measure.decisions(time, columns, vdd / 2, 32)
-    if len(found) != 1:
-        sys.exit(f"wavstep.bench: {len(found)} conversions were recorded where one was run")
-    print(f"* decisions {''.join(map(str, found[0]))}")
-    print(f"offset_mv = {1000 * decimate.estimate(found[0]):.4f}")
+    deck = write_deck("offset", deck_body(ROOT / "benches/convert.sp", fine=1, u=0), folder)
+    log, = simulate([deck])
+    decisions, _, _ = conversion(folder, log, vdd, 32)
+    print(f"* decisions {''.join(map(str, decisions))}")
+    print(f"offset_mv = {1000 * decimate.estimate(decisions):.4f}")
 
 
 def main(argv=None):

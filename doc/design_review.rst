@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed. This table keeps each finding with the test or run
+that covers it in this project and its present state. "Met" means the test ran and passed, "not met"
+that it ran and failed, and "not built" that the test does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and state
+   * - R1
+     - The DC input -0.257 V lay 0.14 mV from -3/7 VREF, where the ideal transfer steps by 1.7 LSB
+       (10 bits), so a 0.06 % gain difference between model and transistors moved a code by a whole
+       step.
+     - loses most of the margin of model_agreement
+     - Inputs -0.513, -0.243, +0.011, +0.263 and +0.519 V, each more than 5 mV from the odd
+       multiples of VREF/21.
+     - ``test_no_large_step_near_the_bench_inputs`` in tests/test_loop.py sweeps the ideal loop over
+       +-2 mV around each input in both modes. **Not met**, kept as a listed miss (strict xfail): the
+       ideal transfer steps by 0.99 LSB at -514.3 mV and 0.72 LSB at +520.0 mV at P = 16, and by 0.51
+       LSB at +12.2 mV. These steps sit next to +-18/21 VREF, an even multiple of VREF/21 that the fix
+       did not consider. The 1.69 LSB step at -257.15 mV of the original finding is reproduced.
+   * - R2
+     - Force, reset and the comparator clock shared the CLK edge that ends phase 2, so a new code
+       reached DAC bottom plates whose top plates were still on the summing node, and x2[1] = -VREF/7
+       left a tie at n = 1.
+     - blocks offset, loses margin on dc_linearity
+     - Comparator clock after phase 2 falls, bottom plates follow the code only in phase 2, controls
+       through latches, no flush, n = 0 and n = 1 forced to m = 4 and m = 3.
+     - ``settle`` prints dac_margin_ns, the time from the top-plate switch opening to the first
+       bottom-plate select moving, at every corner. The clock generator bench prints the RESET2
+       width. The whole-core transient at slow_hot and fast_cold and the offset bench with the
+       middle ladder pair shifted by +-3 mV in a test copy are **not built**.
+   * - R3
+     - The ladder and DACs draw about 160 uA through the reference's 10 ohm, so the DACs see VREF
+       0.55 % low and a model with nominal VREF misses model_agreement.
+     - blocks model_agreement
+     - The model takes VREF as measured at the pins. The ladder draws at most 100 uA.
+     - ``test_reference_error_moves_the_top_code_by_its_share`` in tests/test_loop.py: **met**. The
+       flash bench measures the ladder current. model_agreement at all four corners is **not built**,
+       because the model is not.
+   * - R4
+     - In the reset phase 2, OTA1 drove Cs1, the DAC and Cp at beta = 1 with about 30 degrees of
+       margin, and ringing left in x1[0] carried memory from one conversion into the next.
+     - loses margin on dc_linearity and conversion_tt
+     - Sampling and DAC top plates stay on VCM in the reset phase 2. Reset-phase margin of at least
+       45 degrees is a budget line.
+     - ``stability`` prints dm1_reset_pm_deg and dm2_reset_pm_deg with the real reset and clear
+       switches, held at 45 degrees by the project's rows int1_reset_stability and
+       int2_reset_stability at every corner. The slow_cold conversion of +0.66 V then +0.011 V is
+       **not built**.
+   * - R5
+     - OTA1 offset refers to the input by 2.16 and OTA2's by 0.32 at P = 32, and with the first
+       budgets mean plus 3 sigma exceeded 5 mV in about 40 % of seed sets.
+     - blocks offset
+     - Input-referred sigma at most 1.2 mV: OTA1 at most 0.5 mV, OTA2 at most 1.0 mV. The offset
+       bench converts at P = 32.
+     - ``ota_offset`` with the rows ota1_offset_sigma and ota2_offset_sigma (30 samples at tt),
+       ``test_ota_offsets_refer_to_the_input_by_their_factors`` in tests/test_loop.py (met), and the
+       ``offset`` bench.
+   * - R6
+     - The SFDR budget counted stage-1 DAC units only.
+     - loses margin on sfdr_fine
+     - Stage-2 units of 72 fF, and the model draws all 14 units of each DAC.
+     - The model unit test and the 1 000-draw make target are **not built**, because the model is
+       not.
+   * - R7
+     - The CI time rested on no measured cost per cycle.
+     - misses the 30 minute CI aim if the cost is high
+     - model_agreement inside ``convert16``, a short ``startup``, faults on short benches.
+     - The README records the CPU time of a 10-cycle whole-core run and of each bench.
