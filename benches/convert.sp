@@ -7,7 +7,8 @@ WAVSTEP whole core, one DC conversion from power-up
 .param vddd=vdd
 .param period=50n
 .param conversion={(18 + 16*fine)*period}
-.param first={period}
+* Six cycles of reset after power-up let both CMFB loops settle before the conversion.
+.param first={6*period}
 .param stop={first + conversion + 0.8*period}
 
 * SUPPLIES
@@ -41,9 +42,9 @@ rinn inn_source inn 50
 * CLOCK AND CONTROLS
 vclock clock_source 0 pulse(0 {vdd} 0 200p 200p {period/2 - 200p} {period})
 xclock clk clock_source vdda 0 sg13g2_buf_4
-vreset reset_source 0 pwl(0 0 60n 0 60.2n {vddd})
+vreset reset_source 0 pwl(0 0 {first + 10n} 0 {first + 10.2n} {vddd})
 xreset rst_n reset_source vddd 0 sg13g2_buf_1
-vstart start_source 0 pwl(0 0 70n 0 70.2n {vddd})
+vstart start_source 0 pwl(0 0 {first + 20n} 0 {first + 20.2n} {vddd})
 xstart start start_source vddd 0 sg13g2_buf_1
 vfine fine_source 0 pwl(0 0 {ramp} {fine*vddd})
 xfine fine fine_source vddd 0 sg13g2_buf_1
@@ -79,9 +80,13 @@ xloadvalid loadvalid valid vddd 0 sg13g2_inv_1
 .tran 0.5n {stop} uic
 .meas tran vdda_current avg i(vvdda) from={first} to={first + conversion}
 .meas tran vdda_mw param={-1000*vdda_current*vdd}
-* The control block ends with quit: in batch mode ngspice would otherwise start the transient a
-* second time, and the co-simulated logic can hang there.
+* ngspice cuts trtol to 1 for any XSPICE device, which made the whole core four times slower for
+* no accuracy that the conversion needs: xtrtol restores the analog default of 7, and Newton still
+* converges to reltol 1e-4. The control block ends with quit, because in batch mode ngspice would
+* otherwise start the transient a second time, and the co-simulated logic can hang there.
+.option klu
 .control
+set xtrtol=7
 run
 linearize
 wrdata conversions.txt v(clk) v(valid) v(xcore.reset) v(xcore.d1) v(xcore.d2) v(xcore.d3) v(xcore.d4) v(xcore.d5) v(xcore.d6) v(xcore.d7) v(data15) v(data14) v(data13) v(data12) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)

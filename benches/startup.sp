@@ -42,7 +42,7 @@ xflash x2p x2n vrefp vrefn compclk dacforce dacforceval phi2 phi2_b d1 d2 d3 d4 
 
 * MEASUREMENTS
 * Read 1 us after the ramp, in the middle of phase 1.
-.tran 0.1n 1.22u
+.tran 0.5n 1.22u
 .meas tran cm1 find par('(v(x1p) + v(x1n))/2 - v(vcm)') at=1.2125u
 .meas tran cm2 find par('(v(x2p) + v(x2n))/2 - v(vcm)') at=1.2125u
 .meas tran cm_error_mv param='1000*max(abs(cm1), abs(cm2))'
