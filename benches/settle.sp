@@ -1,24 +1,26 @@
 WAVSTEP first integrator, full-scale DAC step
-* The first integrator with the second as its load and the clock generator driving both.
-* Two reset cycles, then one loop cycle with m = 7 and the input at VCM, so x1 steps by
-* a1 v = -0.3 V in phase 2 of the third cycle.
+* The first integrator with the second as its load and the clock generator driving both. The run
+* starts from a power-up, since ngspice finds no operating point at slow_cold: supplies, references
+* and bias ramp from 0 V in 20 ns. Six reset cycles let both CMFB loops settle, then one loop cycle
+* with m = 7 and the input at VCM steps x1 by a1 v = -0.3 V in phase 2 of the seventh cycle.
 
 .param period=50n
+.param ramp=20n
 .csparam half={vdd/2}
 
 * SUPPLIES AND REFERENCES
-vvdda vdda_source 0 {vdd}
+vvdda vdda_source 0 pwl(0 0 {ramp} {vdd})
 rvdda vdda_source vdda 0.5
 cvdda vdda 0 1n
-vrefp refp_source 0 {vdd/2 + 0.3}
+vrefp refp_source 0 pwl(0 0 {ramp} {vdd/2 + 0.3})
 rrefp refp_source vrefp 10
 crefp vrefp 0 1n
-vrefn refn_source 0 {vdd/2 - 0.3}
+vrefn refn_source 0 pwl(0 0 {ramp} {vdd/2 - 0.3})
 rrefn refn_source vrefn 10
 crefn vrefn 0 1n
-vcm cm_source 0 {vdd/2}
+vcm cm_source 0 pwl(0 0 {ramp} {vdd/2})
 rcm cm_source vcm 100
-ibias 0 ibias 10u
+ibias 0 ibias pwl(0 0 {ramp} 10u)
 xbias ibias ib1 ib2 0 wavstep_bias
 
 * INPUT AT VCM
@@ -28,7 +30,7 @@ rinn cm_source inn 50
 * CLOCK AND CONTROLS
 vclock clock_source 0 pulse(0 {vdd} 0 200p 200p {period/2 - 200p} {period})
 xclockbuffer clk clock_source vdda 0 sg13g2_buf_4
-vreset reset_source 0 pwl(0 {vdd} 75n {vdd} 75.2n 0)
+vreset reset_source 0 pwl(0 0 {ramp} {vdd} 275n {vdd} 275.2n 0)
 xresetbuffer reset reset_source vdda 0 sg13g2_buf_1
 vforce force_source 0 0
 xforcebuffer force force_source vdda 0 sg13g2_buf_1
@@ -39,7 +41,7 @@ xclock clk reset force forceval phi1 phi1_b phi1e phi1e_b phi2 phi2_b topcm topc
 * CODE m = 7 FROM KIT BUFFERS
 * The flash's own DAC drivers, with every comparator output high.
 .include ../build/xschem/wavstep_dacdrive.spice
-vcode code_source 0 {vdd}
+vcode code_source 0 pwl(0 0 {ramp} {vdd})
 xcodebuffer code code_source vdda 0 sg13g2_buf_2
 xdrive code code code code code code code dacforce dacforceval phi2 phi2_b
 + pupb1 pdn1 nupb1 ndn1 pupb2 pdn2 nupb2 ndn2 pupb3 pdn3 nupb3 ndn3 pupb4 pdn4 nupb4 ndn4 pupb5 pdn5 nupb5 ndn5 pupb6 pdn6 nupb6 ndn6 pupb7 pdn7 nupb7 ndn7
@@ -54,12 +56,12 @@ xint2 x1p x1n x2p x2n vcm vrefp vrefn
 + phi1 phi1_b phi2 phi2_b topcm topcm_b topsum topsum_b reset2 reset2_b ib2 vdda 0 wavstep_int2
 
 * MEASUREMENTS
-.tran 0.05n 160n
+.tran 0.05n 360n uic
 .control
 run
 let x1 = v(x1p) - v(x1n)
-meas tran start when v(topsum)=$&half rise=1 from=110n
-meas tran finish when v(topsum)=$&half fall=1 from=110n
+meas tran start when v(topsum)=$&half rise=1 from=310n
+meas tran finish when v(topsum)=$&half fall=1 from=310n
 meas tran before find x1 at=$&start
 meas tran final find x1 at=$&finish
 let outside = abs(x1 - final) gt 3e-4

@@ -120,3 +120,43 @@ ngspice control language redirection
 * ``>`` and ``<`` inside a ``let`` of a ``.control`` block are output and input redirection, so
   ``let window = (time > start)`` wrote a file named ``start)`` and left the vector empty.
 * Fix: ``gt`` and ``lt``.
+
+No operating point for the whole core
+-------------------------------------
+
+* The first whole-core runs spent their time in gmin and source stepping and then failed with
+  "Transient op failed, timestep too small".
+* Cause: latches, the co-simulated logic and the switched-capacitor CMFB leave many nodes without
+  a DC path or with several stable states.
+* Fix: the whole-core decks start from a power-up (``uic``) in which every supply, reference and
+  bias ramps from 0 V in 20 ns, as the chip does.
+
+XSPICE devices cut the truncation tolerance
+-------------------------------------------
+
+* With the logic's d_cosim instance and its bridges in the deck, ngspice printed "Reducing trtol to
+  1 for xspice 'A' devices" and took about 60 time points a nanosecond. A 150 ns stretch of the core
+  took 350 s at reltol 1e-4.
+* Fix: ``set xtrtol=7`` in the whole-core decks restores the analog default. The same stretch took
+  95 s. Newton still converges to reltol 1e-4. A comparison of all five P = 16 conversions at
+  method=gear reltol=1e-4 with trtol 1 against method=trap reltol=1e-3 gave the same decisions for
+  four inputs and codes within 12 (0.2 LSB at 10 bits) for the fifth.
+
+Second transient in batch mode
+------------------------------
+
+* Each whole-core run printed its measurements twice, and some runs never exited. ngspice ran the
+  transient again after the control block, re-initialised the d_cosim instance ("mismatched
+  XSPICE/co-simulator input counts: 11/0") and deadlocked in the co-simulation threads.
+* Fix: the control block of the whole-core deck ends with ``quit``.
+
+Conversions started before the CMFB settled
+-------------------------------------------
+
+* The first whole-core conversions at tt missed dc_linearity with 3.7 LSB at 10 bits. The decisions
+  alternated (5, 2, 5) where the ideal loop gives (4, 3, 4).
+* Cause: each conversion started 50 ns after the supply ramp. OTA1's output common mode was still at
+  0.41 V in the reset cycle, collapsed to 4 mV in the first integrating phase and overshot to 0.86 V
+  before it settled near VCM at about 250 ns. The first loop cycles integrated garbage.
+* Fix: six reset cycles between the power-up and the conversion. The same inputs then gave
+  0.35 LSB.
