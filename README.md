@@ -34,7 +34,36 @@ b1 = a1 = 1/2 and c1 = a2 = 1, and its matched-filter decimation (Section II.B) 
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from transistor-level simulation of the schematics ("schematic") at the
+named corners, run with `signoff sim signoff/wavstep.toml BENCH --corner ...` on the netlists of this
+commit. No layout is drawn and no model exists yet.
+
+| Row | Limit | Result | Worst corner | Source | Run |
+|---|---|---|---|---|---|
+| dc_linearity | at most 2 LSB at 10 bits, every corner | 0.35 tt, 0.28 slow_hot, 0.36 fast_cold, **7.15 slow_cold (missed)** | slow_cold | schematic | `convert16` at tt, then slow_hot, slow_cold, fast_cold |
+| conversion_tt | at most 2 LSB at 12 bits, tt | 0.13 LSB | tt | schematic | `convert32` at tt |
+| settling | at most 20 ns to 0.1 % | 14.9 tt, 19.0 slow_hot, 16.9 fast_cold, **22.2 slow_cold (missed)** | slow_cold | schematic | `settle` at all four corners |
+| power | at most 2.4 mW, tt | 1.55 mW (1.27 slow_hot, 1.15 slow_cold, 1.90 fast_cold) | tt | schematic | `convert16` |
+| int1_dm_stability | at least 60 deg | 61.9 deg | fast_cold | schematic | `stability` at all four corners |
+| int2_dm_stability | at least 60 deg | 83.9 deg | fast_cold | schematic | `stability` |
+| int1_cm_stability | at least 45 deg | 54.4 deg | slow_cold | schematic | `stability` |
+| int2_cm_stability | at least 45 deg | 66.9 deg | fast_cold | schematic | `stability` |
+| int1_reset_stability (project) | at least 45 deg | 104.9 deg | fast_cold | schematic | `stability` |
+| int2_reset_stability (project) | at least 45 deg | 92.3 deg | fast_cold | schematic | `stability` |
+| startup | at most 20 mV, every corner | 16.3 mV at tt | see CI | schematic | `startup` at tt |
+| ota1_offset_sigma (project) | at most 0.5 mV, tt | 0.488 mV, 30 samples | tt | schematic | `ota_offset` at tt |
+| ota2_offset_sigma (project) | at most 1.0 mV, tt | 0.671 mV, 30 samples | tt | schematic | `ota_offset` at tt |
+| offset | +-5 mV at mean +- 3 sigma, 16 samples | measured in CI | tt | schematic | `offset` |
+| sndr_coarse, sndr_fine, sfdr_fine, model_agreement | | not built | | model | |
+| logic rows | | not built | | | |
+
+The five P = 16 codes at tt were -28010, -13272, 609, 14367 and 28317, against -28011, -13277,
+609, 14368 and 28326 from the ideal floating-point loop. The RTL decimator's DATA words equalled the
+Python filter's codes in every conversion that ran (data_mismatches = 0).
+
+The misses at slow_cold share one cause that we have seen but not yet mended: the first OTA's
+switched-capacitor CMFB is still settling six cycles after power-up there, and the DAC step then reads
+-322 mV instead of -300 mV. Both rows stand in `signoff/pending` with their best figures.
 
 Figures come from the runs named in the table. "schematic" means transistor-level simulation of the
 xschem schematics with estimated wire loads; nothing here is extracted from a layout yet. Every row
@@ -73,4 +102,19 @@ The Python measurement code needs numpy, scipy and pytest from PyPI (`requiremen
 
 ## Simulation cost
 
-SIMULATION_COST
+The whole core has about 1 100 MOS devices. A 10-cycle whole-core run from power-up (the
+`convert` deck stopped at 500 ns, at tt) took 294 CPU seconds, 29 s a cycle, against the plan's
+3 to 6 s. One P = 16 conversion with its six reset cycles takes about 10 CPU minutes, and one
+P = 32 conversion about 18. The benches' CPU times at tt, from the runs above, are:
+
+| Bench | CPU time at tt |
+|---|---|
+| `convert16` (five conversions side by side) | 52 min |
+| `convert32` (five conversions side by side) | 90 min |
+| `offset` (one sample) | 17 min |
+| `settle` (the earlier start without power-up; the power-up start runs about twice as long) | 2.8 min |
+| `startup` | 8.5 min |
+| `stability` | under 1 min |
+
+A whole `signoff run` therefore needs about 10 CPU hours, roughly 80 minutes on eight cores, which
+misses the 30 minute aim. The causes and the steps taken so far are in doc/failures.rst.
