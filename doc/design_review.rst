@@ -34,9 +34,12 @@ that it ran and failed, and "not built" that the test does not exist yet.
      - Comparator clock after phase 2 falls, bottom plates follow the code only in phase 2, controls
        through latches, no flush, n = 0 and n = 1 forced to m = 4 and m = 3.
      - ``settle`` prints dac_margin_ns, the time from the top-plate switch opening to the first
-       bottom-plate select moving, at every corner. The clock generator bench prints the RESET2
-       width. The whole-core transient at slow_hot and fast_cold and the offset bench with the
-       middle ladder pair shifted by +-3 mV in a test copy are **not built**.
+       bottom-plate select moving: 0.78 ns at tt, 1.24 at slow_hot, 1.17 at slow_cold and 0.53 at
+       fast_cold, so **met** at every corner with 0.03 ns to spare at fast_cold. The clock
+       generator bench gives RESET2 pulses of 23.1 to 24.2 ns and no gated pulse under 22 ns at the
+       four corners (**met**). The convert benches hold the comparators off in n = 0 and n = 1 and
+       read the forced codes. The whole-core transient at slow_hot and fast_cold and the offset
+       bench with the middle ladder pair shifted by +-3 mV in a test copy are **not built**.
    * - R3
      - The ladder and DACs draw about 160 uA through the reference's 10 ohm, so the DACs see VREF
        0.55 % low and a model with nominal VREF misses model_agreement.
@@ -74,4 +77,6 @@ that it ran and failed, and "not built" that the test does not exist yet.
      - The CI time rested on no measured cost per cycle.
      - misses the 30 minute CI aim if the cost is high
      - model_agreement inside ``convert16``, a short ``startup``, faults on short benches.
-     - The README records the CPU time of a 10-cycle whole-core run and of each bench.
+     - The README records the CPU time of a 10-cycle whole-core run (294 s, 29 s a cycle against
+       the plan's 3 to 6 s) and of each bench at tt. The finding holds: a whole run needs about
+       10 CPU hours and misses the 30 minute aim. **Not met**.
