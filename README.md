@@ -69,6 +69,16 @@ Figures come from the runs named in the table. "schematic" means transistor-leve
 xschem schematics with estimated wire loads; nothing here is extracted from a layout yet. Every row
 that is not met at every corner stands in `signoff/pending`, with the item's reason.
 
+The plan's block budgets that the first cut misses, none of them a row of the specification:
+
+- OTA1 crossover 78.3 MHz at slow_hot against 81 MHz (`stability`), with settling there still inside
+  the row.
+- OTA2 power 0.315 mW at tt against 0.3 mW (DC check of the OTA alone).
+- Clock non-overlap 0.70 ns at fast_cold and up to 3.0 ns at slow_hot against 1 to 2 ns, and the
+  early margin 0.46 ns at fast_cold against 0.5 ns (`clkgen`). The phases never overlap.
+- Flash outer thresholds more than 4.9 mV outward at tt (`flash` prints wrong_bits = 2 for its
+  +-5 mV test levels), inside the loop's 21 mV tolerance.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine with the tools of this project's machine image
