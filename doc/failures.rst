@@ -161,14 +161,14 @@ Conversions started before the CMFB settled
 * Fix: six reset cycles between the power-up and the conversion. The same inputs then gave
   0.35 LSB.
 
-Slow CMFB settling at slow_cold
--------------------------------
+First integrator step too large at slow_cold
+--------------------------------------------
 
 * At slow_cold the ``settle`` bench reads a DAC step of -322 mV instead of -300 mV and 22.2 ns of
   settling, and ``convert16`` misses dc_linearity with 7.15 LSB at 10 bits. The other corners meet
-  both rows.
-* Cause, as far as the runs show: six reset cycles after power-up are not enough for the first
-  OTA's switched-capacitor CMFB at slow_cold, so the loop integrates with its output common mode
-  still moving. The settle bench at tt also reads 14.9 ns from a power-up against 8.6 ns from an
-  operating point with the common mode in place.
-* Not mended yet. Both rows stand in the pending list with their figures.
+  both rows, with steps within 0.3 % of -300 mV.
+* First attempt: the start from power-up with six reset cycles gave these figures. Second attempt:
+  sixteen reset cycles before the step (a copy of the settle deck at slow_cold, run by hand) gave
+  22.21 ns and -321.7 mV, the same to 0.1 %. So the cause is not the CMFB settling after power-up,
+  which we had suspected first.
+* Cause not found yet. Both rows stand in the pending list with their figures.

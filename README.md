@@ -61,9 +61,9 @@ The five P = 16 codes at tt were -28010, -13272, 609, 14367 and 28317, against -
 609, 14368 and 28326 from the ideal floating-point loop. The RTL decimator's DATA words equalled the
 Python filter's codes in every conversion that ran (data_mismatches = 0).
 
-The misses at slow_cold share one cause that we have seen but not yet mended: the first OTA's
-switched-capacitor CMFB is still settling six cycles after power-up there, and the DAC step then reads
--322 mV instead of -300 mV. Both rows stand in `signoff/pending` with their best figures.
+The misses at slow_cold come with one symptom that we have not yet explained: the first integrator's
+full-scale DAC step reads -322 mV instead of -300 mV there, with or without ten more reset cycles
+before it. Both rows stand in `signoff/pending` with their best figures.
 
 Figures come from the runs named in the table. "schematic" means transistor-level simulation of the
 xschem schematics with estimated wire loads; nothing here is extracted from a layout yet. Every row
