@@ -1,1 +1,0 @@
-"""WAVSTEP reference code: the loop, its matched filter and the bench measurements."""
