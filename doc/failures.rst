@@ -172,3 +172,12 @@ First integrator step too large at slow_cold
   22.21 ns and -321.7 mV, the same to 0.1 %. So the cause is not the CMFB settling after power-up,
   which we had suspected first.
 * Cause not found yet. Both rows stand in the pending list with their figures.
+
+Start-up at slow_cold
+---------------------
+
+* The ``startup`` bench reads 532 mV of common-mode error at slow_cold and 31.1 mV at slow_hot,
+  1 us after the supply ramp, against 20 mV. tt reads 16.3 mV.
+* At slow_cold an integrator has not reached its operating point after 1 us, despite the start-up
+  clear switches. This is a likely common cause of the settling and dc_linearity misses at slow_cold.
+* Not mended yet. The row stands in the pending list.
