@@ -51,13 +51,19 @@ def simulate(runs):
     started = [(deck, subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=subprocess.PIPE,
                                        stderr=subprocess.STDOUT, text=True)) for deck in runs]
     logs = []
-    for deck, process in started:
-        log = process.communicate()[0]
-        deck.with_suffix(".log").write_text(log)
-        if process.returncode != 0 or ERRORS.search(log):
-            line = next((line for line in log.splitlines() if ERRORS.search(line)), f"exit code {process.returncode}")
-            sys.exit(f"wavstep.bench: ngspice failed in {deck.with_suffix('.log')}: {line.strip()}")
-        logs.append(log)
+    try:
+        for deck, process in started:
+            log = process.communicate()[0]
+            deck.with_suffix(".log").write_text(log)
+            if process.returncode != 0 or ERRORS.search(log):
+                line = next((line for line in log.splitlines() if ERRORS.search(line)), f"exit code {process.returncode}")
+                sys.exit(f"wavstep.bench: ngspice failed in {deck.with_suffix('.log')}: {line.strip()}")
+            logs.append(log)
+    finally:
+        # A failed run ends the bench, so its side-by-side runs must not go on without it.
+        for _, process in started:
+            if process.poll() is None:
+                process.kill()
     return logs
 
 
