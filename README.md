@@ -53,7 +53,7 @@ commit. No layout is drawn and no model exists yet.
 | startup | at most 20 mV, every corner | 16.3 mV at tt, **31.1 mV at slow_hot, 28.1 mV at fast_cold and 532 mV at slow_cold (missed)** | slow_cold | schematic | `startup` in the CI run |
 | ota1_offset_sigma (project) | at most 0.5 mV, tt | 0.488 mV, 30 samples | tt | schematic | `ota_offset` at tt |
 | ota2_offset_sigma (project) | at most 1.0 mV, tt | 0.671 mV, 30 samples | tt | schematic | `ota_offset` at tt |
-| offset | +-5 mV at mean +- 3 sigma, 16 samples | **mean -1.0 mV, sigma 1.8 mV, -6.4 mV at mean - 3 sigma (missed)**, from 15 samples | tt | schematic | `offset` in the CI run |
+| offset | +-5 mV at mean +- 3 sigma, 16 samples | **-6.2 mV at mean - 3 sigma, +4.3 mV at mean + 3 sigma (missed)** | tt | schematic | `offset` in the CI run |
 | sndr_coarse, sndr_fine, sfdr_fine, model_agreement | | not built | | model | |
 | logic rows | | not built | | | |
 
