@@ -39,13 +39,45 @@ xloadcompclk COMPCLK 0 cparasitic C=100f
 xloaddacforce DACFORCE 0 cparasitic C=60f
 xloaddacforceval DACFORCEVAL 0 cparasitic C=60f
 
+* LATE CONTROLS
+* A second generator gets the same controls 12 ns after each falling edge of CLK, the window to which
+* the logic's flow constrains its control outputs. It must act in exactly the same cycles.
+.param late=12n
+.csparam late_arrival_ns={late*1e9}
+vddlate VDD_LATE 0 {vdd}
+vresetlate RESET_LATE_SOURCE 0 pulse(0 {vdd} {80.1n + late} 200p 200p 49.8n 1u)
+vforcelate FORCE_LATE_SOURCE 0 pulse(0 {vdd} {130.1n + late} 200p 200p 99.8n 1u)
+vforcevallate FORCEVAL_LATE_SOURCE 0 pulse(0 {vdd} {130.1n + late} 200p 200p 49.8n 1u)
+xresetlatebuffer RESET_LATE RESET_LATE_SOURCE VDD_DRIVERS 0 sg13g2_buf_2
+xforcelatebuffer FORCE_LATE FORCE_LATE_SOURCE VDD_DRIVERS 0 sg13g2_buf_2
+xforcevallatebuffer FORCEVAL_LATE FORCEVAL_LATE_SOURCE VDD_DRIVERS 0 sg13g2_buf_2
+xlate CLK RESET_LATE FORCE_LATE FORCEVAL_LATE LPHI1 LPHI1_B LPHI1E LPHI1E_B LPHI2 LPHI2_B LTOPCM LTOPCM_B
++ LTOPSUM LTOPSUM_B LRESET2 LRESET2_B LCOMPCLK LDACFORCE LDACFORCEVAL VDD_LATE 0 wavstep_clkgen
+xloadlphi1 LPHI1 0 cparasitic C=150f
+xloadlphi1b LPHI1_B 0 cparasitic C=150f
+xloadlphi1e LPHI1E 0 cparasitic C=100f
+xloadlphi1eb LPHI1E_B 0 cparasitic C=100f
+xloadlphi2 LPHI2 0 cparasitic C=150f
+xloadlphi2b LPHI2_B 0 cparasitic C=150f
+xloadltopcm LTOPCM 0 cparasitic C=100f
+xloadltopcmb LTOPCM_B 0 cparasitic C=100f
+xloadltopsum LTOPSUM 0 cparasitic C=100f
+xloadltopsumb LTOPSUM_B 0 cparasitic C=100f
+xloadlreset2 LRESET2 0 cparasitic C=60f
+xloadlreset2b LRESET2_B 0 cparasitic C=60f
+xloadlcompclk LCOMPCLK 0 cparasitic C=100f
+xloadldacforce LDACFORCE 0 cparasitic C=60f
+xloadldacforceval LDACFORCEVAL 0 cparasitic C=60f
+
 * START
 * CLK starts low, so the second latch stage holds a state that the operating point cannot choose alone.
 .nodeset v(xdut.RESET_LATCHED)=0 v(xdut.FORCE_LATCHED)=0 v(xdut.FORCEVAL_LATCHED)=0
++ v(xlate.RESET_LATCHED)=0 v(xlate.FORCE_LATCHED)=0 v(xlate.FORCEVAL_LATCHED)=0
 .tran 20p 356n
 
 .control
-save v(CLK) v(VDDA) v(PHI1) v(PHI1_B) v(PHI1E) v(PHI1E_B) v(PHI2) v(PHI2_B) v(TOPCM) v(TOPCM_B) v(TOPSUM) v(TOPSUM_B) v(RESET2) v(RESET2_B) v(COMPCLK) v(DACFORCE) v(DACFORCEVAL) i(vdda)
+save v(LRESET2) v(LCOMPCLK) v(LDACFORCE) v(LDACFORCEVAL) v(xlate.force_staged_b) v(xlate.reset_staged) v(xlate.phase1_enable) v(LPHI1_B)
++ v(xdut.force_staged_b) v(xdut.phase1_enable) v(CLK) v(VDDA) v(PHI1) v(PHI1_B) v(PHI1E) v(PHI1E_B) v(PHI2) v(PHI2_B) v(TOPCM) v(TOPCM_B) v(TOPSUM) v(TOPSUM_B) v(RESET2) v(RESET2_B) v(COMPCLK) v(DACFORCE) v(DACFORCEVAL) i(vdda)
 run
 meas tran supply find v(VDDA) at=1n
 let half = supply / 2
@@ -197,6 +229,35 @@ meas tran reset2_rise trig v(RESET2) val=$&low rise=1 td=129n targ v(RESET2) val
 compose edges values $&phi1_rise $&phi1_fall $&phi1b_rise $&phi1b_fall $&phi2_rise $&phi2_fall $&phi1e_rise $&phi1e_fall $&topsum_rise $&topsum_fall $&compclk_rise $&reset2_rise
 let edge_max_ps = vecmax(edges) * 1e12
 print edge_max_ps complement_skew_ps
+
+* CONTROL WINDOW
+* The late generator must give the reset pulse in phase 2 of cycle 2, hold COMPCLK low through phase 1
+* of cycles 3 and 4 but not of cycles 2 and 5, and force the DAC in cycles 3 and 4 as the other does.
+* Each margin runs from a staged control settling to the instant that would let it act a cycle late:
+* the staged force against PHASE1_ENABLE, which lets COMPCLK rise, and the staged reset against PHI1_B
+* closing its first latch.
+meas tran late_reset2 when v(LRESET2)=$&half rise=1 td=100n
+meas tran late_compclk_forced max v(LCOMPCLK) from=155.1n to=205.1n
+meas tran late_compclk_before max v(LCOMPCLK) from=105.1n to=130.1n
+meas tran late_compclk_after max v(LCOMPCLK) from=255.1n to=280.1n
+meas tran late_dacforce_n0 find v(LDACFORCE) at=195n
+meas tran late_dacforce_n1 find v(LDACFORCE) at=245n
+meas tran late_dacforce_after find v(LDACFORCE) at=295n
+meas tran late_dacforceval_n0 find v(LDACFORCEVAL) at=195n
+meas tran late_dacforceval_n1 find v(LDACFORCEVAL) at=245n
+let late_ok = (late_reset2 gt 130.1e-9) * (late_reset2 lt 155.1e-9) * (late_compclk_forced lt low) * (late_compclk_before gt high) * (late_compclk_after gt high) * (late_dacforce_n0 gt half) * (late_dacforce_n1 gt half) * (late_dacforce_after lt half) * (late_dacforceval_n0 gt half) * (late_dacforceval_n1 lt half)
+meas tran late_force_staged when v(xlate.force_staged_b)=$&half fall=1 td=130.1n
+meas tran late_enable when v(xlate.phase1_enable)=$&half rise=1 td=150.1n
+meas tran late_reset_staged when v(xlate.reset_staged)=$&half rise=1 td=80.1n
+meas tran late_latch_closed when v(LPHI1_B)=$&half fall=1 td=100.1n
+meas tran force_staged when v(xdut.force_staged_b)=$&half fall=1 td=125n
+meas tran enable when v(xdut.phase1_enable)=$&half rise=1 td=150.1n
+let late_force_margin_ns = (late_enable - late_force_staged) * 1e9
+let late_reset_margin_ns = (late_latch_closed - late_reset_staged) * 1e9
+let force_margin_ns = (enable - force_staged) * 1e9
+compose late_margins values $&late_force_margin_ns $&late_reset_margin_ns
+let control_window_ns = late_arrival_ns + vecmin(late_margins)
+print late_ok late_arrival_ns late_force_margin_ns late_reset_margin_ns force_margin_ns control_window_ns
 
 * POWER OVER CYCLES 5 AND 6
 meas tran supply_current avg i(vdda) from=255.1n to=355.1n

@@ -7,8 +7,9 @@ WAVSTEP whole core, one DC conversion from power-up
 .param vddd=vdd
 .param period=50n
 .param conversion={(18 + 16*fine)*period}
-* Six cycles of reset after power-up let both CMFB loops settle before the conversion.
-.param first={6*period}
+* Reset cycles after power-up let both CMFB loops settle before the conversion.
+.param resets=6
+.param first={resets*period}
 .param stop={first + conversion + 0.8*period}
 
 * SUPPLIES
@@ -74,21 +75,31 @@ xload0 load0 data0 vddd 0 sg13g2_inv_1
 xloadvalid loadvalid valid vddd 0 sg13g2_inv_1
 
 * MEASUREMENTS
+* The final x2, the integrators' common modes and VREF at the pins are recorded for the offset
+* read from the residue and for the state of each integrator at the final decision.
 .save v(clk) v(valid) v(xcore.reset) v(xcore.d1) v(xcore.d2) v(xcore.d3) v(xcore.d4) v(xcore.d5)
 + v(xcore.d6) v(xcore.d7) v(data15) v(data14) v(data13) v(data12) v(data11) v(data10) v(data9) v(data8)
 + v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) i(vvdda)
-.tran 0.5n {stop} uic
++ v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n) v(vcm) v(vrefp) v(vrefn)
+.tran 1n {stop} uic
 .meas tran vdda_current avg i(vvdda) from={first} to={first + conversion}
 .meas tran vdda_mw param={-1000*vdda_current*vdd}
+* SOLVER
+* Trapezoidal integration at reltol 1e-3 with a 1 ns print step costs a third of gear at 1e-4. It
+* stands on the recorded comparison of make solver-check, which runs the same decks at both settings.
+.param tight=0
+.if (tight == 0)
+.options method=trap reltol=1e-3
+.endif
 * ngspice cuts trtol to 1 for any XSPICE device, which made the whole core four times slower for
 * no accuracy that the conversion needs: xtrtol restores the analog default of 7, and Newton still
-* converges to reltol 1e-4. The control block ends with quit, because in batch mode ngspice would
+* converges to reltol. The control block ends with quit, because in batch mode ngspice would
 * otherwise start the transient a second time, and the co-simulated logic can hang there.
 .option klu
 .control
 set xtrtol=7
 run
 linearize
-wrdata conversions.txt v(clk) v(valid) v(xcore.reset) v(xcore.d1) v(xcore.d2) v(xcore.d3) v(xcore.d4) v(xcore.d5) v(xcore.d6) v(xcore.d7) v(data15) v(data14) v(data13) v(data12) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
+wrdata conversions.txt v(clk) v(valid) v(xcore.reset) v(xcore.d1) v(xcore.d2) v(xcore.d3) v(xcore.d4) v(xcore.d5) v(xcore.d6) v(xcore.d7) v(data15) v(data14) v(data13) v(data12) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n) v(vcm) v(vrefp) v(vrefn)
 quit
 .endc

@@ -3,7 +3,7 @@ import pytest
 
 from wavstep import decimate, loop
 
-INPUTS = (-0.513, -0.243, 0.011, 0.263, 0.519)
+INPUTS = (-0.4908, -0.243, 0.0095, 0.263, 0.4908)
 LSB = {16: 1.2 / 2**10, 32: 1.2 / 2**12}
 
 
@@ -46,10 +46,10 @@ def test_a_halved_coefficient_or_a_shifted_cycle_is_caught():
     assert abs(shifted - u) > 2 * LSB[16]
 
 
-# Listed miss: the ideal loop has steps of 0.51 to 0.99 LSB within 2 mV of -0.513, +0.011 and
-# +0.519 V at P = 16 and of -0.513 and +0.519 V at P = 32, next to +-18/21 VREF and 12.2 mV.
-@pytest.mark.xfail(strict=True, reason="design review R1: steps above 0.5 LSB within 2 mV of three bench inputs")
-@pytest.mark.parametrize("cycles", [16, 32])
+# Listed miss at P = 32: in 12-bit LSB the ideal loop steps by 0.72 LSB at -489.8 and +489.75 mV and
+# by 0.58 LSB at +262.65 mV, within 2 mV of the inputs. P = 16 passes with 0.47 LSB at most.
+@pytest.mark.parametrize("cycles", [16, pytest.param(32, marks=pytest.mark.xfail(
+    strict=True, reason="design review R12: steps of 0.58 to 0.72 LSB at 12 bits within 2 mV of three inputs at P = 32"))])
 def test_no_large_step_near_the_bench_inputs(cycles):
     # Design review R1: a small gain or offset difference must not move a code by a whole step.
     for centre in INPUTS:
@@ -59,7 +59,7 @@ def test_no_large_step_near_the_bench_inputs(cycles):
 
 
 def test_reference_error_moves_the_top_code_by_its_share():
-    # Design review R3: VREF at the DACs 0.55 % low moves the +0.519 V code by 2.4 LSB at 10 bits.
+    # Design review R3: VREF at the DACs 0.55 % low moves a code near +0.519 V by 2.4 LSB at 10 bits.
     # Averaged over +-3 mV so that the staircase of the ideal transfer cancels.
     inputs = np.linspace(0.516, 0.522, 121)
     shifts = [decimate.estimate(loop.convert(u, 16, vref=0.6 * (1 - 0.0055))) - decimate.estimate(loop.convert(u, 16)) for u in inputs]
@@ -82,3 +82,32 @@ def test_garbled_decisions_are_refused():
         decimate.code([4, 3, 8, 2])
     with pytest.raises(ValueError):
         decimate.code([4, 3])
+
+
+@pytest.mark.parametrize("cycles", [16, 32])
+@pytest.mark.parametrize("u", [0.263, -0.4908, 0.0012, -0.0007])
+def test_residue_gives_the_input_exactly(cycles, u):
+    # The decisions alone leave up to half an LSB of quantization error; the final x2 removes it.
+    decisions, x2 = loop.run(u, cycles)
+    assert decimate.from_residue(decisions, x2) == pytest.approx(u, abs=1e-9)
+    assert abs(decimate.estimate(decisions) - u) > 1e-6
+
+
+@pytest.mark.parametrize("cycles, first, second", [(16, 2.25, 0.5147), (32, 2.125, 0.2538)])
+def test_residue_refers_the_ota_offsets_by_their_factors(cycles, first, second):
+    # Read from the residue, 1 mV at OTA1 or OTA2 moves the result by exactly its factor at every input.
+    for u in (-0.3, 0.0, 0.2):
+        base = decimate.from_residue(*loop.run(u, cycles))
+        one = decimate.from_residue(*loop.run(u, cycles, offset1=1e-3))
+        two = decimate.from_residue(*loop.run(u, cycles, offset2=-1e-3))
+        assert (one - base) * 1e3 == pytest.approx(first, abs=1e-4)
+        assert (two - base) * 1e3 == pytest.approx(-second, abs=1e-4)
+
+
+def test_residue_refuses_a_missing_x2_or_garbled_decisions():
+    decisions, _ = loop.run(0.1, 16)
+    for x2 in (None, float("nan")):
+        with pytest.raises(ValueError):
+            decimate.from_residue(decisions, x2)
+    with pytest.raises(ValueError):
+        decimate.from_residue([4, 3, 9, 2], 0.0)

@@ -5,14 +5,17 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import decimate, measure
+import numpy as np
+
+from . import decimate, loop, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 # The core and the benches use kit cells that no listed cell holds.
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-INPUTS = (-0.513, -0.243, 0.011, 0.263, 0.519)
+INPUTS = (-0.4908, -0.243, 0.0095, 0.263, 0.4908)
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|Unable to open|no such vector", re.M)
-COLUMNS = ["clk", "valid", "reset", *(f"d{k}" for k in range(1, 8)), *(f"data{k}" for k in range(15, -1, -1))]
+COLUMNS = ["clk", "valid", "reset", *(f"d{k}" for k in range(1, 8)), *(f"data{k}" for k in range(15, -1, -1)),
+           "x1p", "x1n", "x2p", "x2n", "vcm", "vrefp", "vrefn"]
 
 
 def environment():
@@ -67,13 +70,33 @@ def simulate(runs):
     return logs
 
 
-def conversion(folder, log, vdd, cycles):
-    """The decisions of the one conversion that a run recorded."""
-    time, columns = measure.read_columns(folder / "conversions.txt", COLUMNS)
-    found = measure.decisions(time, columns, vdd / 2, cycles)
-    if len(found) != 1:
-        sys.exit(f"wavstep.bench: {folder} recorded {len(found)} conversions where one was run")
-    return found[0], measure.results(time, columns, vdd / 2), logged(log, "vdda_mw")
+class Conversion:
+    """One recorded conversion: its decisions, DATA words, supply power and the state at its final decision."""
+
+    def __init__(self, folder, log, vdd, cycles):
+        time, columns = measure.read_columns(folder / "conversions.txt", COLUMNS)
+        found = measure.conversions(time, columns, vdd / 2, cycles)
+        if len(found) != 1:
+            sys.exit(f"wavstep.bench: {folder} recorded {len(found)} conversions where one was run")
+        self.decisions, instant = found[0]
+        self.words = measure.results(time, columns, vdd / 2)
+        self.power_mw = logged(log, "vdda_mw")
+
+        def value(name):
+            return measure.at(time, columns[name], instant)
+
+        self.x2 = value("x2p") - value("x2n")
+        self.vref = value("vrefp") - value("vrefn")
+        # Common-mode errors of both integrators at the final decision, in mV
+        self.cm_errors = [1000 * ((value(f"x{k}p") + value(f"x{k}n")) / 2 - value("vcm")) for k in (1, 2)]
+
+
+def common_modes(runs):
+    """Print each integrator's worst output common-mode error over the runs, so a railed OTA shows."""
+    for k in (0, 1):
+        worst = max((run.cm_errors[k] for run in runs), key=abs)
+        print(f"cm{k + 1}_error_mv = {worst:.3f}")
+        print(f"cm{k + 1}_error_abs_mv = {abs(worst):.3f}")
 
 
 def deck_body(path, **parameters):
@@ -94,40 +117,55 @@ def logged(log, name):
     return float(match[1])
 
 
-def convert(fine):
-    """Five DC conversions, each from its own power-up and reset, run side by side."""
+def run_inputs(inputs, fine, tight):
+    """DC conversions of the whole core, each from its own power-up and reset, run side by side."""
     setting = environment()
     folder = Path(setting["dir"])
     vdd = float(setting["vdd"])
-    cycles = 32 if fine else 16
-    bits = 12 if fine else 10
-    decks = [write_deck("convert", deck_body(ROOT / "benches/convert.sp", fine=int(fine), u=u), folder / f"input{k}")
-             for k, u in enumerate(INPUTS, 1)]
+    decks = [write_deck("convert", deck_body(ROOT / "benches/convert.sp", fine=int(fine), u=u, tight=int(tight)),
+                        folder / f"input{k}") for k, u in enumerate(inputs, 1)]
     logs = simulate(decks)
-    runs = [conversion(deck.parent, log, vdd, cycles) for deck, log in zip(decks, logs)]
-    codes = [decimate.code(decisions) for decisions, _, _ in runs]
+    return [Conversion(deck.parent, log, vdd, 32 if fine else 16) for deck, log in zip(decks, logs)]
+
+
+def convert(fine, tight):
+    """The five DC inputs, with the error after end-point gain and offset removal."""
+    bits = 12 if fine else 10
+    runs = run_inputs(INPUTS, fine, tight)
+    codes = [decimate.code(run.decisions) for run in runs]
     worst, errors = measure.dc_error(INPUTS, codes, bits)
     mismatches = 0
-    for k, ((decisions, words, _), code, error) in enumerate(zip(runs, codes, errors), 1):
-        print(f"* input {INPUTS[k - 1]:+.3f} V: decisions {''.join(map(str, decisions))}, DATA {words}")
+    for k, (run, code, error) in enumerate(zip(runs, codes, errors), 1):
+        print(f"* input {INPUTS[k - 1]:+.4f} V: decisions {''.join(map(str, run.decisions))}, DATA {run.words}")
         print(f"code{k} = {code}")
         print(f"error{k}_lsb = {error:.4f}")
-        mismatches += words != [code]
+        mismatches += run.words != [code]
     print(f"data_mismatches = {mismatches}")
     print(f"dc_error_lsb = {worst:.4f}")
-    print(f"vdda_mw = {sum(power for _, _, power in runs) / len(runs):.4f}")
+    print(f"vdda_mw = {sum(run.power_mw for run in runs) / len(runs):.4f}")
+    common_modes(runs)
 
 
-def offset():
-    """One conversion at P = 32 with both inputs at VCM; the result is the input-referred offset."""
-    setting = environment()
-    folder = Path(setting["dir"])
-    vdd = float(setting["vdd"])
-    deck = write_deck("offset", deck_body(ROOT / "benches/convert.sp", fine=1, u=0), folder)
-    log, = simulate([deck])
-    decisions, _, _ = conversion(folder, log, vdd, 32)
-    print(f"* decisions {''.join(map(str, decisions))}")
-    print(f"offset_mv = {1000 * decimate.estimate(decisions):.4f}")
+def offset(tight):
+    """One conversion at P = 16 with both inputs at VCM, read from the decisions and the final x2."""
+    run, = run_inputs([0.0], False, tight)
+    print(f"* decisions {''.join(map(str, run.decisions))}, final x2 {1000 * run.x2:.3f} mV, VREF {1000 * run.vref:.2f} mV")
+    print(f"offset_mv = {1000 * decimate.from_residue(run.decisions, run.x2, run.vref):.4f}")
+    print(f"quantized_offset_mv = {1000 * decimate.estimate(run.decisions, run.vref):.4f}")
+    common_modes([run])
+
+
+def transfer(fine, low, high, points):
+    """Transistor and ideal codes over a range of DC inputs."""
+    cycles = 32 if fine else 16
+    inputs = np.linspace(low, high, points)
+    runs = run_inputs(inputs, fine, False)
+    for k, (u, run) in enumerate(zip(inputs, runs), 1):
+        ideal = decimate.code(loop.convert(u, cycles))
+        print(f"* input {u:+.4f} V: decisions {''.join(map(str, run.decisions))}")
+        print(f"code{k} = {decimate.code(run.decisions)}")
+        print(f"ideal{k} = {ideal}")
+    common_modes(runs)
 
 
 def main(argv=None):
@@ -135,12 +173,21 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     one = commands.add_parser("convert", help="five DC conversions of the whole core")
     one.add_argument("--fine", type=int, choices=(0, 1), required=True)
-    commands.add_parser("offset", help="one conversion at P = 32 with the input at VCM")
+    two = commands.add_parser("offset", help="one conversion at P = 16 with the input at VCM")
+    sweep = commands.add_parser("transfer", help="conversions of the whole core over a range of inputs")
+    sweep.add_argument("--fine", type=int, choices=(0, 1), required=True)
+    sweep.add_argument("--low", type=float, required=True)
+    sweep.add_argument("--high", type=float, required=True)
+    sweep.add_argument("--points", type=int, required=True)
+    for command in (one, two):
+        command.add_argument("--tight", action="store_true", help="gear at reltol 1e-4, for the solver comparison")
     args = parser.parse_args(argv)
     if args.command == "convert":
-        convert(args.fine)
+        convert(args.fine, args.tight)
+    elif args.command == "offset":
+        offset(args.tight)
     else:
-        offset()
+        transfer(args.fine, args.low, args.high, args.points)
 
 
 if __name__ == "__main__":

@@ -24,8 +24,13 @@ def decide(x2, vref=VREF, offsets=None):
     return int(np.sum(x2 > levels))
 
 
-def convert(u, cycles, vref=VREF, b1=B1, a1=A1, c1=C1, a2=A2, offset1=0.0, offset2=0.0, comparator_offsets=None):
-    """Decisions m[0..P+1] of one conversion of the constant or sampled input u.
+def convert(u, cycles, **options):
+    """Decisions m[0..P+1] of one conversion of the constant or sampled input u."""
+    return run(u, cycles, **options)[0]
+
+
+def run(u, cycles, vref=VREF, b1=B1, a1=A1, c1=C1, a2=A2, offset1=0.0, offset2=0.0, comparator_offsets=None):
+    """Decisions m[0..P+1] of one conversion and x2 as the final decision reads it.
 
     cycles is P. offset1 and offset2 are the OTAs' input offsets. The reset leaves each
     integrator's output at its OTA's offset, and every transfer adds the offset times the
@@ -42,4 +47,4 @@ def convert(u, cycles, vref=VREF, b1=B1, a1=A1, c1=C1, a2=A2, offset1=0.0, offse
         v = feedback(m, vref)
         x1, x2 = (x1 + b1 * samples[n] - a1 * v + (b1 + a1) * offset1,
                   x2 + c1 * x1 - a2 * v + (c1 + a2) * offset2)
-    return np.array(decisions)
+    return np.array(decisions), x2

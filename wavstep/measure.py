@@ -42,12 +42,13 @@ def falling_edges(time, clock, level):
     return np.array([time[k] + (time[k + 1] - time[k]) * (clock[k] - level) / (clock[k] - clock[k + 1]) for k in found])
 
 
-def decisions(time, columns, level, cycles, lead=2e-9):
-    """Each conversion's decisions m[0..P+1], read just before the falling edges of CLK.
+def conversions(time, columns, level, cycles, lead=2e-9):
+    """Each conversion's decisions m[0..P+1] and the instant at which its final decision is read.
 
-    A cycle whose reset control is high before its falling edge is a reset cycle. The last
-    reset cycle before a loop cycle starts a conversion, whose final decision is read in the
-    next reset cycle. The forced decisions n = 0 and n = 1 are taken from the logic's rule.
+    Decisions are read just before the falling edges of CLK. A cycle whose reset control is high
+    before its falling edge is a reset cycle. The last reset cycle before a loop cycle starts a
+    conversion, whose final decision is read in the next reset cycle. The forced decisions n = 0
+    and n = 1 are taken from the logic's rule.
     """
     edges = falling_edges(time, columns["clk"], level)
     if len(edges) == 0:
@@ -67,8 +68,20 @@ def decisions(time, columns, level, cycles, lead=2e-9):
             break
         if np.any(reset[start + 1:end]) or not reset[end]:
             raise RecordError(f"the conversion that starts at {edges[start] * 1e9:.1f} ns does not have {cycles + 1} loop cycles")
-        found.append([*FORCED, *thermometer[start + 3:end + 1]])
+        found.append(([*FORCED, *thermometer[start + 3:end + 1]], edges[end] - lead))
     return found
+
+
+def decisions(time, columns, level, cycles, lead=2e-9):
+    """Each conversion's decisions m[0..P+1]."""
+    return [found for found, _ in conversions(time, columns, level, cycles, lead)]
+
+
+def at(time, column, instant):
+    """A recorded column at an instant inside the record."""
+    if not time[0] <= instant <= time[-1]:
+        raise RecordError(f"{instant * 1e9:.1f} ns lies outside the record")
+    return float(np.interp(instant, time, column))
 
 
 def results(time, columns, level):
