@@ -74,3 +74,17 @@ def test_dc_error_removes_gain_and_offset_and_finds_the_worst_either_way():
 def test_dc_error_refuses_unequal_lists():
     with pytest.raises(ValueError):
         measure.dc_error([0.1, 0.2, 0.3], [1, 2], 10)
+
+
+def test_final_decision_instant_is_in_the_next_reset_cycle(tmp_path):
+    # Cycle 1 is the conversion's reset cycle, so with P = 4 the final decision is read before the
+    # falling edge of cycle 7, at 375 ns, 2 ns early.
+    record(tmp_path / "run.txt", 4, [0, 6, 0, 0, 5, 2, 7, 1, 0])
+    time, columns = measure.read_columns(tmp_path / "run.txt", NAMES)
+    (found, instant), = measure.conversions(time, columns, 0.6, 4)
+    assert found == [*FORCED, 5, 2, 7, 1]
+    assert instant == pytest.approx(373e-9, abs=0.3e-9)
+    assert measure.at(time, columns["d7"], instant) == pytest.approx(0.0)
+    assert measure.at(time, columns["d1"], instant) == pytest.approx(1.2)
+    with pytest.raises(measure.RecordError):
+        measure.at(time, columns["d1"], time[-1] + 1e-9)

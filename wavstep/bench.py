@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # The core and the benches use kit cells that no listed cell holds.
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 INPUTS = (-0.4908, -0.243, 0.0095, 0.263, 0.4908)
+LOOSE = ".options method=trap reltol=1e-3"
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|Unable to open|no such vector", re.M)
 COLUMNS = ["clk", "valid", "reset", *(f"d{k}" for k in range(1, 8)), *(f"data{k}" for k in range(15, -1, -1)),
            "x1p", "x1n", "x2p", "x2n", "vcm", "vrefp", "vrefn"]
@@ -110,6 +111,13 @@ def deck_body(path, **parameters):
     return text
 
 
+def solver(body, tight):
+    """A deck body with its looser solver line, or without it for gear at the header's reltol."""
+    if body.count(LOOSE) != 1:
+        sys.exit(f"wavstep.bench: the deck has no single '{LOOSE}' line")
+    return body.replace(LOOSE, "* solver of the header") if tight else body
+
+
 def logged(log, name):
     match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
     if not match:
@@ -122,7 +130,7 @@ def run_inputs(inputs, fine, tight):
     setting = environment()
     folder = Path(setting["dir"])
     vdd = float(setting["vdd"])
-    decks = [write_deck("convert", deck_body(ROOT / "benches/convert.sp", fine=int(fine), u=u, tight=int(tight)),
+    decks = [write_deck("convert", solver(deck_body(ROOT / "benches/convert.sp", fine=int(fine), u=u), tight),
                         folder / f"input{k}") for k, u in enumerate(inputs, 1)]
     logs = simulate(decks)
     return [Conversion(deck.parent, log, vdd, 32 if fine else 16) for deck, log in zip(decks, logs)]

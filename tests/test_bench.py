@@ -1,0 +1,23 @@
+import pytest
+
+from wavstep import bench
+
+
+def test_solver_line_is_kept_or_dropped():
+    body = bench.deck_body(bench.ROOT / "benches/convert.sp", fine=0, u=0.1)
+    assert bench.LOOSE in bench.solver(body, tight=False)
+    assert bench.LOOSE not in bench.solver(body, tight=True)
+
+
+def test_a_deck_without_its_solver_line_fails():
+    with pytest.raises(SystemExit):
+        bench.solver("* no solver line here", tight=False)
+    with pytest.raises(SystemExit):
+        bench.solver(f"{bench.LOOSE}\n{bench.LOOSE}", tight=True)
+
+
+def test_parameters_are_replaced_once_and_missing_ones_fail():
+    body = bench.deck_body(bench.ROOT / "benches/convert.sp", fine=1, u=-0.243)
+    assert ".param fine=1" in body and ".param u=-0.243" in body
+    with pytest.raises(SystemExit):
+        bench.deck_body(bench.ROOT / "benches/convert.sp", absent=1)
