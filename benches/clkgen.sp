@@ -73,7 +73,7 @@ xloadldacforceval LDACFORCEVAL 0 cparasitic C=60f
 * CLK starts low, so the second latch stage holds a state that the operating point cannot choose alone.
 .nodeset v(xdut.RESET_LATCHED)=0 v(xdut.FORCE_LATCHED)=0 v(xdut.FORCEVAL_LATCHED)=0
 + v(xlate.RESET_LATCHED)=0 v(xlate.FORCE_LATCHED)=0 v(xlate.FORCEVAL_LATCHED)=0
-.tran 20p 356n
+.tran 50p 356n
 
 .control
 save v(LRESET2) v(LCOMPCLK) v(LDACFORCE) v(LDACFORCEVAL) v(xlate.force_staged_b) v(xlate.reset_staged) v(xlate.phase1_enable) v(LPHI1_B)
