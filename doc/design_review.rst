@@ -19,13 +19,14 @@ that it ran and failed, and "not built" that the test does not exist yet.
        (10 bits), so a 0.06 % gain difference between model and transistors moved a code by a whole
        step.
      - loses most of the margin of model_agreement
-     - Inputs -0.513, -0.243, +0.011, +0.263 and +0.519 V, each more than 5 mV from the odd
-       multiples of VREF/21.
+     - First fix: inputs -0.513, -0.243, +0.011, +0.263 and +0.519 V. These still had steps of 0.99,
+       0.72 and 0.51 LSB within 2 mV, next to +-18/21 VREF and +12.2 mV, so R12 replaced them with
+       -0.4908, -0.243, +0.0095, +0.263 and +0.4908 V.
      - ``test_no_large_step_near_the_bench_inputs`` in tests/test_loop.py sweeps the ideal loop over
-       +-2 mV around each input in both modes. **Not met**, kept as a listed miss (strict xfail): the
-       ideal transfer steps by 0.99 LSB at -514.3 mV and 0.72 LSB at +520.0 mV at P = 16, and by 0.51
-       LSB at +12.2 mV. These steps sit next to +-18/21 VREF, an even multiple of VREF/21 that the fix
-       did not consider. The 1.69 LSB step at -257.15 mV of the original finding is reproduced.
+       +-2 mV (81 points) around each input. At P = 16 it is **met**, with 0.47 LSB at most. At P = 32,
+       counted in 12-bit LSB, it is **not met** and stays as a listed miss (strict xfail): 0.72 LSB
+       at -489.8 and +489.75 mV and 0.58 LSB at +262.65 mV. The plan's statement that the inputs pass
+       in both modes holds only for 10-bit LSB at P = 32.
    * - R2
      - Force, reset and the comparator clock shared the CLK edge that ends phase 2, so a new code
        reached DAC bottom plates whose top plates were still on the summing node, and x2[1] = -VREF/7
@@ -62,11 +63,10 @@ that it ran and failed, and "not built" that the test does not exist yet.
      - OTA1 offset refers to the input by 2.16 and OTA2's by 0.32 at P = 32, and with the first
        budgets mean plus 3 sigma exceeded 5 mV in about 40 % of seed sets.
      - blocks offset
-     - Input-referred sigma at most 1.2 mV: OTA1 at most 0.5 mV, OTA2 at most 1.0 mV. The offset
-       bench converts at P = 32.
-     - ``ota_offset`` with the rows ota1_offset_sigma and ota2_offset_sigma (30 samples at tt),
-       ``test_ota_offsets_refer_to_the_input_by_their_factors`` in tests/test_loop.py (met), and the
-       ``offset`` bench.
+     - Superseded by R11: OTA1 sigma at most 0.35 mV and OTA2 at most 0.6 mV, offset read at P = 16.
+     - ``ota_offset`` with the project rows ota1_offset_sigma and ota2_offset_sigma (30 samples at tt,
+       now at the R11 budgets), ``test_ota_offsets_refer_to_the_input_by_their_factors`` and
+       ``test_residue_refers_the_ota_offsets_by_their_factors`` in tests/test_loop.py (**met**).
    * - R6
      - The SFDR budget counted stage-1 DAC units only.
      - loses margin on sfdr_fine
