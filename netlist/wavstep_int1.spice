@@ -13,9 +13,36 @@ xdac SUMP SUMN VCM VREFP VREFN
 xota SUMN SUMP OUTP OUTN VCM IBIAS PHI1 PHI1_B PHI2 PHI2_B VDDA VSS wavstep_ota
 
 * INTEGRATING CAPACITORS
-* Ci1 = 4.0 pF, twice Cs1, sets b1 = a1 = 1/2; the bottom plate faces the low-impedance output.
-XCIP SUMP OUTP cap_cmim w=51.6u l=51.6u m=1
-XCIN SUMN OUTN cap_cmim w=51.6u l=51.6u m=1
+* Ci1 = 4.0 pF, fourteen 286 fF units a side, twice Cs1, sets b1 = a1 = 7/14; the bottom plate
+* faces the low-impedance output.
+XCIP1 SUMP OUTP cap_cmim w=13.76u l=13.76u m=1
+XCIP2 SUMP OUTP cap_cmim w=13.76u l=13.76u m=1
+XCIP3 SUMP OUTP cap_cmim w=13.76u l=13.76u m=1
+XCIP4 SUMP OUTP cap_cmim w=13.76u l=13.76u m=1
+XCIP5 SUMP OUTP cap_cmim w=13.76u l=13.76u m=1
+XCIP6 SUMP OUTP cap_cmim w=13.76u l=13.76u m=1
+XCIP7 SUMP OUTP cap_cmim w=13.76u l=13.76u m=1
+XCIP8 SUMP OUTP cap_cmim w=13.76u l=13.76u m=1
+XCIP9 SUMP OUTP cap_cmim w=13.76u l=13.76u m=1
+XCIP10 SUMP OUTP cap_cmim w=13.76u l=13.76u m=1
+XCIP11 SUMP OUTP cap_cmim w=13.76u l=13.76u m=1
+XCIP12 SUMP OUTP cap_cmim w=13.76u l=13.76u m=1
+XCIP13 SUMP OUTP cap_cmim w=13.76u l=13.76u m=1
+XCIP14 SUMP OUTP cap_cmim w=13.76u l=13.76u m=1
+XCIN1 SUMN OUTN cap_cmim w=13.76u l=13.76u m=1
+XCIN2 SUMN OUTN cap_cmim w=13.76u l=13.76u m=1
+XCIN3 SUMN OUTN cap_cmim w=13.76u l=13.76u m=1
+XCIN4 SUMN OUTN cap_cmim w=13.76u l=13.76u m=1
+XCIN5 SUMN OUTN cap_cmim w=13.76u l=13.76u m=1
+XCIN6 SUMN OUTN cap_cmim w=13.76u l=13.76u m=1
+XCIN7 SUMN OUTN cap_cmim w=13.76u l=13.76u m=1
+XCIN8 SUMN OUTN cap_cmim w=13.76u l=13.76u m=1
+XCIN9 SUMN OUTN cap_cmim w=13.76u l=13.76u m=1
+XCIN10 SUMN OUTN cap_cmim w=13.76u l=13.76u m=1
+XCIN11 SUMN OUTN cap_cmim w=13.76u l=13.76u m=1
+XCIN12 SUMN OUTN cap_cmim w=13.76u l=13.76u m=1
+XCIN13 SUMN OUTN cap_cmim w=13.76u l=13.76u m=1
+XCIN14 SUMN OUTN cap_cmim w=13.76u l=13.76u m=1
 
 * RESET SWITCHES
 * Mid-rail TG, L = 0.3u as in the sampler; 4u/8u shorts 4 pF well inside half a cycle.
@@ -34,9 +61,4 @@ XMCPP SUMP RESET2_B VCM VDDA sg13_lv_pmos w=40u l=0.3u ng=1 m=1
 XMCNN SUMN RESET2 VCM VSS sg13_lv_nmos w=20u l=0.3u ng=1 m=1
 XMCPN SUMN RESET2_B VCM VDDA sg13_lv_pmos w=40u l=0.3u ng=1 m=1
 
-* WIRE LOADS
-XCWSP SUMP VSS cparasitic c=40f
-XCWSN SUMN VSS cparasitic c=40f
-XCWOP OUTP VSS cparasitic c=400f
-XCWON OUTN VSS cparasitic c=400f
 .ends wavstep_int1

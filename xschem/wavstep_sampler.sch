@@ -41,14 +41,28 @@ C {lab_pin.sym} 320 230 0 1 {name=l13 lab=VCM}
 C {lab_pin.sym} 280 200 0 0 {name=l14 lab=PHI2_B}
 C {lab_pin.sym} 320 170 0 1 {name=l15 lab=BOTP}
 C {lab_pin.sym} 320 200 0 1 {name=l16 lab=VDDA}
-C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=CSP model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 70 0 1 {name=l17 lab=TOPP}
-C {lab_pin.sym} 600 130 0 1 {name=l18 lab=BOTP}
-T {Cs1 = 2.0 pF, 10 kT/C budget} 620 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 100 0 0 {name=CBP model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 700 70 0 1 {name=l19 lab=BOTP}
-C {lab_pin.sym} 700 130 0 1 {name=l20 lab=VSS}
-T {bottom plate and input wiring} 720 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=CSP1 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 70 0 1 {name=lCSP1t lab=TOPP}
+C {lab_pin.sym} 600 130 0 1 {name=lCSP1b lab=BOTP}
+C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=CSP2 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 170 0 1 {name=lCSP2t lab=TOPP}
+C {lab_pin.sym} 600 230 0 1 {name=lCSP2b lab=BOTP}
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=CSP3 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 270 0 1 {name=lCSP3t lab=TOPP}
+C {lab_pin.sym} 600 330 0 1 {name=lCSP3b lab=BOTP}
+C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CSP4 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 370 0 1 {name=lCSP4t lab=TOPP}
+C {lab_pin.sym} 600 430 0 1 {name=lCSP4b lab=BOTP}
+C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=CSP5 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 470 0 1 {name=lCSP5t lab=TOPP}
+C {lab_pin.sym} 600 530 0 1 {name=lCSP5b lab=BOTP}
+C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=CSP6 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 570 0 1 {name=lCSP6t lab=TOPP}
+C {lab_pin.sym} 600 630 0 1 {name=lCSP6b lab=BOTP}
+C {sg13g2_pr/cap_cmim.sym} 600 700 0 0 {name=CSP7 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 670 0 1 {name=lCSP7t lab=TOPP}
+C {lab_pin.sym} 600 730 0 1 {name=lCSP7b lab=BOTP}
+T {Cs1 = 2.0 pF in seven 286 fF units, 10 kT/C budget} 620 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MTNP l=0.3u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l21 lab=VCM}
 C {lab_pin.sym} 880 0 0 0 {name=l22 lab=TOPCM}
@@ -71,10 +85,6 @@ C {lab_pin.sym} 1220 230 0 1 {name=l33 lab=SUMP}
 C {lab_pin.sym} 1180 200 0 0 {name=l34 lab=TOPSUM_B}
 C {lab_pin.sym} 1220 170 0 1 {name=l35 lab=TOPP}
 C {lab_pin.sym} 1220 200 0 1 {name=l36 lab=VDDA}
-C {sg13g2_pr/cap_cpara.sym} 1500 100 0 0 {name=CTP model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1500 70 0 1 {name=l37 lab=TOPP}
-C {lab_pin.sym} 1500 130 0 1 {name=l38 lab=VSS}
-T {top plate wiring and switch junctions} 1520 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MINN l=0.3u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l39 lab=INN}
 C {lab_pin.sym} 1980 0 0 0 {name=l40 lab=PHI1}
@@ -97,14 +107,28 @@ C {lab_pin.sym} 2320 230 0 1 {name=l51 lab=VCM}
 C {lab_pin.sym} 2280 200 0 0 {name=l52 lab=PHI2_B}
 C {lab_pin.sym} 2320 170 0 1 {name=l53 lab=BOTN}
 C {lab_pin.sym} 2320 200 0 1 {name=l54 lab=VDDA}
-C {sg13g2_pr/cap_cmim.sym} 2600 100 0 0 {name=CSN model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 70 0 1 {name=l55 lab=TOPN}
-C {lab_pin.sym} 2600 130 0 1 {name=l56 lab=BOTN}
-T {Cs1 = 2.0 pF, 10 kT/C budget} 2620 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2700 100 0 0 {name=CBN model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 2700 70 0 1 {name=l57 lab=BOTN}
-C {lab_pin.sym} 2700 130 0 1 {name=l58 lab=VSS}
-T {bottom plate and input wiring} 2720 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 100 0 0 {name=CSN1 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 70 0 1 {name=lCSN1t lab=TOPN}
+C {lab_pin.sym} 2600 130 0 1 {name=lCSN1b lab=BOTN}
+C {sg13g2_pr/cap_cmim.sym} 2600 200 0 0 {name=CSN2 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 170 0 1 {name=lCSN2t lab=TOPN}
+C {lab_pin.sym} 2600 230 0 1 {name=lCSN2b lab=BOTN}
+C {sg13g2_pr/cap_cmim.sym} 2600 300 0 0 {name=CSN3 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 270 0 1 {name=lCSN3t lab=TOPN}
+C {lab_pin.sym} 2600 330 0 1 {name=lCSN3b lab=BOTN}
+C {sg13g2_pr/cap_cmim.sym} 2600 400 0 0 {name=CSN4 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 370 0 1 {name=lCSN4t lab=TOPN}
+C {lab_pin.sym} 2600 430 0 1 {name=lCSN4b lab=BOTN}
+C {sg13g2_pr/cap_cmim.sym} 2600 500 0 0 {name=CSN5 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 470 0 1 {name=lCSN5t lab=TOPN}
+C {lab_pin.sym} 2600 530 0 1 {name=lCSN5b lab=BOTN}
+C {sg13g2_pr/cap_cmim.sym} 2600 600 0 0 {name=CSN6 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 570 0 1 {name=lCSN6t lab=TOPN}
+C {lab_pin.sym} 2600 630 0 1 {name=lCSN6b lab=BOTN}
+C {sg13g2_pr/cap_cmim.sym} 2600 700 0 0 {name=CSN7 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 670 0 1 {name=lCSN7t lab=TOPN}
+C {lab_pin.sym} 2600 730 0 1 {name=lCSN7b lab=BOTN}
+T {Cs1 = 2.0 pF in seven 286 fF units, 10 kT/C budget} 2620 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 0 0 0 {name=MTNN l=0.3u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 -30 0 1 {name=l59 lab=VCM}
 C {lab_pin.sym} 2880 0 0 0 {name=l60 lab=TOPCM}
@@ -127,7 +151,3 @@ C {lab_pin.sym} 3220 230 0 1 {name=l71 lab=SUMN}
 C {lab_pin.sym} 3180 200 0 0 {name=l72 lab=TOPSUM_B}
 C {lab_pin.sym} 3220 170 0 1 {name=l73 lab=TOPN}
 C {lab_pin.sym} 3220 200 0 1 {name=l74 lab=VDDA}
-C {sg13g2_pr/cap_cpara.sym} 3500 100 0 0 {name=CTN model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 3500 70 0 1 {name=l75 lab=TOPN}
-C {lab_pin.sym} 3500 130 0 1 {name=l76 lab=VSS}
-T {top plate wiring and switch junctions} 3520 140 0 0 0.2 0.2 {}
