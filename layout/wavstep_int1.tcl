@@ -1,0 +1,236 @@
+# OTA1 SIZES
+# finger width and length in um, fingers; schematic W is finger width times fingers
+array set ota {
+    MPB {4 2 2}    MPN {4 2 2}    MPC {4 2 2}    MNB {4 1 1}    MNC {2 1 1}
+    M0 {4 1 13}    M1 {10 1 2}    M2 {10 1 2}    M1C {7 0.7 8}  M2C {7 0.7 8}
+    M3A {4 2 8}    M4A {4 2 8}    M3B {4 1 2}    M4B {4 1 2}
+    M5 {5 0.2 40}  M6 {5 0.2 40}  M7 {4 1 30}    M8 {4 1 30}
+    MCA {4 0.5 2}  MCB {4 0.5 2}  MCT {4 1 4}    MQD {4 1 2}    MQE {4 1 2}
+    SN {0.3 0.13 1} SP {0.6 0.13 1}
+}
+# input pair: ten two-finger cells a side, interdigitated
+set pair_cells 10
+set rz {1 4}
+set cc 22.5
+set cmfb_cap 8.1
+
+# DRAWING
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+proc pin {name layer x y} {
+    box values [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    label $name c $layer
+    port make
+}
+
+# via n joins metal n and n+1; metal pads first, so that the contact survives
+proc cut {n x y {w 0.2}} {
+    set m [expr {$n + 1}]
+    set e [expr {$w/2 + 0.06}]
+    rect metal$n [expr {$x-$e}] [expr {$y-$e}] [expr {$x+$e}] [expr {$y+$e}]
+    rect metal$m [expr {$x-$e}] [expr {$y-$e}] [expr {$x+$e}] [expr {$y+$e}]
+    set e [expr {$w/2}]
+    rect via$n [expr {$x-$e}] [expr {$y-$e}] [expr {$x+$e}] [expr {$y+$e}]
+}
+
+# via stack from metal lo to metal hi
+proc stack {x y lo hi} {
+    set size {1 0.3 2 0.3 3 0.4 4 0.4 5 0.8 6 2.0}
+    for {set n $lo} {$n < $hi} {incr n} {
+        cut $n $x $y [dict get $size $n]
+    }
+    if {$hi == 7} {rect metal7 [expr {$x-1.2}] [expr {$y-1.2}] [expr {$x+1.2}] [expr {$y+1.2}]}
+}
+
+proc dev {name gen x y args} {
+    set cell [magic::gencell_makecell sg13g2::$gen {*}$args]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent $x $y
+    identify $name
+}
+
+# Metal3 track: T(name) is its height for the row being drawn, S(net) collects its pieces
+proc track {name net y x1 x2} {
+    global T S
+    set T($name) $y
+    rect metal3 $x1 [expr {$y-0.25}] $x2 [expr {$y+0.25}]
+    lappend S($net) [list $y $x1 $x2]
+}
+
+proc strap {x y0 y1} {
+    rect metal2 [expr {$x-0.1}] $y0 [expr {$x+0.1}] $y1
+    cut 2 $x $y1
+}
+
+# MOS with gate contacts below; stripes alternate between the two nets, each
+# strapped up on Metal2 to its track, the gate strapped down to its track
+proc mos {name type x y w l nf gate nets} {
+    global T
+    dev $name sg13_lv_${type}mos $x $y w $w l $l nf $nf topc 0 botc 1 conn_gates 1
+    set p [expr {$l + 0.38}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$x + ($i - $nf/2.0)*$p}]
+        strap $xs $y $T([lindex $nets [expr {$i % 2}]])
+    }
+    set xg [expr {$x + (0.5 - $nf/2.0)*$p}]
+    strap $xg [expr {$y - $w/2.0 - 0.125}] $T($gate)
+}
+
+# Metal4 riser on a net: spans its track pieces that cross x and the extra
+# heights given, with a via on each piece
+proc riser {net x {extra {}}} {
+    global S
+    set ys $extra
+    foreach piece $S($net) {
+        lassign $piece y x1 x2
+        if {$x > $x1 + 0.3 && $x < $x2 - 0.3} {
+            lappend ys $y
+            cut 3 $x $y 0.3
+        }
+    }
+    set ys [lsort -real $ys]
+    rect metal4 [expr {$x-0.5}] [expr {[lindex $ys 0]-0.4}] [expr {$x+0.5}] [expr {[lindex $ys end]+0.4}]
+}
+
+proc tap {type x1 x2 y} {
+    rect ${type}sd $x1 [expr {$y-0.4}] $x2 [expr {$y+0.4}]
+    rect metal1 $x1 [expr {$y-0.25}] $x2 [expr {$y+0.25}]
+    rect ${type}sc [expr {$x1+0.2}] [expr {$y-0.2}] [expr {$x2-0.2}] [expr {$y+0.2}]
+}
+
+# SETUP
+cellname rename (UNNAMED) wavstep_int1
+load wavstep_int1
+
+# PLAN
+# rows from the bottom: NMOS gates, NMOS, NMOS drains, PMOS gates, PMOS, PMOS drains
+set gates_n {PHI2_B PDN NDN PHI1 PHI2 TOPCM TOPSUM RESET2}
+set gates_p {PHI2 PUPB NUPB PHI1_B PHI2_B TOPCM_B TOPSUM_B RESET2_B}
+set drains {VREF VCM BP BN BOTP BOTN IN TOPS TOPD SUM OUT}
+set y_gates_n 0.5
+set y_tap_n 9.3
+set y_n 13.0
+set y_drains_n 16.5
+set y_gates_p 28.5
+set y_tap_p 37.5
+set y_p 41.5
+set y_drains_p 45.5
+# cap array: 9 columns by 10 rows with dummies outside, unit pitch 26 by 23 um
+set px 26.0
+set py 23.0
+set xa 100.0
+set ya 66.0
+set mid 204.0
+set left 2.0
+set right [expr {2*$mid - $left}]
+# columns of the DAC units, thermometer order from the centre outwards
+set unit_of_column {6 4 2 1 3 5 7}
+# bottom plate tracks in each column channel
+set channel {OUTP OUTN BOTP BOTN BP BN}
+proc column_x {k} { expr {$::xa + ($k + 1)*$::px} }
+proc channel_x {k j} { expr {[column_x $k] + 9.48 + 1.6*$j} }
+proc mirror {x} { expr {2*$::mid - $x} }
+
+# SWITCH ROWS
+# one row of tracks; side pieces carry the P net on the left and the N net on the right
+proc tracks {row names y0 sides} {
+    global left right
+    upvar #0 $row R
+    set y $y0
+    foreach name $names {
+        set R($name) $y
+        if {[dict exists $sides $name]} {
+            lassign [dict get $sides $name] pnet nnet xend
+            track $name $pnet $y 20 $xend
+            track $name $nnet $y [mirror $xend] [mirror 20]
+        } elseif {$name ni {BP BN PUPB NUPB PDN NDN}} {
+            track $name $name $y $left $right
+        }
+        set y [expr {$y + 1.0}]
+    }
+}
+
+set sides {IN {INP INN 112} TOPS {TSP TSN 112} TOPD {TDP TDN 112} SUM {SUMP SUMN 112} OUT {OUTP OUTN 136.5}}
+tracks row_n $gates_n $y_gates_n {}
+tracks row_n [lreplace $drains 0 0 VREFN] $y_drains_n $sides
+tracks row_p $gates_p $y_gates_p {}
+tracks row_p [lreplace $drains 0 0 VREFP] $y_drains_p $sides
+set row_n(VREF) $row_n(VREFN)
+set row_p(VREF) $row_p(VREFP)
+proc use {row} { array set ::T [array get ::$row] }
+
+# sampler, top plate, reset and clear switches: P side on the left, mirrored for N
+set sampler(n) {
+    MIN  {5 0.3 4 PHI1   {IN BOT}}
+    MBN  {5 0.3 4 PHI2   {VCM BOT}}
+    MTNS {5 0.3 4 TOPCM  {VCM TOPS}}
+    MSNS {5 0.3 4 TOPSUM {SUM TOPS}}
+    MTND {5 0.3 4 TOPCM  {VCM TOPD}}
+    MSND {5 0.3 4 TOPSUM {SUM TOPD}}
+    MRN  {4 0.3 1 RESET2 {SUM OUT}}
+    MCN  {5 0.3 4 RESET2 {SUM VCM}}
+}
+set sampler(p) {
+    MIP  {5 0.3 8 PHI1_B   {IN BOT}}
+    MBP  {5 0.3 8 PHI2_B   {VCM BOT}}
+    MTPS {5 0.3 8 TOPCM_B  {VCM TOPS}}
+    MSPS {5 0.3 8 TOPSUM_B {SUM TOPS}}
+    MTPD {5 0.3 8 TOPCM_B  {VCM TOPD}}
+    MSPD {5 0.3 8 TOPSUM_B {SUM TOPD}}
+    MRP  {4 0.3 2 RESET2_B {SUM OUT}}
+    MCP  {5 0.3 8 RESET2_B {SUM VCM}}
+}
+foreach side {P N} {
+    foreach {type y} [list n $y_n p $y_p] {
+        use row_$type
+        set T(BOT) $T(BOT$side)
+        set x 28.0
+        foreach {name size} $sampler($type) {
+            lassign $size w l nf gate nets
+            if {$side eq "N"} {set xx [mirror $x]} else {set xx $x}
+            mos X${name}$side $type $xx $y $w $l $nf $gate $nets
+            set x [expr {$x + 8.0}]
+        }
+    }
+}
+
+# DAC unit switches under their column
+foreach k {0 1 2 3 4 5 6} {
+    set u [lindex $unit_of_column $k]
+    set xc [column_x $k]
+    foreach {type y} [list n $y_n p $y_p] {
+        use row_$type
+        foreach name {BP BN} net [list BP$u BN$u] {
+            track $name $net $T($name) [expr {$xc-7}] [expr {$xc+18.2}]
+        }
+        if {$type eq "p"} {set sel {PUPB NUPB}} else {set sel {PDN NDN}}
+        foreach name $sel {
+            track $name $name$u $T($name) [expr {$xc-7}] [expr {$xc+7}]
+            pin $name$u metal3 [expr {$xc-6}] $T($name)
+        }
+        if {$type eq "p"} {
+            mos XMRP$u p [expr {$xc-5.4}] $y 4 0.13 1 PUPB {VREF BP}
+            mos XMCPP$u p [expr {$xc-1.8}] $y 2 0.3 1 PHI2 {VCM BP}
+            mos XMRN$u p [expr {$xc+1.8}] $y 4 0.13 1 NUPB {VREF BN}
+            mos XMCPN$u p [expr {$xc+5.4}] $y 2 0.3 1 PHI2 {VCM BN}
+        } else {
+            mos XMFP$u n [expr {$xc-5.4}] $y 2 0.13 1 PDN {VREF BP}
+            mos XMCNP$u n [expr {$xc-1.8}] $y 1 0.3 1 PHI2_B {VCM BP}
+            mos XMFN$u n [expr {$xc+1.8}] $y 2 0.13 1 NDN {VREF BN}
+            mos XMCNN$u n [expr {$xc+5.4}] $y 1 0.3 1 PHI2_B {VCM BN}
+        }
+    }
+}
+
+# wells and ties
+tap p $left $right $y_tap_n
+rect nwell $left [expr {$y_tap_p-0.8}] $right [expr {$y_p+3.4}]
+tap n [expr {$left+0.4}] [expr {$right-0.4}] $y_tap_p
+
+# OUTPUT
+file mkdir build/layout
+gds write build/layout/wavstep_int1.gds
+quit -noprompt
