@@ -230,6 +230,121 @@ tap p $left $right $y_tap_n
 rect nwell $left [expr {$y_tap_p-0.8}] $right [expr {$y_p+3.4}]
 tap n [expr {$left+0.4}] [expr {$right-0.4}] $y_tap_p
 
+# CAPACITOR ARRAY
+# rows from the bottom: Ci Ci Cs D D Cs Ci Ci, P and N alternate along a row and swap
+# from column to column, so that each group of a side has its centroid on the centre column
+set unit [magic::gencell_makecell sg13g2::cap_cmim w 13.76 l 13.76]
+set kinds {SUM SUM TS TD TD TS SUM SUM}
+set spine_x {SUM 80.0 TS 85.0 TD 90.0}
+proc unit_xy {c r} { list [expr {$::xa + $c*$::px}] [expr {$::ya + $r*$::py}] }
+proc place_unit {name c r} {
+    lassign [unit_xy $c $r] x y
+    box values 0 0 0 0
+    getcell $::unit child 0 0 parent $x $y
+    identify $name
+}
+foreach rr {0 1 2 3 4 5 6 7} {
+    set kind [lindex $kinds $rr]
+    set r [expr {$rr + 1}]
+    foreach k {0 1 2 3 4 5 6} {
+        set u [lindex $unit_of_column $k]
+        set side [expr {(($k % 2) == 0) == ($rr in {1 4 5 6}) ? "P" : "N"}]
+        lassign [unit_xy [expr {$k + 1}] $r] x y
+        place_unit XC${kind}${side}_${k}_$rr [expr {$k + 1}] $r
+        # top plate stub to the row track, P above, N below
+        if {$side eq "P"} {
+            rect metal6 [expr {$x-1.5}] [expr {$y+6}] [expr {$x+1.5}] [expr {$y+10.48}]
+        } else {
+            rect metal6 [expr {$x-1.5}] [expr {$y-6}] [expr {$x+1.5}] [expr {$y-10.68}]
+        }
+        # bottom plate stub to its column track
+        switch $kind {
+            SUM {set bottom OUT$side}
+            TS {set bottom BOT$side}
+            TD {set bottom B$side$u}
+        }
+        set j [lsearch $channel [expr {$kind eq "TD" ? "B$side" : $bottom}]]
+        set xt [channel_x $k $j]
+        rect metal5 [expr {$x+7}] [expr {$y-1}] [expr {$xt+0.5}] [expr {$y+1}]
+        cut 4 $xt $y 0.4
+        lappend column($k,$j) $y
+    }
+    # row tracks on TopMetal1 to the spines, P to the left and N to the right
+    lassign [unit_xy 0 $r] x0 y
+    set xs [dict get $spine_x $kind]
+    rect metal6 [expr {$xs-1.1}] [expr {$y+8.48}] [expr {[column_x 6]+1.5}] [expr {$y+10.48}]
+    cut 6 $xs [expr {$y+9.48}] 2.0
+    lappend spine($kind,P) [expr {$y+9.48}]
+    rect metal6 [expr {[column_x 0]-1.5}] [expr {$y-10.68}] [expr {[mirror $xs]+1.1}] [expr {$y-8.68}]
+    cut 6 [mirror $xs] [expr {$y-9.68}] 2.0
+    lappend spine($kind,N) [expr {$y-9.68}]
+}
+
+# DUMMIES
+# a ring of units with both plates on VSS, so that LVS drops them
+foreach c {0 1 2 3 4 5 6 7 8} {
+    foreach r {0 1 2 3 4 5 6 7 8 9} {
+        if {$c ni {0 8} && $r ni {0 9}} continue
+        lassign [unit_xy $c $r] x y
+        place_unit XDUMMY_${c}_$r $c $r
+        set d [expr {$c == 8 ? 1 : -1}]
+        rect metal5 [expr {$x+$d*7}] [expr {$y-1.5}] [expr {$x+$d*11}] [expr {$y+1.5}]
+        rect metal6 [expr {$x+$d*6}] [expr {$y-1.2}] [expr {$x+$d*11}] [expr {$y+1.2}]
+        rect via5 [expr {$x+$d*9.8}] [expr {$y-0.4}] [expr {$x+$d*9}] [expr {$y+0.4}]
+    }
+}
+lassign [unit_xy 0 0] x0 y0
+lassign [unit_xy 8 9] x1 y1
+foreach y [list $y0 $y1] { rect metal5 $x0 [expr {$y-1}] $x1 [expr {$y+1}] }
+foreach x [list $x0 $x1] { rect metal5 [expr {$x-1}] $y0 [expr {$x+1}] $y1 }
+
+# BOTTOM PLATE COLUMNS
+foreach k {0 1 2 3 4 5 6} {
+    set u [lindex $unit_of_column $k]
+    foreach j {0 1 2 3 4 5} {
+        set net [lindex $channel $j]
+        if {$net in {BP BN}} {set net $net$u}
+        riser $net [channel_x $k $j] $column($k,$j)
+    }
+}
+
+# TOP PLATE SPINES
+# TopMetal2, down to the switch rows through via stacks
+foreach kind {SUM TS TD} {
+    foreach side {P N} {
+        set xs [dict get $spine_x $kind]
+        if {$side eq "N"} {set xs [mirror $xs]}
+        set ys $spine($kind,$side)
+        foreach piece $S($kind$side) {
+            set y [lindex $piece 0]
+            stack $xs $y 3 7
+            lappend ys $y
+        }
+        set ys [lsort -real $ys]
+        rect metal7 [expr {$xs-1.5}] [expr {[lindex $ys 0]-1.2}] [expr {$xs+1.5}] [expr {[lindex $ys end]+1.2}]
+    }
+}
+
+# SUPPLIES AND SHARED NETS
+stack 4 $y_tap_n 1 4
+stack 6 $y_tap_p 1 4
+rect metal4 3.5 $y_tap_n 4.5 $y0
+cut 4 4 $y0 0.4
+rect metal5 3.6 [expr {$y0-1}] $x0 [expr {$y0+1}]
+rect metal4 5.5 $y_tap_p 6.5 [expr {$y_tap_p+20}]
+pin VSS metal4 4 [expr {$y_tap_n+2}]
+pin VDDA metal4 6 [expr {$y_tap_p+2}]
+riser VCM 8
+riser PHI2 10
+riser PHI2_B 12
+riser INP 22
+riser INN [mirror 22]
+foreach net {VCM PHI2 PHI2_B PHI1 PHI1_B TOPCM TOPCM_B TOPSUM TOPSUM_B RESET2 RESET2_B VREFP VREFN} {
+    pin $net metal3 14 [lindex $S($net) 0 0]
+}
+pin INP metal3 24 [lindex $S(INP) 0 0]
+pin INN metal3 [mirror 24] [lindex $S(INN) 0 0]
+
 # OUTPUT
 file mkdir build/layout
 gds write build/layout/wavstep_int1.gds
