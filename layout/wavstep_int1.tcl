@@ -66,17 +66,38 @@ proc strap {x y0 y1} {
 }
 
 # MOS with gate contacts below; stripes alternate between the two nets, each
-# strapped up on Metal2 to its track, the gate strapped down to its track
+# strapped up on Metal2 to its track, the gate strapped down to its track.
+# The generator's Metal2 gate bar for long fingers crowds the stripes, and its
+# gate contact on a 0.3 um finger crowds the stripe contacts, so gates leave
+# through Metal1 and the narrowest fingers get their own poly contact.
 proc mos {name type x y w l nf gate nets} {
     global T
-    dev $name sg13_lv_${type}mos $x $y w $w l $l nf $nf topc 0 botc 1 conn_gates 1
     set p [expr {$l + 0.38}]
+    set xg [expr {$x + (0.5 - $nf/2.0)*$p}]
+    if {$w < 0.5} {
+        dev $name sg13_lv_${type}mos $x $y w $w l $l nf $nf topc 0 botc 0 conn_gates 0
+        set yc [expr {$y - $w/2.0 - 0.6}]
+        rect poly [expr {$xg-$l/2}] [expr {$y-$w/2.0}] [expr {$xg+$l/2}] $yc
+        rect poly [expr {$xg-0.18}] [expr {$yc-0.18}] [expr {$xg+0.18}] [expr {$yc+0.18}]
+        rect metal1 [expr {$xg-0.15}] [expr {$yc-0.55}] [expr {$xg+0.15}] [expr {$yc+0.13}]
+        rect polycont [expr {$xg-0.08}] [expr {$yc-0.08}] [expr {$xg+0.08}] [expr {$yc+0.08}]
+        set yv [expr {$yc - 0.35}]
+        for {set i 0} {$i <= $nf} {incr i} {
+            set xs [expr {$x + ($i - $nf/2.0)*$p}]
+            rect metal1 [expr {$xs-0.15}] [expr {$y-0.1}] [expr {$xs+0.15}] [expr {$y+$w/2.0+0.35}]
+        }
+    } else {
+        dev $name sg13_lv_${type}mos $x $y w $w l $l nf $nf topc 0 botc 1 conn_gates 1 viagate 0
+        set yc [expr {$y - $w/2.0 - 0.125}]
+        set yv [expr {$yc - 0.5}]
+        rect metal1 [expr {$xg-0.15}] [expr {$yv-0.2}] [expr {$xg+0.15}] $yc
+    }
     for {set i 0} {$i <= $nf} {incr i} {
         set xs [expr {$x + ($i - $nf/2.0)*$p}]
         strap $xs $y $T([lindex $nets [expr {$i % 2}]])
     }
-    set xg [expr {$x + (0.5 - $nf/2.0)*$p}]
-    strap $xg [expr {$y - $w/2.0 - 0.125}] $T($gate)
+    cut 1 $xg $yv
+    strap $xg $yv $T(g:$gate)
 }
 
 # Metal4 riser on a net: spans its track pieces that cross x and the extra
@@ -111,7 +132,7 @@ set gates_n {PHI2_B PDN NDN PHI1 PHI2 TOPCM TOPSUM RESET2}
 set gates_p {PHI2 PUPB NUPB PHI1_B PHI2_B TOPCM_B TOPSUM_B RESET2_B}
 set drains {VREF VCM BP BN BOTP BOTN IN TOPS TOPD SUM OUT}
 set y_gates_n 0.5
-set y_tap_n 9.3
+set y_tap_n 8.9
 set y_n 13.0
 set y_drains_n 16.5
 set y_gates_p 28.5
@@ -136,12 +157,12 @@ proc mirror {x} { expr {2*$::mid - $x} }
 
 # SWITCH ROWS
 # one row of tracks; side pieces carry the P net on the left and the N net on the right
-proc tracks {row names y0 sides} {
+proc tracks {row names y0 sides {key ""}} {
     global left right
     upvar #0 $row R
     set y $y0
     foreach name $names {
-        set R($name) $y
+        set R($key$name) $y
         if {[dict exists $sides $name]} {
             lassign [dict get $sides $name] pnet nnet xend
             track $name $pnet $y 20 $xend
@@ -154,9 +175,9 @@ proc tracks {row names y0 sides} {
 }
 
 set sides {IN {INP INN 112} TOPS {TSP TSN 112} TOPD {TDP TDN 112} SUM {SUMP SUMN 112} OUT {OUTP OUTN 136.5}}
-tracks row_n $gates_n $y_gates_n {}
+tracks row_n $gates_n $y_gates_n {} g:
 tracks row_n [lreplace $drains 0 0 VREFN] $y_drains_n $sides
-tracks row_p $gates_p $y_gates_p {}
+tracks row_p $gates_p $y_gates_p {} g:
 tracks row_p [lreplace $drains 0 0 VREFP] $y_drains_p $sides
 set row_n(VREF) $row_n(VREFN)
 set row_p(VREF) $row_p(VREFP)
@@ -208,8 +229,8 @@ foreach k {0 1 2 3 4 5 6} {
         }
         if {$type eq "p"} {set sel {PUPB NUPB}} else {set sel {PDN NDN}}
         foreach name $sel {
-            track $name $name$u $T($name) [expr {$xc-7}] [expr {$xc+7}]
-            pin $name$u metal3 [expr {$xc-6}] $T($name)
+            track $name $name$u $T(g:$name) [expr {$xc-7}] [expr {$xc+7}]
+            pin $name$u metal3 [expr {$xc-6}] $T(g:$name)
         }
         if {$type eq "p"} {
             mos XMRP$u p [expr {$xc-5.4}] $y 4 0.13 1 PUPB {VREF BP}
@@ -298,6 +319,134 @@ lassign [unit_xy 8 9] x1 y1
 foreach y [list $y0 $y1] { rect metal5 $x0 [expr {$y-1}] $x1 [expr {$y+1}] }
 foreach x [list $x0 $x1] { rect metal5 [expr {$x-1}] $y0 [expr {$x+1}] $y1 }
 
+# OTA1
+# rows above the array as in the switch rows; device bottoms aligned, a cursor sets x
+set y_ota 290.5
+set ota_gates_n {SUMP SUMN VCASC VBN VC VCM PHI1 PHI2 VSS ZP ZN}
+set ota_drains_n {XP XN TAIL O1P O1N VCASC VBN OUTP OUTN VSS VQ VQB CT RAP RBP RAN RBN VCM VC}
+set ota_gates_p {IBIAS VQ VQB O1P O1N PHI1_B PHI2_B}
+set ota_drains_p {IBIAS VDDA VBN VCASC O1P O1N OUTP OUTN VQ VQB RAP RBP RAN RBN VCM VC}
+proc ota_tracks {row names y {key ""}} {
+    global left right
+    upvar #0 $row R
+    foreach name $names {
+        set R($key$name) $y
+        track $name $name $y $left $right
+        set y [expr {$y + 1.0}]
+    }
+    return $y
+}
+set y [ota_tracks ota_n $ota_gates_n $y_ota g:]
+set y_tap_on [expr {$y + 1.3}]
+set y_bot_on [expr {$y + 3.0}]
+set y [ota_tracks ota_n $ota_drains_n [expr {$y_bot_on + 11.5}]]
+set y [ota_tracks ota_p $ota_gates_p [expr {$y + 1.0}] g:]
+set y_tap_op [expr {$y + 1.5}]
+set y_bot_op [expr {$y + 3.5}]
+set y [ota_tracks ota_p $ota_drains_p [expr {$y_bot_op + 7.0}]]
+set y_caps [expr {$y + 17.0}]
+tap p $left $right $y_tap_on
+rect nwell $left [expr {$y_tap_op-0.8}] $right [expr {$y_bot_op+5.6}]
+tap n [expr {$left+0.4}] [expr {$right-0.4}] $y_tap_op
+
+proc ota_mos {name type gate nets} {
+    global ota cursor y_bot_on y_bot_op
+    lassign $ota($name) w l nf
+    set width [expr {$nf*($l + 0.38) + 0.6}]
+    set x [expr {$cursor + $width/2}]
+    set y [expr {($type eq "n" ? $y_bot_on : $y_bot_op) + $w/2.0}]
+    mos X$name $type $x $y $w $l $nf $gate $nets
+    set cursor [expr {$cursor + $width + 1.2}]
+}
+
+use ota_n
+# input pair: M1 M2 M2 M1 repeated, one dummy at each end
+set cursor 70.0
+set ota(MDL) $ota(M1)
+set ota(MDR) $ota(M1)
+ota_mos MDL n VSS {VSS VSS}
+for {set i 0} {$i < 2*$pair_cells} {incr i} {
+    set side [expr {($i % 4) in {0 3} ? 1 : 2}]
+    set ota(M${side}_$i) $ota(M1)
+    if {$side == 1} {
+        ota_mos M1_$i n SUMN {XP TAIL}
+    } else {
+        ota_mos M2_$i n SUMP {XN TAIL}
+    }
+}
+ota_mos MDR n VSS {VSS VSS}
+set cursor [expr {$cursor + 2}]
+ota_mos M1C n VCASC {O1P XP}
+ota_mos M2C n VCASC {O1N XN}
+ota_mos M0 n VBN {TAIL VSS}
+ota_mos MNC n VCASC {VCASC TAIL}
+ota_mos MNB n VBN {VBN VSS}
+ota_mos M7 n VBN {OUTP VSS}
+ota_mos M8 n VBN {OUTN VSS}
+ota_mos MCA n VC {VQ CT}
+ota_mos MCB n VCM {VQB CT}
+ota_mos MCT n VBN {CT VSS}
+# nulling resistors, R1 up to O1, R2 down to Z
+foreach name {RZP RZN} o {O1P O1N} z {ZP ZN} {
+    set x [expr {$cursor + 2.0}]
+    set y [expr {$y_bot_on + 3.6}]
+    dev X$name rppd $x $y w [lindex $rz 0] l [lindex $rz 1] bar 0
+    strap $x [expr {$y+2.28}] $T($o)
+    strap $x [expr {$y-2.28}] $T(g:$z)
+    set cursor [expr {$cursor + 4.5}]
+}
+foreach {name gate a b} {S1AN PHI1 RAP VCM S1BN PHI1 RBP VCM S1CN PHI1 RAN VCM S1DN PHI1 RBN VCM
+                        S2AN PHI2 RAP OUTP S2BN PHI2 RBP VC S2CN PHI2 RAN OUTN S2DN PHI2 RBN VC} {
+    set ota($name) $ota(SN)
+    ota_mos $name n $gate [list $a $b]
+}
+
+use ota_p
+set cursor 70.0
+ota_mos MPB p IBIAS {IBIAS VDDA}
+ota_mos MPN p IBIAS {VBN VDDA}
+ota_mos MPC p IBIAS {VCASC VDDA}
+ota_mos M3A p IBIAS {O1P VDDA}
+ota_mos M4A p IBIAS {O1N VDDA}
+ota_mos M3B p VQ {O1P VDDA}
+ota_mos M4B p VQ {O1N VDDA}
+ota_mos M5 p O1P {OUTP VDDA}
+ota_mos M6 p O1N {OUTN VDDA}
+ota_mos MQD p VQ {VQ VDDA}
+ota_mos MQE p VQB {VQB VDDA}
+foreach {name gate a b} {S1AP PHI1_B RAP VCM S1BP PHI1_B RBP VCM S1CP PHI1_B RAN VCM S1DP PHI1_B RBN VCM
+                        S2AP PHI2_B RAP OUTP S2BP PHI2_B RBP VC S2CP PHI2_B RAN OUTN S2DP PHI2_B RBN VC} {
+    set ota($name) $ota(SP)
+    ota_mos $name p $gate [list $a $b]
+}
+
+# compensation and CMFB capacitors: top plate through TopVia1 to a Metal5 island, both plates down on Metal4
+foreach {name size x top bottom} [list CCP $cc 95 ZP OUTP CCN $cc 122 ZN OUTN \
+        CSP $cmfb_cap 143 OUTP VC CSN $cmfb_cap 153 OUTN VC CRP $cmfb_cap 170 RAP RBP CRN $cmfb_cap 180 RAN RBN] {
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent $x $y_caps
+    identify X$name
+    set a [expr {$size > 10 ? 5.0 : 2.0}]
+    set edge [expr {$y_caps - $size/2.0 - 0.6}]
+    rect metal5 [expr {$x-$a-0.6}] [expr {$edge-2.2}] [expr {$x-$a+0.6}] $edge
+    cut 4 [expr {$x-$a}] [expr {$edge-1.6}] 0.4
+    riser $bottom [expr {$x-$a}] [expr {$edge-1.6}]
+    rect metal6 [expr {$x+$a-0.9}] [expr {$edge+1.2}] [expr {$x+$a+0.9}] [expr {$edge-2.6}]
+    rect metal5 [expr {$x+$a-0.6}] [expr {$edge-1.0}] [expr {$x+$a+0.6}] [expr {$edge-2.6}]
+    rect via5 [expr {$x+$a-0.4}] [expr {$edge-1.2}] [expr {$x+$a+0.4}] [expr {$edge-2.0}]
+    cut 4 [expr {$x+$a}] [expr {$edge-1.6}] 0.4
+    riser $top [expr {$x+$a}] [expr {$edge-1.6}]
+}
+
+# shared nets of the two OTA rows
+set x 24.0
+foreach net {VBN VCASC O1P O1N OUTP OUTN VQ VQB RAP RBP RAN RBN VC IBIAS} {
+    riser $net $x
+    set x [expr {$x + 2.0}]
+}
+foreach net {IBIAS OUTP OUTN} { pin $net metal3 64 [lindex $S($net) end 0] }
+
 # BOTTOM PLATE COLUMNS
 foreach k {0 1 2 3 4 5 6} {
     set u [lindex $unit_of_column $k]
@@ -326,17 +475,19 @@ foreach kind {SUM TS TD} {
 }
 
 # SUPPLIES AND SHARED NETS
-stack 4 $y_tap_n 1 4
-stack 6 $y_tap_p 1 4
-rect metal4 3.5 $y_tap_n 4.5 $y0
+foreach y [list $y_tap_n $y_tap_on] { stack 4 $y 1 4 }
+foreach y [list $y_tap_p $y_tap_op] { stack 6 $y 1 4 }
 cut 4 4 $y0 0.4
 rect metal5 3.6 [expr {$y0-1}] $x0 [expr {$y0+1}]
-rect metal4 5.5 $y_tap_p 6.5 [expr {$y_tap_p+20}]
+riser VSS 4 [list $y_tap_n $y0 $y_tap_on]
+riser VDDA 6 [list $y_tap_p $y_tap_op]
 pin VSS metal4 4 [expr {$y_tap_n+2}]
 pin VDDA metal4 6 [expr {$y_tap_p+2}]
 riser VCM 8
 riser PHI2 10
 riser PHI2_B 12
+riser PHI1 16
+riser PHI1_B 18
 riser INP 22
 riser INN [mirror 22]
 foreach net {VCM PHI2 PHI2_B PHI1 PHI1_B TOPCM TOPCM_B TOPSUM TOPSUM_B RESET2 RESET2_B VREFP VREFN} {

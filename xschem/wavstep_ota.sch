@@ -286,32 +286,3 @@ C {lab_pin.sym} -480 1530 0 1 {name=l170 lab=VQB}
 C {lab_pin.sym} -520 1500 0 0 {name=l171 lab=VQB}
 C {lab_pin.sym} -480 1500 0 1 {name=l172 lab=VDDA}
 T {matches the drain voltage of MCB to MCA, else DIBL offsets the output common mode} -460 1540 0 0 0.2 0.2 {}
-T {WIRE LOADS} -540 1590 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} -500 1700 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -500 1670 0 1 {name=l173 lab=O1P}
-C {lab_pin.sym} -500 1730 0 1 {name=l174 lab=VSS}
-T {wire estimate} -460 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -80 1700 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -80 1670 0 1 {name=l175 lab=O1N}
-C {lab_pin.sym} -80 1730 0 1 {name=l176 lab=VSS}
-T {wire estimate} -40 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 340 1700 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 340 1670 0 1 {name=l177 lab=OUTP}
-C {lab_pin.sym} 340 1730 0 1 {name=l178 lab=VSS}
-T {wire estimate, output bus} 380 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 760 1700 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 760 1670 0 1 {name=l179 lab=OUTN}
-C {lab_pin.sym} 760 1730 0 1 {name=l180 lab=VSS}
-T {wire estimate, output bus} 800 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1180 1700 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1180 1670 0 1 {name=l181 lab=TAIL}
-C {lab_pin.sym} 1180 1730 0 1 {name=l182 lab=VSS}
-T {wire estimate} 1220 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1700 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 1670 0 1 {name=l183 lab=VC}
-C {lab_pin.sym} 1600 1730 0 1 {name=l184 lab=VSS}
-T {wire estimate} 1640 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -500 1900 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -500 1870 0 1 {name=l185 lab=VQ}
-C {lab_pin.sym} -500 1930 0 1 {name=l186 lab=VSS}
-T {wire estimate} -460 1940 0 0 0.2 0.2 {}
