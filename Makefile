@@ -9,7 +9,7 @@ RTL := $(wildcard rtl/*.sv)
 PYTHON ?= python3
 CONFIG := signoff/wavstep.toml
 
-.PHONY: all deps netlists rtl convert test signoff clean
+.PHONY: all deps netlists rtl layout convert test signoff clean
 
 all: deps netlists rtl
 
@@ -28,6 +28,18 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) -N $(@F) $<
+	@test -s $@
+
+# LAYOUT
+# Magic draws the first integrator in batch; a KLayout pass adds the layer that Magic leaves out of rppd.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/wavstep_int1.gds
+
+build/layout/wavstep_int1.gds: layout/wavstep_int1.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wavstep_int1.tcl > build/layout/magic.log 2>&1
+	klayout -zz -r layout/extblock.py -rd gds=$@
 	@test -s $@
 
 # LOGIC

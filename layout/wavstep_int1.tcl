@@ -100,14 +100,14 @@ proc mos {name type x y w l nf gate nets} {
     strap $xg $yv $T(g:$gate)
 }
 
-# Metal4 riser on a net: spans its track pieces that cross x and the extra
-# heights given, with a via on each piece
-proc riser {net x {extra {}}} {
+# Metal4 riser on a net: spans its track pieces that cross x above the floor,
+# and the extra heights given, with a via on each piece
+proc riser {net x {extra {}} {floor -1}} {
     global S
     set ys $extra
     foreach piece $S($net) {
         lassign $piece y x1 x2
-        if {$x > $x1 + 0.3 && $x < $x2 - 0.3} {
+        if {$x > $x1 + 0.3 && $x < $x2 - 0.3 && $y > $floor} {
             lappend ys $y
             cut 3 $x $y 0.3
         }
@@ -431,18 +431,18 @@ foreach {name size x top bottom} [list CCP $cc 95 ZP OUTP CCN $cc 122 ZN OUTN \
     set edge [expr {$y_caps - $size/2.0 - 0.6}]
     rect metal5 [expr {$x-$a-0.6}] [expr {$edge-2.2}] [expr {$x-$a+0.6}] $edge
     cut 4 [expr {$x-$a}] [expr {$edge-1.6}] 0.4
-    riser $bottom [expr {$x-$a}] [expr {$edge-1.6}]
+    riser $bottom [expr {$x-$a}] [expr {$edge-1.6}] $y_ota
     rect metal6 [expr {$x+$a-0.9}] [expr {$edge+1.2}] [expr {$x+$a+0.9}] [expr {$edge-2.6}]
     rect metal5 [expr {$x+$a-0.6}] [expr {$edge-1.0}] [expr {$x+$a+0.6}] [expr {$edge-2.6}]
     rect via5 [expr {$x+$a-0.4}] [expr {$edge-1.2}] [expr {$x+$a+0.4}] [expr {$edge-2.0}]
     cut 4 [expr {$x+$a}] [expr {$edge-1.6}] 0.4
-    riser $top [expr {$x+$a}] [expr {$edge-1.6}]
+    riser $top [expr {$x+$a}] [expr {$edge-1.6}] $y_ota
 }
 
 # shared nets of the two OTA rows
 set x 24.0
 foreach net {VBN VCASC O1P O1N OUTP OUTN VQ VQB RAP RBP RAN RBN VC IBIAS} {
-    riser $net $x
+    riser $net $x {} $y_ota
     set x [expr {$x + 2.0}]
 }
 foreach net {IBIAS OUTP OUTN} { pin $net metal3 64 [lindex $S($net) end 0] }

@@ -95,6 +95,7 @@ C {lab_pin.sym} 2020 600 0 1 {name=l214 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 2300 400 0 0 {name=CUN1 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 370 0 1 {name=l215 lab=TOPN}
 C {lab_pin.sym} 2300 430 0 1 {name=l216 lab=BN1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MRP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 30 0 1 {name=l219 lab=VREFP}
 C {lab_pin.sym} 2780 0 0 0 {name=l220 lab=PUPB2}
 C {lab_pin.sym} 2820 -30 0 1 {name=l221 lab=BP2}
@@ -117,6 +118,7 @@ C {lab_pin.sym} 3420 200 0 1 {name=l234 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 3700 0 0 0 {name=CUP2 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
 C {lab_pin.sym} 3700 -30 0 1 {name=l235 lab=TOPP}
 C {lab_pin.sym} 3700 30 0 1 {name=l236 lab=BP2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 400 0 0 {name=MRN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 430 0 1 {name=l239 lab=VREFP}
 C {lab_pin.sym} 2780 400 0 0 {name=l240 lab=NUPB2}
 C {lab_pin.sym} 2820 370 0 1 {name=l241 lab=BN2}
@@ -139,6 +141,7 @@ C {lab_pin.sym} 3420 600 0 1 {name=l254 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 3700 400 0 0 {name=CUN2 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
 C {lab_pin.sym} 3700 370 0 1 {name=l255 lab=TOPN}
 C {lab_pin.sym} 3700 430 0 1 {name=l256 lab=BN2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 0 0 0 {name=MRP3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 30 0 1 {name=l259 lab=VREFP}
 C {lab_pin.sym} 4180 0 0 0 {name=l260 lab=PUPB3}
 C {lab_pin.sym} 4220 -30 0 1 {name=l261 lab=BP3}
@@ -161,6 +164,7 @@ C {lab_pin.sym} 4820 200 0 1 {name=l274 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 5100 0 0 0 {name=CUP3 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
 C {lab_pin.sym} 5100 -30 0 1 {name=l275 lab=TOPP}
 C {lab_pin.sym} 5100 30 0 1 {name=l276 lab=BP3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 400 0 0 {name=MRN3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 430 0 1 {name=l279 lab=VREFP}
 C {lab_pin.sym} 4180 400 0 0 {name=l280 lab=NUPB3}
 C {lab_pin.sym} 4220 370 0 1 {name=l281 lab=BN3}
@@ -183,6 +187,7 @@ C {lab_pin.sym} 4820 600 0 1 {name=l294 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 5100 400 0 0 {name=CUN3 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
 C {lab_pin.sym} 5100 370 0 1 {name=l295 lab=TOPN}
 C {lab_pin.sym} 5100 430 0 1 {name=l296 lab=BN3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 0 0 0 {name=MRP4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 30 0 1 {name=l299 lab=VREFP}
 C {lab_pin.sym} 5580 0 0 0 {name=l300 lab=PUPB4}
 C {lab_pin.sym} 5620 -30 0 1 {name=l301 lab=BP4}
@@ -205,6 +210,7 @@ C {lab_pin.sym} 6220 200 0 1 {name=l314 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 6500 0 0 0 {name=CUP4 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
 C {lab_pin.sym} 6500 -30 0 1 {name=l315 lab=TOPP}
 C {lab_pin.sym} 6500 30 0 1 {name=l316 lab=BP4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 400 0 0 {name=MRN4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 430 0 1 {name=l319 lab=VREFP}
 C {lab_pin.sym} 5580 400 0 0 {name=l320 lab=NUPB4}
 C {lab_pin.sym} 5620 370 0 1 {name=l321 lab=BN4}
@@ -227,6 +233,7 @@ C {lab_pin.sym} 6220 600 0 1 {name=l334 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 6500 400 0 0 {name=CUN4 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
 C {lab_pin.sym} 6500 370 0 1 {name=l335 lab=TOPN}
 C {lab_pin.sym} 6500 430 0 1 {name=l336 lab=BN4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 0 0 0 {name=MRP5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7020 30 0 1 {name=l339 lab=VREFP}
 C {lab_pin.sym} 6980 0 0 0 {name=l340 lab=PUPB5}
 C {lab_pin.sym} 7020 -30 0 1 {name=l341 lab=BP5}
@@ -249,6 +256,7 @@ C {lab_pin.sym} 7620 200 0 1 {name=l354 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 7900 0 0 0 {name=CUP5 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
 C {lab_pin.sym} 7900 -30 0 1 {name=l355 lab=TOPP}
 C {lab_pin.sym} 7900 30 0 1 {name=l356 lab=BP5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7000 400 0 0 {name=MRN5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7020 430 0 1 {name=l359 lab=VREFP}
 C {lab_pin.sym} 6980 400 0 0 {name=l360 lab=NUPB5}
 C {lab_pin.sym} 7020 370 0 1 {name=l361 lab=BN5}
@@ -271,6 +279,7 @@ C {lab_pin.sym} 7620 600 0 1 {name=l374 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 7900 400 0 0 {name=CUN5 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
 C {lab_pin.sym} 7900 370 0 1 {name=l375 lab=TOPN}
 C {lab_pin.sym} 7900 430 0 1 {name=l376 lab=BN5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8400 0 0 0 {name=MRP6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8420 30 0 1 {name=l379 lab=VREFP}
 C {lab_pin.sym} 8380 0 0 0 {name=l380 lab=PUPB6}
 C {lab_pin.sym} 8420 -30 0 1 {name=l381 lab=BP6}
@@ -293,6 +302,7 @@ C {lab_pin.sym} 9020 200 0 1 {name=l394 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 9300 0 0 0 {name=CUP6 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
 C {lab_pin.sym} 9300 -30 0 1 {name=l395 lab=TOPP}
 C {lab_pin.sym} 9300 30 0 1 {name=l396 lab=BP6}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8400 400 0 0 {name=MRN6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8420 430 0 1 {name=l399 lab=VREFP}
 C {lab_pin.sym} 8380 400 0 0 {name=l400 lab=NUPB6}
 C {lab_pin.sym} 8420 370 0 1 {name=l401 lab=BN6}
@@ -315,6 +325,7 @@ C {lab_pin.sym} 9020 600 0 1 {name=l414 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 9300 400 0 0 {name=CUN6 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
 C {lab_pin.sym} 9300 370 0 1 {name=l415 lab=TOPN}
 C {lab_pin.sym} 9300 430 0 1 {name=l416 lab=BN6}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9800 0 0 0 {name=MRP7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 9820 30 0 1 {name=l419 lab=VREFP}
 C {lab_pin.sym} 9780 0 0 0 {name=l420 lab=PUPB7}
 C {lab_pin.sym} 9820 -30 0 1 {name=l421 lab=BP7}
@@ -337,6 +348,7 @@ C {lab_pin.sym} 10420 200 0 1 {name=l434 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 10700 0 0 0 {name=CUP7 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
 C {lab_pin.sym} 10700 -30 0 1 {name=l435 lab=TOPP}
 C {lab_pin.sym} 10700 30 0 1 {name=l436 lab=BP7}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9800 400 0 0 {name=MRN7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 9820 430 0 1 {name=l439 lab=VREFP}
 C {lab_pin.sym} 9780 400 0 0 {name=l440 lab=NUPB7}
 C {lab_pin.sym} 9820 370 0 1 {name=l441 lab=BN7}
@@ -359,6 +371,7 @@ C {lab_pin.sym} 10420 600 0 1 {name=l454 lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 10700 400 0 0 {name=CUN7 model=cap_cmim w=13.76u l=13.76u m=1 spiceprefix=X}
 C {lab_pin.sym} 10700 370 0 1 {name=l455 lab=TOPN}
 C {lab_pin.sym} 10700 430 0 1 {name=l456 lab=BN7}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11000 0 0 0 {name=MTNP l=0.3u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 11020 -30 0 1 {name=l459 lab=VCM}
 C {lab_pin.sym} 10980 0 0 0 {name=l460 lab=TOPCM}
 C {lab_pin.sym} 11020 30 0 1 {name=l461 lab=TOPP}
