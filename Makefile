@@ -9,7 +9,7 @@ RTL := $(wildcard rtl/*.sv)
 PYTHON ?= python3
 CONFIG := signoff/wavstep.toml
 
-.PHONY: all deps netlists rtl layout convert test signoff clean
+.PHONY: all deps netlists rtl layout picture convert test signoff clean
 
 all: deps netlists rtl
 
@@ -41,6 +41,11 @@ build/layout/wavstep_int1.gds: layout/wavstep_int1.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wavstep_int1.tcl > build/layout/magic.log 2>&1
 	klayout -zz -r layout/extblock.py -rd gds=$@
 	@test -s $@
+
+picture: doc/wavstep_int1_layout.png
+
+doc/wavstep_int1_layout.png: build/layout/wavstep_int1.gds layout/snapshot.py
+	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@ -rd size=900
 
 # LOGIC
 rtl: build/rtl/wavstep_logic.vvp
