@@ -21,6 +21,7 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc pin {name layer x y} {
+    if {$layer eq "metal3"} {mark $x $y}
     box values [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
     label $name c $layer
     port make
@@ -52,17 +53,40 @@ proc dev {name gen x y args} {
     identify $name
 }
 
-# Metal3 track: T(name) is its height for the row being drawn, S(net) collects its pieces
+# Metal3 track: T(name) is its height for the row being drawn, S(net) collects its
+# pieces. A piece is drawn at the end, only between the first and last via on it.
 proc track {name net y x1 x2} {
     global T S
     set T($name) $y
-    rect metal3 $x1 [expr {$y-0.25}] $x2 [expr {$y+0.25}]
     lappend S($net) [list $y $x1 $x2]
+}
+
+proc mark {x y} {
+    lappend ::M([format %.3f $y]) $x
+}
+
+proc draw_tracks {} {
+    global S M
+    foreach net [array names S] {
+        foreach piece $S($net) {
+            lassign $piece y x1 x2
+            set xs {}
+            foreach x $M([format %.3f $y]) {
+                if {$x >= $x1 && $x <= $x2} {lappend xs $x}
+            }
+            if {$xs eq {}} continue
+            set xs [lsort -real $xs]
+            set a [expr {max($x1, [lindex $xs 0] - 0.4)}]
+            set b [expr {min($x2, [lindex $xs end] + 0.4)}]
+            rect metal3 $a [expr {$y-0.25}] $b [expr {$y+0.25}]
+        }
+    }
 }
 
 proc strap {x y0 y1} {
     rect metal2 [expr {$x-0.1}] $y0 [expr {$x+0.1}] $y1
     cut 2 $x $y1
+    mark $x $y1
 }
 
 # MOS with gate contacts below; stripes alternate between the two nets, each
@@ -110,6 +134,7 @@ proc riser {net x {extra {}} {floor -1}} {
         if {$x > $x1 + 0.3 && $x < $x2 - 0.3 && $y > $floor} {
             lappend ys $y
             cut 3 $x $y 0.3
+            mark $x $y
         }
     }
     set ys [lsort -real $ys]
@@ -149,8 +174,8 @@ set left 2.0
 set right [expr {2*$mid - $left}]
 # columns of the DAC units, thermometer order from the centre outwards
 set unit_of_column {6 4 2 1 3 5 7}
-# bottom plate tracks in each column channel
-set channel {OUTP OUTN BOTP BOTN BP BN}
+# bottom plate tracks in each column channel, OUTP and OUTN at its two edges
+set channel {OUTP BOTP BP BN BOTN OUTN}
 proc column_x {k} { expr {$::xa + ($k + 1)*$::px} }
 proc channel_x {k j} { expr {[column_x $k] + 9.48 + 1.6*$j} }
 proc mirror {x} { expr {2*$::mid - $x} }
@@ -467,6 +492,7 @@ foreach kind {SUM TS TD} {
         foreach piece $S($kind$side) {
             set y [lindex $piece 0]
             stack $xs $y 3 7
+            mark $xs $y
             lappend ys $y
         }
         set ys [lsort -real $ys]
@@ -495,6 +521,8 @@ foreach net {VCM PHI2 PHI2_B PHI1 PHI1_B TOPCM TOPCM_B TOPSUM TOPSUM_B RESET2 RE
 }
 pin INP metal3 24 [lindex $S(INP) 0 0]
 pin INN metal3 [mirror 24] [lindex $S(INN) 0 0]
+
+draw_tracks
 
 # OUTPUT
 file mkdir build/layout
