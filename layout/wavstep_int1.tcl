@@ -345,12 +345,13 @@ foreach y [list $y0 $y1] { rect metal5 $x0 [expr {$y-1}] $x1 [expr {$y+1}] }
 foreach x [list $x0 $x1] { rect metal5 [expr {$x-1}] $y0 [expr {$x+1}] $y1 }
 
 # OTA1
-# rows above the array as in the switch rows; device bottoms aligned, a cursor sets x
+# rows above the array as in the switch rows; device bottoms aligned, a cursor sets x.
+# The two halves of a differential net never share an edge of a track or riser.
 set y_ota 290.5
-set ota_gates_n {SUMP SUMN VCASC VBN VC VCM PHI1 PHI2 VSS ZP ZN}
-set ota_drains_n {XP XN TAIL O1P O1N VCASC VBN OUTP OUTN VSS VQ VQB CT RAP RBP RAN RBN VCM VC}
-set ota_gates_p {IBIAS VQ VQB O1P O1N PHI1_B PHI2_B}
-set ota_drains_p {IBIAS VDDA VBN VCASC O1P O1N OUTP OUTN VQ VQB RAP RBP RAN RBN VCM VC}
+set ota_gates_n {SUMP VBN SUMN VCASC VC VCM PHI1 PHI2 VSS ZP ZN}
+set ota_drains_n {XP TAIL XN O1P VCASC O1N VBN OUTP VSS OUTN CT VQ VQB RAP RAN RBP RBN VCM VC}
+set ota_gates_p {IBIAS O1P VQ O1N VQB PHI1_B PHI2_B}
+set ota_drains_p {IBIAS O1P VDDA O1N VBN OUTP VCASC OUTN RAP VQ RBP VQB RAN VCM RBN VC}
 proc ota_tracks {row names y {key ""}} {
     global left right
     upvar #0 $row R
@@ -466,7 +467,7 @@ foreach {name size x top bottom} [list CCP $cc 95 ZP OUTP CCN $cc 122 ZN OUTN \
 
 # shared nets of the two OTA rows
 set x 24.0
-foreach net {VBN VCASC O1P O1N OUTP OUTN VQ VQB RAP RBP RAN RBN VC IBIAS} {
+foreach net {VBN O1P VCASC O1N VQ OUTP RAP OUTN RBP VQB RAN RBN VC IBIAS} {
     riser $net $x {} $y_ota
     set x [expr {$x + 2.0}]
 }
