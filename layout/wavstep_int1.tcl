@@ -386,8 +386,14 @@ proc ota_mos {name type gate nets} {
 }
 
 use ota_n
+# left of the pair, so that the pair sits on the centre line
+set cursor 74.7
+ota_mos M7 n VBN {OUTP VSS}
+ota_mos M0 n VBN {TAIL VSS}
+ota_mos MNB n VBN {VBN VSS}
+ota_mos MNC n VCASC {VCASC TAIL}
+ota_mos M1C n VCASC {O1P XP}
 # input pair: M1 M2 M2 M1 repeated, one dummy at each end
-set cursor 70.0
 set ota(MDL) $ota(M1)
 set ota(MDR) $ota(M1)
 ota_mos MDL n VSS {VSS VSS}
@@ -401,13 +407,7 @@ for {set i 0} {$i < 2*$pair_cells} {incr i} {
     }
 }
 ota_mos MDR n VSS {VSS VSS}
-set cursor [expr {$cursor + 2}]
-ota_mos M1C n VCASC {O1P XP}
 ota_mos M2C n VCASC {O1N XN}
-ota_mos M0 n VBN {TAIL VSS}
-ota_mos MNC n VCASC {VCASC TAIL}
-ota_mos MNB n VBN {VBN VSS}
-ota_mos M7 n VBN {OUTP VSS}
 ota_mos M8 n VBN {OUTN VSS}
 ota_mos MCA n VC {VQ CT}
 ota_mos MCB n VCM {VQB CT}
@@ -492,9 +492,21 @@ foreach kind {SUM TS TD} {
         set ys $spine($kind,$side)
         foreach piece $S($kind$side) {
             set y [lindex $piece 0]
+            if {$y > $y_ota - 1} continue
             stack $xs $y 3 7
             mark $xs $y
             lappend ys $y
+        }
+        # summing nodes over to the input pair, on TopMetal2 below the OTA
+        if {$kind eq "SUM"} {
+            set xp [expr {$side eq "P" ? $mid - 4 : $mid + 4}]
+            set yb [expr {$y_ota - 5}]
+            set yt $ota_n(g:SUM$side)
+            lappend ys $yb
+            rect metal7 $xs [expr {$yb-1.5}] $xp [expr {$yb+1.5}]
+            rect metal7 [expr {$xp-1.5}] [expr {$yb-1.5}] [expr {$xp+1.5}] $yt
+            stack $xp $yt 3 7
+            mark $xp $yt
         }
         set ys [lsort -real $ys]
         rect metal7 [expr {$xs-1.5}] [expr {[lindex $ys 0]-1.2}] [expr {$xs+1.5}] [expr {[lindex $ys end]+1.2}]
