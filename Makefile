@@ -38,6 +38,7 @@ layout: build/layout/wavstep_int1.gds
 
 build/layout/wavstep_int1.gds: layout/wavstep_int1.tcl layout/extblock.py
 	@mkdir -p $(@D)
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wavstep_int1.tcl > build/layout/magic.log 2>&1
 	klayout -zz -r layout/extblock.py -rd gds=$@
 	@test -s $@

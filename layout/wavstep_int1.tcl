@@ -1,10 +1,11 @@
 # OTA1 SIZES
-# finger width and length in um, fingers; schematic W is finger width times fingers
+# finger width and length in um, fingers; schematic W is finger width times fingers.
+# Keep the schematic's finger widths: this kit's models move the current with them.
 array set ota {
-    MPB {4 2 2}    MPN {4 2 2}    MPC {4 2 2}    MNB {4 1 1}    MNC {2 1 1}
-    M0 {4 1 13}    M1 {10 1 2}    M2 {10 1 2}    M1C {7 0.7 8}  M2C {7 0.7 8}
-    M3A {4 2 8}    M4A {4 2 8}    M3B {4 1 2}    M4B {4 1 2}
-    M5 {5 0.2 40}  M6 {5 0.2 40}  M7 {4 1 30}    M8 {4 1 30}
+    MPB {8 2 1}    MPN {8 2 1}    MPC {8 2 1}    MNB {4 1 1}    MNC {2 1 1}
+    M0 {4 1 13}    M1 {10 1 2}    M2 {10 1 2}    M1C {14 0.7 4} M2C {14 0.7 4}
+    M3A {8 2 4}    M4A {8 2 4}    M3B {4 1 2}    M4B {4 1 2}
+    M5 {10 0.2 20} M6 {10 0.2 20} M7 {4 1 30}    M8 {4 1 30}
     MCA {4 0.5 2}  MCB {4 0.5 2}  MCT {4 1 4}    MQD {4 1 2}    MQE {4 1 2}
     SN {0.3 0.13 1} SP {0.6 0.13 1}
 }
@@ -365,14 +366,14 @@ proc ota_tracks {row names y {key ""}} {
 set y [ota_tracks ota_n $ota_gates_n $y_ota g:]
 set y_tap_on [expr {$y + 1.3}]
 set y_bot_on [expr {$y + 3.0}]
-set y [ota_tracks ota_n $ota_drains_n [expr {$y_bot_on + 11.5}]]
+set y [ota_tracks ota_n $ota_drains_n [expr {$y_bot_on + 16.0}]]
 set y [ota_tracks ota_p $ota_gates_p [expr {$y + 1.0}] g:]
 set y_tap_op [expr {$y + 1.5}]
 set y_bot_op [expr {$y + 3.5}]
-set y [ota_tracks ota_p $ota_drains_p [expr {$y_bot_op + 7.0}]]
+set y [ota_tracks ota_p $ota_drains_p [expr {$y_bot_op + 12.0}]]
 set y_caps [expr {$y + 17.0}]
 tap p $left $right $y_tap_on
-rect nwell $left [expr {$y_tap_op-0.8}] $right [expr {$y_bot_op+5.6}]
+rect nwell $left [expr {$y_tap_op-0.8}] $right [expr {$y_bot_op+10.6}]
 tap n [expr {$left+0.4}] [expr {$right-0.4}] $y_tap_op
 
 proc ota_mos {name type gate nets} {
