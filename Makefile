@@ -11,7 +11,7 @@ CONFIG := signoff/wavstep.toml
 
 .PHONY: all deps netlists rtl layout picture convert test signoff clean
 
-all: deps netlists rtl
+all: deps netlists rtl layout
 
 # PYTHON PACKAGES
 deps: build/deps.stamp

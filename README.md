@@ -103,12 +103,13 @@ The Python measurement code needs numpy, scipy and pytest from PyPI (`requiremen
 |---|---|
 | `xschem/` | leaf schematics: sampling networks, DACs, DAC drivers, OTAs, comparator, ladder, clock generator, bias |
 | `netlist/` | SPICE above the leaves: both integrators, the flash and the core |
+| `layout/` | the Magic script that draws the first integrator (`make layout`), and its KLayout helpers |
 | `rtl/` | the conversion control and decimator in SystemVerilog, co-simulated in ngspice through d_cosim |
 | `benches/` | ngspice decks of the benches |
 | `wavstep/` | Python reference loop, integer filter, measurements and the whole-core bench commands |
 | `tests/` | pytest tests; `tests/cases/` holds inputs that the project writes itself |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design failures and the design review table |
+| `doc/` | design failures, the design review table and the first integrator's layout |
 
 ## Simulation cost
 
