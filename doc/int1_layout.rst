@@ -100,20 +100,35 @@ Results
      - Result
      - Command
    * - DRC
-     - 0 errors
+     - no violation in the kit's KLayout deck
      - ``signoff run signoff/wavstep_int1.toml --only drc,lvs``
    * - LVS
-     - matched
+     - 191 devices and 48 ports match
      - same run
    * - Area
-     - see the table in the report of the run
+     - 164 755 um2, about 406 um by 406 um
      - same run
-   * - Extraction
-     - ``build/extracted/wavstep_int1.spice``
+   * - Wiring capacitance
+     - 4 707 fF in all, in ``build/extracted/wavstep_int1.spice``
      - ``signoff extract signoff/wavstep_int1.toml wavstep_int1``
+   * - Planted layout fault
+     - caught by LVS
+     - ``signoff run signoff/wavstep_int1.toml --only faults``
+   * - Settling at tt, extracted
+     - 8.5 ns to 0.1 % of a -300.8 mV step
+     - ``signoff sim signoff/wavstep_int1.toml settle --corner tt``
 
-Open items
-----------
+The extracted wiring adds about 550 fF to each output (OUTP to VSS 230 fF, to VDDA 68 fF, to
+BOTP 55 fF, to OUTN 39 fF) and 360 fF to each summing node, of which 52 fF couple SUMP to SUMN.
+The first cut drew every track across the whole block and put OUTP beside OUTN and O1P beside
+O1N. It settled in 22.9 ns at tt with a -315.7 mV step. Trimming the tracks and separating the
+differential halves brought that to 8.3 ns, and drawing OTA1 with the schematic's finger widths to
+8.5 ns.
 
-* The planted layout fault ``tests/faults/int1_dac_top_open.patch`` floats one DAC unit's top
-  plate, and LVS catches it.
+The same bench on the schematic of this configuration, which has lost its estimated wire loads,
+gives 23.0 ns at tt with a -300.1 mV step, where the main configuration, with the estimated wire
+loads, gave 14.9 ns. We have not yet found why the schematic without wire loads settles more slowly
+than the extracted block.
+
+The planted fault ``tests/faults/int1_dac_top_open.patch`` leaves out the top plate stub of the
+centre column's P-side DAC unit.
