@@ -31,7 +31,7 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # LAYOUT
-# Magic draws the first integrator in batch; a KLayout pass adds the layer that Magic leaves out of rppd.
+# Magic draws the first integrator in batch. A KLayout pass adds the layer that Magic leaves out of rppd.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/wavstep_int1.gds
