@@ -114,9 +114,34 @@ Results
    * - Planted layout fault
      - caught by LVS
      - ``signoff run signoff/wavstep_int1.toml --only faults``
-   * - Settling at tt, extracted
-     - 8.5 ns to 0.1 % of a -300.8 mV step
-     - ``signoff sim signoff/wavstep_int1.toml settle --corner tt``
+   * - Settling, extracted
+     - see the table below
+     - ``signoff sim signoff/wavstep_int1.toml settle --corner CORNER``
+
+The ``settle`` bench on the extracted block, with the second integrator, clock generator and bias
+as schematics for its load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling to 0.1 % (limit 20 ns, budget 15 ns)
+     - DAC step
+   * - tt
+     - 8.5 ns
+     - -300.8 mV
+   * - slow_hot
+     - 18.5 ns
+     - -299.1 mV
+   * - slow_cold
+     - **22.1 ns (missed)**
+     - -311.0 mV
+   * - fast_cold
+     - 7.6 ns
+     - -301.5 mV
+
+The schematic missed slow_cold in the same way (22.2 ns, -322 mV). The miss stands in
+``signoff/pending`` beside the schematic's row.
 
 The extracted wiring adds about 550 fF to each output (OUTP to VSS 230 fF, to VDDA 68 fF, to
 BOTP 55 fF, to OUTN 39 fF) and 360 fF to each summing node, of which 52 fF couple SUMP to SUMN.
@@ -132,3 +157,14 @@ than the extracted block.
 
 The planted fault ``tests/faults/int1_dac_top_open.patch`` leaves out the top plate stub of the
 centre column's P-side DAC unit.
+
+Open items
+----------
+
+* ``signoff/wavstep.toml`` does not take the layout key of ``wavstep_int1`` yet, so the whole-core
+  benches still simulate its schematic, now without estimated wire loads.
+* OTA1 is drawn from the sizes of this commit. A resized OTA or a new CMFB needs the table at the
+  top of the script and, for new devices, their lines in the OTA1 section.
+* The Cs centroids lie 4.9 um off the array centre, three times the DAC's offset.
+* SUMP and SUMN couple by 52 fF, mostly where their TopMetal1 tracks share a channel in the Ci rows.
+* No density fill and no antenna check.
