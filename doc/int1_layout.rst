@@ -87,8 +87,9 @@ Kit workarounds
 
 * Magic writes ``rppd`` without EXTBlock (111/0). ``layout/extblock.py`` adds it over the heads and
   body of each resistor, grown by 0.18 um, after Magic has written the GDS.
-* Magic's extraction of this block hung in ``ext2spice`` on an infinite coupling capacitance while
-  the generator drew a Metal2 gate bar next to the stripes. Gates on Metal1 removed it.
+* Magic's extraction of an early version of this block hung in ``ext2spice``, writing an infinite
+  coupling capacitance between OTA1's stage-one outputs and the output stage. That version had
+  Metal2 spacing errors at the OTA's gates. The hang went with them.
 
 Results
 -------
@@ -166,5 +167,6 @@ Open items
 * OTA1 is drawn from the sizes of this commit. A resized OTA or a new CMFB needs the table at the
   top of the script and, for new devices, their lines in the OTA1 section.
 * The Cs centroids lie 4.9 um off the array centre, three times the DAC's offset.
-* SUMP and SUMN couple by 52 fF, mostly where their TopMetal1 tracks share a channel in the Ci rows.
+* SUMP and SUMN couple by 52 fF. Their TopMetal1 tracks share a channel between the two Ci rows at
+  each end of the array.
 * No density fill and no antenna check.
