@@ -36,7 +36,10 @@ b1 = a1 = 1/2 and c1 = a2 = 1, and its matched-filter decimation (Section II.B) 
 
 All figures below are from transistor-level simulation of the schematics ("schematic") at the
 named corners, run with `signoff sim signoff/wavstep.toml BENCH --corner ...` on the netlists of this
-commit. No layout is drawn and no model exists yet.
+commit. No model exists yet. The first integrator has since been drawn. Its schematic has lost its
+estimated wire loads to the extraction of its layout, so a rerun on the schematic gives other
+figures (settle at tt 23.0 ns in place of 14.9 ns), and its results on the extracted layout are in
+doc/int1_layout.rst.
 
 | Row | Limit | Result | Worst corner | Source | Run |
 |---|---|---|---|---|---|
