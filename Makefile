@@ -9,9 +9,9 @@ RTL := $(wildcard rtl/*.sv)
 PYTHON ?= python3
 CONFIG := signoff/wavstep.toml
 
-.PHONY: all deps netlists rtl convert test signoff crossed startup-forced solver-check transfer-top clean
+.PHONY: all deps netlists rtl layout picture convert test signoff crossed startup-forced solver-check transfer-top clean
 
-all: deps netlists rtl
+all: deps netlists rtl layout
 
 # PYTHON PACKAGES
 deps: build/deps.stamp
@@ -30,6 +30,24 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) -N $(@F) $<
 	@test -s $@
 
+# LAYOUT
+# Magic draws the first integrator in batch. A KLayout pass adds the layer that Magic leaves out of rppd.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/wavstep_int1.gds
+
+build/layout/wavstep_int1.gds: layout/wavstep_int1.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wavstep_int1.tcl > build/layout/magic.log 2>&1
+	klayout -zz -r layout/extblock.py -rd gds=$@
+	@test -s $@
+
+picture: doc/wavstep_int1_layout.png
+
+doc/wavstep_int1_layout.png: build/layout/wavstep_int1.gds layout/snapshot.py
+	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@ -rd size=900
+
 # LOGIC
 rtl: build/rtl/wavstep_logic.vvp
 
@@ -45,7 +63,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run $(CONFIG)
+	for config in signoff/wavstep.toml signoff/wavstep_int1.toml; do signoff run $$config || exit 1; done
 
 # RECORDED RUNS
 # Runs too long for CI. Each writes its figures, failures too, under doc/ or build/.
