@@ -78,6 +78,13 @@ xdrive high high high middle low low low dacforce dacforceval phi2 phi2_b
 + vdda 0 wavstep_dacdrive
 
 * MISMATCH GROUPS
+* The deck names no listed cell of the integrators, so their leaves come in by hand.
+.include ../build/xschem/wavstep_sampler.spice
+.include ../build/xschem/wavstep_sampler2.spice
+.include ../build/xschem/wavstep_cdac.spice
+.include ../build/xschem/wavstep_cdac2.spice
+.include ../build/xschem/wavstep_ota.spice
+.include ../build/xschem/wavstep_ota2.spice
 * 1 keeps the kit's mismatch, 0 quiets the group's MOS devices.
 .param ota1_mm=1 sampler1_mm=1 dac1_mm=1 switch1_mm=1 ota2_mm=1 rest2_mm=1
 
