@@ -181,3 +181,77 @@ Start-up at slow_cold
 * At slow_cold an integrator has not reached its operating point after 1 us, despite the start-up
   clear switches. This is a likely common cause of the settling and dc_linearity misses at slow_cold.
 * Not mended yet. The row stands in the pending list.
+
+Offset contributors
+-------------------
+
+* The first cut's whole-core offset at P = 32 had a spread of 1.75 mV and a mean of -0.95 mV over
+  16 samples, where the OTA offsets with the plan's factors explain only 1.07 mV. We split it with
+  the integrators alone before any redesign.
+* Bench ``stage_offset`` (``benches/stage_offset.sp``): the first integrator loaded by the second,
+  the clock generator and the DAC drivers as in ``settle``, the input at VCM through 50 Ohm per
+  side, six reset cycles after the 20 ns power-up and then eight loop cycles with the decisions
+  forced to m = 4, 3, 3, 4. Plain alternation of 4 and 3 keeps x1 bounded but moves x2 by
+  VREF/14 a cycle, so we use the period of four, over which v, x1 and x2 all return in the ideal
+  loop. The bench reads the held x1 and x2 20 ns into each phase 1 and each OTA's own offset from
+  its summing nodes at the end of the last reset phase.
+* With every error of a stage lumped into an own offset e1 (input units) and e2 (at the second
+  integrator's input), and the states r1 = x1[0] and r2 = x2[0] that the reset leaves, the loop
+  equations give e1 = (x1[8] - x1[0])/4 and e2 = (x2[8] - x2[0] - x1[0] - ... - x1[7])/8. The offset
+  row reads u from the decisions and x2[P+1], which then carries
+
+  ``u_read = u + e1 + 4 (r1 + e2)/P + 4 r2/(P (P + 1))``
+
+  so at P = 16 the weights are 1 for e1, 0.25 for r1 and e2 and 1/68 for r2. The bench prints this
+  sum as ``offset16_mv``. With a plain reset (r1 = -Vos1, r2 = -Vos2) and e1 = -2 Vos1,
+  e2 = -2 Vos2 it gives the plan's factors 2.25 and 0.52.
+* The kit draws mismatch in netlist order, so the same seed gives other draws in another deck. The
+  ``ota_offset`` bench on seeds 1 to 16 (OTA1 sigma 0.410 mV, OTA2 0.773 mV) therefore serves as a
+  check of the spread only, and the breakdown uses each OTA's offset read in the same run.
+
+Cause
+~~~~~
+
+The start-up clear switch turns the reset into a divider. In the reset phase the reset switch
+(4/8 um TG, about 900 Ohm at tt) ties each summing node to its output while the clear switch
+(20/40 um TG, about 180 Ohm) ties it to VCM. The OTA then holds its summing nodes at its offset
+Vos1 and its output at Vos1 divided by the divider's ratio, and Ci1 keeps that state when the
+switches open. Over the 16 samples x1 at the end of reset is -6.07 Vos1 + 0.07 mV, with 0.33 mV
+of residual sigma from the mismatch of the two switches against the 11 to 13 mV common-mode
+error. The plan and the reference loop (``wavstep/loop.py``) take r1 = -Vos1. Every loop cycle
+adds the extra 5 Vos1 of x1 to x2, so OTA1's factor at P = 16 is 3.52 instead of 2.25 (about
+3.0 instead of 2.16 with the matched filter at P = 32). The second integrator's divider
+(2/4 against 5/10 um) leaves x2[0] near -3 Vos2, which costs little because r2 weighs 1/68.
+
+Breakdown
+~~~~~~~~~
+
+Run: ``signoff sim signoff/wavstep.toml stage_offset --corner tt --samples 16 -j 2``, seeds 1 to
+16, tt, schematic. Input-referred at P = 16, the terms add up to ``offset16_mv`` sample by sample.
+
+==============================================  ===============  ============  ============
+Contributor                                     At the OTA       Input sigma   Input mean
+==============================================  ===============  ============  ============
+OTA1, plan's path (2.25 Vos1)                   sigma 0.436 mV   0.98 mV       +0.18 mV
+OTA1 through the reset divider, 0.25 (x1 + Vos1)                 0.56 mV       +0.12 mV
+OTA1 in all (factor 3.52)                                        1.54 mV       +0.30 mV
+OTA2, plan's path (0.515 Vos2)                  sigma 0.715 mV   0.37 mV       +0.03 mV
+First integrator, all else per cycle (e1 + 2 Vos1)               0.165 mV      +0.04 mV
+Second integrator, all else per cycle                            0.09 mV       +0.01 mV
+Injection as the reset and clear switches open                   0.006 mV      +0.005 mV
+Second integrator's reset state beyond -Vos2                     0.03 mV       0.00 mV
+All but the OTAs                                                 0.20 mV       +0.06 mV
+Total, ``offset16_mv``                                           1.72 mV       +0.38 mV
+==============================================  ===============  ============  ============
+
+* The unmismatched run of the same bench gives 0.004 mV, so the mean of +0.38 mV is the average of
+  these 16 draws (its standard error is 0.43 mV), not a systematic offset. The bench's equivalent
+  of the first cut's matched-filter figure at P = 32 is 1.43 mV sigma and +0.32 mV mean, against
+  1.75 and -0.95 mV from the whole core on other draws. With the divider, OTA1's 0.488 mV from
+  30 samples explains about 1.45 mV at P = 32 instead of 1.04 mV.
+* "All else per cycle" holds the top-plate and DAC switches' charge injection and feedthrough, the
+  DAC's unit mismatch, the CMFB and the top-plate parasitics, which raise OTA1's per-cycle factor
+  slightly above 2. It correlates weakly with Vos1 (-0.30).
+* Every sample's output common modes at the last reading lie between -2.5 and +27.9 mV (first
+  integrator) and +2.6 and +20.0 mV (second) from VCM, so no OTA railed. e1 and e2 read over the
+  first and the second four cycles agree to 0.02 mV, so the CMFB had settled.
