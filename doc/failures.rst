@@ -213,45 +213,91 @@ Cause
 ~~~~~
 
 The start-up clear switch turns the reset into a divider. In the reset phase the reset switch
-(4/8 um TG, about 900 Ohm at tt) ties each summing node to its output while the clear switch
-(20/40 um TG, about 180 Ohm) ties it to VCM. The OTA then holds its summing nodes at its offset
-Vos1 and its output at Vos1 divided by the divider's ratio, and Ci1 keeps that state when the
-switches open. Over the 16 samples x1 at the end of reset is -6.07 Vos1 + 0.07 mV, with 0.33 mV
-of residual sigma from the mismatch of the two switches against the 11 to 13 mV common-mode
-error. The plan and the reference loop (``wavstep/loop.py``) take r1 = -Vos1. Every loop cycle
-adds the extra 5 Vos1 of x1 to x2, so OTA1's factor at P = 16 is 3.52 instead of 2.25 (about
-3.0 instead of 2.16 with the matched filter at P = 32). The second integrator's divider
-(2/4 against 5/10 um) leaves x2[0] near -3 Vos2, which costs little because r2 weighs 1/68.
+(4/8 um TG, about 900 Ohm at tt if scaled from the 20/40 um figure) ties each summing node to its
+output while the clear switch (20/40 um TG, 180 Ohm) ties it to VCM. The OTA then holds its summing nodes at its offset Vos1
+and its output at Vos1 divided by the divider's ratio, and Ci1 keeps that state when the switches
+open. Over the 16 samples x1 at the end of reset is -6.07 Vos1 + 0.07 mV, with 0.33 mV of residual
+sigma, which we take to be the two switches' mismatch acting on the OTA's 11 mV mean common-mode
+error. The plan and the reference loop (``wavstep/loop.py``) take x1[0] as OTA1's offset alone.
+Every loop cycle adds the extra 5 Vos1 of x1 to x2, which adds 1.27 to OTA1's factor at P = 16. The
+second integrator's divider (2/4 against 5/10 um) leaves x2[0] near -3 Vos2 on average, which costs
+little because r2 weighs 1/68.
 
 Breakdown
 ~~~~~~~~~
 
-Run: ``signoff sim signoff/wavstep.toml stage_offset --corner tt --samples 16 -j 2``, seeds 1 to
-16, tt, schematic. Input-referred at P = 16, the terms add up to ``offset16_mv`` sample by sample.
+The main run is ``stage_offset`` on seeds 1 to 16 at tt on the schematic. The split deck
+``stage_offset_split`` quiets the MOS mismatch of chosen groups while every other device keeps its
+draws, so a variant and the main run differ sample by sample in the quieted group alone. With both
+OTAs quiet (samples 1 to 8), the change of e1 against the main run is 2.22 Vos1 in every sample
+(sigma 0.03), which also shows that the draws line up. Their in-place OTA offsets read below
+0.0015 mV. Input-referred at P = 16:
 
-==============================================  ===============  ============  ============
-Contributor                                     At the OTA       Input sigma   Input mean
-==============================================  ===============  ============  ============
-OTA1, plan's path (2.25 Vos1)                   sigma 0.436 mV   0.98 mV       +0.18 mV
-OTA1 through the reset divider, 0.25 (x1 + Vos1)                 0.56 mV       +0.12 mV
-OTA1 in all (factor 3.52)                                        1.54 mV       +0.30 mV
-OTA2, plan's path (0.515 Vos2)                  sigma 0.715 mV   0.37 mV       +0.03 mV
-First integrator, all else per cycle (e1 + 2 Vos1)               0.165 mV      +0.04 mV
-Second integrator, all else per cycle                            0.09 mV       +0.01 mV
-Injection as the reset and clear switches open                   0.006 mV      +0.005 mV
-Second integrator's reset state beyond -Vos2                     0.03 mV       0.00 mV
-All but the OTAs                                                 0.20 mV       +0.06 mV
-Total, ``offset16_mv``                                           1.72 mV       +0.38 mV
-==============================================  ===============  ============  ============
+=============================================  ===============  ============  ==========  ==========
+Contributor                                    At the OTA       Input sigma   Input mean  Samples
+=============================================  ===============  ============  ==========  ==========
+OTA1 per cycle, factor 2.22                    sigma 0.436 mV   0.97 mV       +0.18 mV    16, main
+OTA1 through x1 after reset, factor 1.52                        0.66 mV       +0.12 mV    16, main
+OTA1 in all, factor 3.74                                        1.63 mV       +0.30 mV    16, main
+OTA2 per cycle and reset, factor 0.62          sigma 0.715 mV   0.44 mV       +0.04 mV    16, main
+First integrator, all but OTA1, per cycle                       0.15 mV       +0.12 mV    8, split
+First integrator, all but OTA1, reset state                     0.07 mV       +0.02 mV    8, split
+Second integrator, all but OTA2                                 0.08 mV       -0.01 mV    8, split
+All but the OTAs                                                0.18 mV       +0.13 mV    8, split
+Total, ``offset16_mv``                                          1.72 mV       +0.38 mV    16, main
+=============================================  ===============  ============  ==========  ==========
 
-* The unmismatched run of the same bench gives 0.004 mV, so the mean of +0.38 mV is the average of
-  these 16 draws (its standard error is 0.43 mV), not a systematic offset. The bench's equivalent
-  of the first cut's matched-filter figure at P = 32 is 1.43 mV sigma and +0.32 mV mean, against
-  1.75 and -0.95 mV from the whole core on other draws. With the divider, OTA1's 0.488 mV from
-  30 samples explains about 1.45 mV at P = 32 instead of 1.04 mV.
-* "All else per cycle" holds the top-plate and DAC switches' charge injection and feedthrough, the
-  DAC's unit mismatch, the CMFB and the top-plate parasitics, which raise OTA1's per-cycle factor
-  slightly above 2. It correlates weakly with Vos1 (-0.30).
+* The OTA rows take Vos1 and Vos2 of all 16 samples times the factors that the split measured.
+  OTA1's factor at P = 16 is 3.74 against the plan's 2.25. The per-cycle part is 2.22 instead of 2,
+  because the top plates, which go from VCM to the summing node every cycle, carry about 0.44 pF
+  besides Cs1 and Cdac1. The schematic's wire loads there are 0.12 pF, and the rest is the
+  capacitance of the 20/40 um TOPCM and TOPSUM switches. The reset part is 0.25 times 6.07 where
+  the plan has 0.25 times 1.
+* OTA2's factor is 0.62 against 0.52, for the same two reasons: 2.29 per cycle on the 0.5 pF
+  capacitors and x2[0] near -3 Vos2.
+* The OTA offsets read in place have a sigma of 0.436 and 0.715 mV over these 16 draws, against
+  0.410 and 0.773 mV from ``ota_offset`` on the same seeds and 0.488 and 0.671 mV from its 30
+  samples.
+* Everything but the OTAs together stays within the plan's 0.5 mV: the charge injection and
+  feedthrough of the sampling and DAC switches, the DAC's unit mismatch, the CMFB's capacitors, the
+  reset and clear switches' injection and their mismatch against the common-mode error.
+* The unmismatched run of the same bench gives 0.004 mV, so the means above are the averages of
+  these draws (the total's standard error is 0.43 mV), not systematic offsets.
+* The bench's equivalent of the first cut's matched-filter figure at P = 32 is 1.43 mV sigma and
+  +0.32 mV mean, against 1.75 and -0.95 mV from the whole core on other draws. With OTA1's factor at
+  P = 32 near 3.0 instead of 2.16, the 30-sample 0.488 mV explains about 1.45 mV.
 * Every sample's output common modes at the last reading lie between -2.5 and +27.9 mV (first
   integrator) and +2.6 and +20.0 mV (second) from VCM, so no OTA railed. e1 and e2 read over the
-  first and the second four cycles agree to 0.02 mV, so the CMFB had settled.
+  first four cycles and over the second four agree to 0.003 mV (e1) and 0.04 mV (e2), so the CMFB
+  had settled.
+
+Changes that meet the budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We recommend the following, none of them trim. The factors are those measured above.
+
+1. Open the start-up clear switches before the reset switches, for instance by closing them only
+   in phase 1 of a reset cycle, so that each integrator ends its reset in plain unity feedback.
+   OTA1's factor falls from 3.74 to 2.47 and OTA2's from 0.62 to about 0.59. This alone brings the
+   16-sample sigma from 1.72 to about 1.2 mV. The ``startup`` bench must then show that the clear
+   still removes the latched state at slow_cold.
+2. Bring OTA1's offset to at most 0.32 mV (0.79 mV at the input with factor 2.47), for instance an
+   input pair of twice the area and longer PMOS loads, at the cost of summing-node capacitance,
+   which the settling row must absorb. Correlated double sampling in the first integrator, with the
+   top plates sampled on the summing nodes in phase 1, removes OTA1's per-cycle and reset terms
+   instead and leaves OTA2 and the rest, about 0.5 mV.
+3. Bring OTA2's offset to at most 0.5 mV (0.3 mV at the input), for instance a pair of twice the
+   area.
+4. Nothing else needs to change for the offset: the non-OTA terms sum to 0.18 mV against 0.5 mV.
+
+With changes 1 to 3 the input-referred sigma is about 0.9 mV (0.79, 0.30 and 0.18 mV), and a mean
+like this run's shrinks with it to about 0.2 mV. The reference loop and the model take r1 and
+r2 as the reset leaves them, not as the OTA offsets (design review R13).
+
+Not run
+~~~~~~~
+
+* Any corner but tt, any supply but 1.2 V, and the extracted first integrator.
+* The whole-core ``offset`` bench, so no sample of it is set against this bench's prediction.
+* Any of the recommended changes. Their effects above are computed from the measured factors.
+* The split with both OTAs quiet on samples 9 to 16, and a split of the OTAs' own offsets by device.
