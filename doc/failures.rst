@@ -214,14 +214,14 @@ Cause
 
 The start-up clear switch turns the reset into a divider. In the reset phase the reset switch
 (4/8 um TG, about 900 Ohm at tt if scaled from the 20/40 um figure) ties each summing node to its
-output while the clear switch (20/40 um TG, 180 Ohm) ties it to VCM. The OTA then holds its summing nodes at its offset Vos1
-and its output at Vos1 divided by the divider's ratio, and Ci1 keeps that state when the switches
-open. Over the 16 samples x1 at the end of reset is -6.07 Vos1 + 0.07 mV, with 0.33 mV of residual
-sigma, which we take to be the two switches' mismatch acting on the OTA's 11 mV mean common-mode
-error. The plan and the reference loop (``wavstep/loop.py``) take x1[0] as OTA1's offset alone.
-Every loop cycle adds the extra 5 Vos1 of x1 to x2, which adds 1.27 to OTA1's factor at P = 16. The
-second integrator's divider (2/4 against 5/10 um) leaves x2[0] near -3 Vos2 on average, which costs
-little because r2 weighs 1/68.
+output while the clear switch (20/40 um TG, 180 Ohm) ties it to VCM. The OTA then holds its summing
+nodes at its offset Vos1 and its output at Vos1 divided by the divider's ratio, and Ci1 keeps that
+state when the switches open. Over the 16 samples x1 at the end of reset is -6.07 Vos1 + 0.07 mV,
+with 0.33 mV of residual sigma, which we take to be the two switches' mismatch acting on the OTA's
+11 mV mean common-mode error. The plan and the reference loop (``wavstep/loop.py``) take x1[0] as
+OTA1's offset alone. Every loop cycle adds the extra 5 Vos1 of x1 to x2, which adds 1.27 to OTA1's
+factor at P = 16. The second integrator's divider (2/4 against 5/10 um) leaves x2[0] near -3 Vos2 on
+average, which costs little because r2 weighs 1/68.
 
 Breakdown
 ~~~~~~~~~
