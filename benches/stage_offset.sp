@@ -3,7 +3,7 @@ WAVSTEP own offsets of the two integrators, decisions forced to 4, 3, 3, 4
 * the settle bench, from the same 20 ns power-up and six reset cycles. The input sits at VCM through
 * 50 Ohm per side. The decisions repeat m = 4, 3, 3, 4, so that v, x1 and x2 all come back every four
 * cycles in the ideal loop (x1: 0, -d/2, 0, +d/2 and x2: 0, -d, -d/2, +d/2 with d = VREF/7). Plain
-* alternation of 4 and 3 would leave x2 drifting by d/2 a cycle and rail OTA2 within a conversion.
+* alternation of 4 and 3 would move x2 by -d/4 a cycle, to about -0.36 V within a conversion.
 *
 * With every error of a stage lumped into an own offset e1 (input units) and e2 (x1 units) and the
 * states after reset r1 = x1[0], r2 = x2[0]:

@@ -192,7 +192,7 @@ Offset contributors
   the clock generator and the DAC drivers as in ``settle``, the input at VCM through 50 Ohm per
   side, six reset cycles after the 20 ns power-up and then eight loop cycles with the decisions
   forced to m = 4, 3, 3, 4. Plain alternation of 4 and 3 keeps x1 bounded but moves x2 by
-  VREF/14 a cycle, so we use the period of four, over which v, x1 and x2 all return in the ideal
+  VREF/28 a cycle, so we use the period of four, over which v, x1 and x2 all return in the ideal
   loop. The bench reads the held x1 and x2 20 ns into each phase 1 and each OTA's own offset from
   its summing nodes at the end of the last reset phase.
 * With every error of a stage lumped into an own offset e1 (input units) and e2 (at the second
