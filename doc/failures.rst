@@ -259,8 +259,14 @@ Total, ``offset16_mv``                                          1.72 mV       +0
   0.410 and 0.773 mV from ``ota_offset`` on the same seeds and 0.488 and 0.671 mV from its 30
   samples.
 * Everything but the OTAs together stays within the plan's 0.5 mV: the charge injection and
-  feedthrough of the sampling and DAC switches, the DAC's unit mismatch, the CMFB's capacitors, the
-  reset and clear switches' injection and their mismatch against the common-mode error.
+  feedthrough of the sampling and DAC switches, the DAC's unit mismatch and the other capacitor
+  ratios, the reset and clear switches' injection and their mismatch against the common-mode
+  error. The CMFB's switches sit inside the OTAs and count with them.
+* A second variant quiets every MOS group of both integrators (samples 1 to 4), which leaves the
+  capacitor mismatch: 0.19 mV sigma and +0.05 mV mean at the input, mostly per cycle in the first
+  integrator. Against the first variant, the MOS of the sampling, DAC, reset and clear switches give
+  0.11 mV sigma and +0.13 mV mean. Four samples fix neither figure better than to a factor of
+  about 1.5, but both are well inside the 0.5 mV line.
 * The unmismatched run of the same bench gives 0.004 mV, so the means above are the averages of
   these draws (the total's standard error is 0.43 mV), not systematic offsets.
 * The bench's equivalent of the first cut's matched-filter figure at P = 32 is 1.43 mV sigma and
@@ -300,4 +306,5 @@ Not run
 * Any corner but tt, any supply but 1.2 V, and the extracted first integrator.
 * The whole-core ``offset`` bench, so no sample of it is set against this bench's prediction.
 * Any of the recommended changes. Their effects above are computed from the measured factors.
-* The split with both OTAs quiet on samples 9 to 16, and a split of the OTAs' own offsets by device.
+* The split with both OTAs quiet on samples 9 to 16, the split into capacitors and switches on
+  samples 5 to 16, a split by single switch group, and a split of the OTAs' own offsets by device.
