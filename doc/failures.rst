@@ -231,7 +231,14 @@ The main run is ``stage_offset`` on seeds 1 to 16 at tt on the schematic. The sp
 draws, so a variant and the main run differ sample by sample in the quieted group alone. With both
 OTAs quiet (samples 1 to 8), the change of e1 against the main run is 2.22 Vos1 in every sample
 (sigma 0.03), which also shows that the draws line up. Their in-place OTA offsets read below
-0.0015 mV. Input-referred at P = 16:
+0.0015 mV. The runs, each at two samples at a time:
+
+* ``signoff sim benches/offset_breakdown.toml stage_offset --corner tt --samples 16 -j 2``
+* ``signoff sim benches/offset_breakdown.toml stage_offset_split --corner tt --samples 8 -j 2
+  --at ota1_mm=0 --at ota2_mm=0``
+* the same with ``--samples 4`` and every group of the deck at 0
+* ``signoff sim signoff/wavstep.toml ota_offset --corner tt --samples 16 -j 1``
+ Input-referred at P = 16:
 
 =============================================  ===============  ============  ==========  ==========
 Contributor                                    At the OTA       Input sigma   Input mean  Samples
