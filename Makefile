@@ -9,7 +9,7 @@ RTL := $(wildcard rtl/*.sv)
 PYTHON ?= python3
 CONFIG := signoff/wavstep.toml
 
-.PHONY: all deps netlists rtl layout picture convert test signoff crossed startup-forced solver-check transfer-top clean
+.PHONY: all deps netlists rtl layout picture convert test signoff crossed startup-forced solver-check transfer-top offset-breakdown clean
 
 all: deps netlists rtl layout
 
@@ -87,6 +87,12 @@ SOLVER_RUNS := convert16.tt convert16_tight.tt convert16.slow_cold convert16_tig
 solver-check: $(foreach run,$(SOLVER_RUNS),build/recorded/$(run).log)
 
 transfer-top: build/recorded/transfer_top16.tt.log build/recorded/transfer_top32.tt.log
+
+offset-breakdown: build/recorded/stage_offset.log
+
+build/recorded/stage_offset.log: all
+	@mkdir -p $(@D)
+	-signoff sim -j 2 --samples 16 --out build/recorded/stage_offset corners/offset_breakdown.toml stage_offset --corner tt > $@ 2>&1
 
 build/recorded/%.log: all
 	@mkdir -p $(@D)

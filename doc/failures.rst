@@ -181,3 +181,137 @@ Start-up at slow_cold
 * At slow_cold an integrator has not reached its operating point after 1 us, despite the start-up
   clear switches. This is a likely common cause of the settling and dc_linearity misses at slow_cold.
 * Not mended yet. The row stands in the pending list.
+
+Offset contributors
+-------------------
+
+* The first cut's whole-core offset at P = 32 had a spread of 1.75 mV and a mean of -0.95 mV over
+  16 samples, where the OTA offsets with the plan's factors explain only 1.07 mV. We split it with
+  the integrators alone before any redesign.
+* Bench ``stage_offset`` (``benches/stage_offset.sp``): the first integrator loaded by the second,
+  the clock generator and the DAC drivers as in ``settle``, the input at VCM through 50 Ohm per
+  side, six reset cycles after the 20 ns power-up and then eight loop cycles with the decisions
+  forced to m = 4, 3, 3, 4. Plain alternation of 4 and 3 keeps x1 bounded but moves x2 by
+  VREF/28 a cycle, so we use the period of four, over which v, x1 and x2 all return in the ideal
+  loop. The bench reads the held x1 and x2 20 ns into each phase 1 and each OTA's own offset from
+  its summing nodes at the end of the last reset phase.
+* With every error of a stage lumped into an own offset e1 (input units) and e2 (at the second
+  integrator's input), and the states r1 = x1[0] and r2 = x2[0] that the reset leaves, the loop
+  equations give e1 = (x1[8] - x1[0])/4 and e2 = (x2[8] - x2[0] - x1[0] - ... - x1[7])/8. The offset
+  row reads u from the decisions and x2[P+1], which then carries
+
+  ``u_read = u + e1 + 4 (r1 + e2)/P + 4 r2/(P (P + 1))``
+
+  so at P = 16 the weights are 1 for e1, 0.25 for r1 and e2 and 1/68 for r2. The bench prints this
+  sum as ``offset16_mv``. With a plain reset (r1 = -Vos1, r2 = -Vos2) and e1 = -2 Vos1,
+  e2 = -2 Vos2 it gives the plan's factors 2.25 and 0.52.
+* The kit draws mismatch in netlist order, so the same seed gives other draws in another deck. The
+  ``ota_offset`` bench on seeds 1 to 16 (OTA1 sigma 0.410 mV, OTA2 0.773 mV) therefore serves as a
+  check of the spread only, and the breakdown uses each OTA's offset read in the same run.
+
+Cause
+~~~~~
+
+The start-up clear switch turns the reset into a divider. In the reset phase the reset switch
+(4/8 um TG, about 900 Ohm at tt if scaled from the 20/40 um figure) ties each summing node to its
+output while the clear switch (20/40 um TG, 180 Ohm) ties it to VCM. The OTA then holds its summing
+nodes at its offset Vos1 and its output at Vos1 divided by the divider's ratio, and Ci1 keeps that
+state when the switches open. Over the 16 samples x1 at the end of reset is -6.07 Vos1 + 0.07 mV,
+with 0.33 mV of residual sigma, which we take to be the two switches' mismatch acting on the OTA's
+11 mV mean common-mode error. The plan and the reference loop (``wavstep/loop.py``) take x1[0] as
+OTA1's offset alone. Every loop cycle adds the extra 5 Vos1 of x1 to x2, which adds 1.27 to OTA1's
+factor at P = 16. The second integrator's divider (2/4 against 5/10 um) leaves x2[0] near -3 Vos2 on
+average, which costs little because r2 weighs 1/68.
+
+Breakdown
+~~~~~~~~~
+
+The main run is ``stage_offset`` on seeds 1 to 16 at tt on the schematic. The split deck
+``stage_offset_split`` quiets the MOS mismatch of chosen groups while every other device keeps its
+draws, so a variant and the main run differ sample by sample in the quieted group alone. With both
+OTAs quiet (samples 1 to 8), the change of e1 against the main run is 2.22 Vos1 in every sample
+(sigma 0.03), which also shows that the draws line up. Their in-place OTA offsets read below
+0.0015 mV. The runs, each at two samples at a time:
+
+* ``signoff sim corners/offset_breakdown.toml stage_offset --corner tt --samples 16 -j 2``
+* ``signoff sim corners/offset_breakdown.toml stage_offset_split --corner tt --samples 8 -j 2
+  --at ota1_mm=0 --at ota2_mm=0``
+* the same with ``--samples 4`` and every group of the deck at 0
+* ``signoff sim signoff/wavstep.toml ota_offset --corner tt --samples 16 -j 1``
+ Input-referred at P = 16:
+
+=============================================  ===============  ============  ==========  ==========
+Contributor                                    At the OTA       Input sigma   Input mean  Samples
+=============================================  ===============  ============  ==========  ==========
+OTA1 per cycle, factor 2.22                    sigma 0.436 mV   0.97 mV       +0.18 mV    16, main
+OTA1 through x1 after reset, factor 1.52                        0.66 mV       +0.12 mV    16, main
+OTA1 in all, factor 3.74                                        1.63 mV       +0.30 mV    16, main
+OTA2 per cycle and reset, factor 0.62          sigma 0.715 mV   0.44 mV       +0.04 mV    16, main
+First integrator, all but OTA1, per cycle                       0.15 mV       +0.12 mV    8, split
+First integrator, all but OTA1, reset state                     0.07 mV       +0.02 mV    8, split
+Second integrator, all but OTA2                                 0.08 mV       -0.01 mV    8, split
+All but the OTAs                                                0.18 mV       +0.13 mV    8, split
+Total, ``offset16_mv``                                          1.72 mV       +0.38 mV    16, main
+=============================================  ===============  ============  ==========  ==========
+
+* The OTA rows take Vos1 and Vos2 of all 16 samples times the factors that the split measured.
+  OTA1's factor at P = 16 is 3.74 against the plan's 2.25. The per-cycle part is 2.22 instead of 2,
+  because the top plates, which go from VCM to the summing node every cycle, carry about 0.44 pF
+  besides Cs1 and Cdac1. The schematic's wire loads there are 0.12 pF, and the rest is the
+  capacitance of the 20/40 um TOPCM and TOPSUM switches. The reset part is 0.25 times 6.07 where
+  the plan has 0.25 times 1.
+* OTA2's factor is 0.62 against 0.52, for the same two reasons: 2.29 per cycle on the 0.5 pF
+  capacitors and x2[0] near -3 Vos2.
+* The OTA offsets read in place have a sigma of 0.436 and 0.715 mV over these 16 draws, against
+  0.410 and 0.773 mV from ``ota_offset`` on the same seeds and 0.488 and 0.671 mV from its 30
+  samples.
+* Everything but the OTAs together stays within the plan's 0.5 mV: the charge injection and
+  feedthrough of the sampling and DAC switches, the DAC's unit mismatch and the other capacitor
+  ratios, the reset and clear switches' injection and their mismatch against the common-mode
+  error. The CMFB's switches sit inside the OTAs and count with them.
+* A second variant quiets every MOS group of both integrators (samples 1 to 4), which leaves the
+  capacitor mismatch: 0.19 mV sigma and +0.05 mV mean at the input, mostly per cycle in the first
+  integrator. Against the first variant, the MOS of the sampling, DAC, reset and clear switches give
+  0.11 mV sigma and +0.13 mV mean. Four samples fix neither figure better than to a factor of
+  about 1.5, but both are well inside the 0.5 mV line.
+* The unmismatched run of the same bench gives 0.004 mV, so the means above are the averages of
+  these draws (the total's standard error is 0.43 mV), not systematic offsets.
+* The bench's equivalent of the first cut's matched-filter figure at P = 32 is 1.43 mV sigma and
+  +0.32 mV mean, against 1.75 and -0.95 mV from the whole core on other draws. With OTA1's factor at
+  P = 32 near 3.0 instead of 2.16, the 30-sample 0.488 mV explains about 1.45 mV.
+* Every sample's output common modes at the last reading lie between -2.5 and +27.9 mV (first
+  integrator) and +2.6 and +20.0 mV (second) from VCM, so no OTA railed. e1 and e2 read over the
+  first four cycles and over the second four agree to 0.003 mV (e1) and 0.04 mV (e2), so the CMFB
+  had settled.
+
+Changes that meet the budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We recommend the following, none of them trim. The factors are those measured above.
+
+1. Open the start-up clear switches before the reset switches, for instance by closing them only
+   in phase 1 of a reset cycle, so that each integrator ends its reset in plain unity feedback.
+   OTA1's factor falls from 3.74 to 2.47 and OTA2's from 0.62 to about 0.59. This alone brings the
+   16-sample sigma from 1.72 to about 1.2 mV. The ``startup`` bench must then show that the clear
+   still removes the latched state at slow_cold.
+2. Bring OTA1's offset to at most 0.32 mV (0.79 mV at the input with factor 2.47), for instance an
+   input pair of twice the area and longer PMOS loads, at the cost of summing-node capacitance,
+   which the settling row must absorb. Correlated double sampling in the first integrator, with the
+   top plates sampled on the summing nodes in phase 1, removes OTA1's per-cycle and reset terms
+   instead and leaves OTA2 and the rest, about 0.5 mV.
+3. Bring OTA2's offset to at most 0.5 mV (0.3 mV at the input), for instance a pair of twice the
+   area.
+4. Nothing else needs to change for the offset: the non-OTA terms sum to 0.18 mV against 0.5 mV.
+
+With changes 1 to 3 the input-referred sigma is about 0.9 mV (0.79, 0.30 and 0.18 mV), and a mean
+like this run's shrinks with it to about 0.2 mV. The reference loop and the model take r1 and
+r2 as the reset leaves them, not as the OTA offsets (design review R13).
+
+Not run
+~~~~~~~
+
+* Any corner but tt, any supply but 1.2 V, and the extracted first integrator.
+* The whole-core ``offset`` bench, so no sample of it is set against this bench's prediction.
+* Any of the recommended changes. Their effects above are computed from the measured factors.
+* The split with both OTAs quiet on samples 9 to 16, the split into capacitors and switches on
+  samples 5 to 16, a split by single switch group, and a split of the OTAs' own offsets by device.
