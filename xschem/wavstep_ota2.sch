@@ -81,13 +81,13 @@ T {cascode} 1220 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -100 0 0 {name=M3A l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 1 {name=l41 lab=VDDA}
 C {lab_pin.sym} 1620 -70 0 1 {name=l42 lab=O1P}
-C {lab_pin.sym} 1580 -100 0 0 {name=l43 lab=IBIAS}
+C {lab_pin.sym} 1580 -100 0 0 {name=l43 lab=VBP}
 C {lab_pin.sym} 1620 -100 0 1 {name=l44 lab=VDDA}
-T {fixed part of the load, 4 um fingers as MPB, long L for gain} 1640 -60 0 0 0.2 0.2 {}
+T {fixed part of the load, half of MPD, 4 um fingers as MPD} 1640 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 100 0 0 {name=M4A l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -480 70 0 1 {name=l45 lab=VDDA}
 C {lab_pin.sym} -480 130 0 1 {name=l46 lab=O1N}
-C {lab_pin.sym} -520 100 0 0 {name=l47 lab=IBIAS}
+C {lab_pin.sym} -520 100 0 0 {name=l47 lab=VBP}
 C {lab_pin.sym} -480 100 0 1 {name=l48 lab=VDDA}
 T {fixed part of the load} -460 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -80 100 0 0 {name=M3B l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -160,120 +160,120 @@ C {sg13g2_pr/cap_cmim.sym} 760 700 0 0 {name=CRN model=cap_cmim w=5.7u l=5.7u m=
 C {lab_pin.sym} 760 670 0 1 {name=l87 lab=RAN}
 C {lab_pin.sym} 760 730 0 1 {name=l88 lab=RBN}
 T {refresh capacitor} 800 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 700 0 0 {name=S1AN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 700 0 0 {name=S1AN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 670 0 1 {name=l89 lab=RAP}
 C {lab_pin.sym} 1200 730 0 1 {name=l90 lab=VCM}
 C {lab_pin.sym} 1160 700 0 0 {name=l91 lab=PHI1}
 C {lab_pin.sym} 1200 700 0 1 {name=l92 lab=VSS}
-T {refresh switch, minimum size for 100 fF in 25 ns} 1220 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 700 0 0 {name=S1AP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {refresh switch, 1/1 um at L = 0.3u settles 98 fF to 0.1 % in 12 ns at slow_cold} 1220 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 700 0 0 {name=S1AP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 670 0 1 {name=l93 lab=VCM}
 C {lab_pin.sym} 1620 730 0 1 {name=l94 lab=RAP}
 C {lab_pin.sym} 1580 700 0 0 {name=l95 lab=PHI1_B}
 C {lab_pin.sym} 1620 700 0 1 {name=l96 lab=VDDA}
-T {PMOS half of the same gate} 1640 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 900 0 0 {name=S1BN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PMOS half, as wide as the NMOS so their channel charges cancel} 1640 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 900 0 0 {name=S1BN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 870 0 1 {name=l97 lab=RBP}
 C {lab_pin.sym} -480 930 0 1 {name=l98 lab=VCM}
 C {lab_pin.sym} -520 900 0 0 {name=l99 lab=PHI1}
 C {lab_pin.sym} -480 900 0 1 {name=l100 lab=VSS}
 T {refresh switch} -460 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -80 900 0 0 {name=S1BP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 900 0 0 {name=S1BP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -60 870 0 1 {name=l101 lab=VCM}
 C {lab_pin.sym} -60 930 0 1 {name=l102 lab=RBP}
 C {lab_pin.sym} -100 900 0 0 {name=l103 lab=PHI1_B}
 C {lab_pin.sym} -60 900 0 1 {name=l104 lab=VDDA}
-T {PMOS half of the same gate} -40 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 900 0 0 {name=S1CN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PMOS half, as wide as the NMOS so their channel charges cancel} -40 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 900 0 0 {name=S1CN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 870 0 1 {name=l105 lab=RAN}
 C {lab_pin.sym} 360 930 0 1 {name=l106 lab=VCM}
 C {lab_pin.sym} 320 900 0 0 {name=l107 lab=PHI1}
 C {lab_pin.sym} 360 900 0 1 {name=l108 lab=VSS}
 T {refresh switch} 380 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 900 0 0 {name=S1CP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 900 0 0 {name=S1CP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 870 0 1 {name=l109 lab=VCM}
 C {lab_pin.sym} 780 930 0 1 {name=l110 lab=RAN}
 C {lab_pin.sym} 740 900 0 0 {name=l111 lab=PHI1_B}
 C {lab_pin.sym} 780 900 0 1 {name=l112 lab=VDDA}
-T {PMOS half of the same gate} 800 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 900 0 0 {name=S1DN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PMOS half, as wide as the NMOS so their channel charges cancel} 800 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 900 0 0 {name=S1DN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 1 {name=l113 lab=RBN}
 C {lab_pin.sym} 1200 930 0 1 {name=l114 lab=VCM}
 C {lab_pin.sym} 1160 900 0 0 {name=l115 lab=PHI1}
 C {lab_pin.sym} 1200 900 0 1 {name=l116 lab=VSS}
 T {refresh switch} 1220 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=S1DP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=S1DP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 1 {name=l117 lab=VCM}
 C {lab_pin.sym} 1620 930 0 1 {name=l118 lab=RBN}
 C {lab_pin.sym} 1580 900 0 0 {name=l119 lab=PHI1_B}
 C {lab_pin.sym} 1620 900 0 1 {name=l120 lab=VDDA}
-T {PMOS half of the same gate} 1640 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 1100 0 0 {name=S2AN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PMOS half, as wide as the NMOS so their channel charges cancel} 1640 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 1100 0 0 {name=S2AN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 1070 0 1 {name=l121 lab=RAP}
 C {lab_pin.sym} -480 1130 0 1 {name=l122 lab=OUTP}
 C {lab_pin.sym} -520 1100 0 0 {name=l123 lab=PHI2}
 C {lab_pin.sym} -480 1100 0 1 {name=l124 lab=VSS}
 T {joins the refresh capacitor in PHI2} -460 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -80 1100 0 0 {name=S2AP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 1100 0 0 {name=S2AP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -60 1070 0 1 {name=l125 lab=OUTP}
 C {lab_pin.sym} -60 1130 0 1 {name=l126 lab=RAP}
 C {lab_pin.sym} -100 1100 0 0 {name=l127 lab=PHI2_B}
 C {lab_pin.sym} -60 1100 0 1 {name=l128 lab=VDDA}
-T {PMOS half of the same gate} -40 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 1100 0 0 {name=S2BN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PMOS half, as wide as the NMOS so their channel charges cancel} -40 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1100 0 0 {name=S2BN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 1070 0 1 {name=l129 lab=RBP}
 C {lab_pin.sym} 360 1130 0 1 {name=l130 lab=VC}
 C {lab_pin.sym} 320 1100 0 0 {name=l131 lab=PHI2}
 C {lab_pin.sym} 360 1100 0 1 {name=l132 lab=VSS}
 T {refresh switch} 380 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 1100 0 0 {name=S2BP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 1100 0 0 {name=S2BP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 1070 0 1 {name=l133 lab=VC}
 C {lab_pin.sym} 780 1130 0 1 {name=l134 lab=RBP}
 C {lab_pin.sym} 740 1100 0 0 {name=l135 lab=PHI2_B}
 C {lab_pin.sym} 780 1100 0 1 {name=l136 lab=VDDA}
-T {PMOS half of the same gate} 800 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 1100 0 0 {name=S2CN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PMOS half, as wide as the NMOS so their channel charges cancel} 800 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 1100 0 0 {name=S2CN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 1070 0 1 {name=l137 lab=RAN}
 C {lab_pin.sym} 1200 1130 0 1 {name=l138 lab=OUTN}
 C {lab_pin.sym} 1160 1100 0 0 {name=l139 lab=PHI2}
 C {lab_pin.sym} 1200 1100 0 1 {name=l140 lab=VSS}
 T {refresh switch} 1220 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1100 0 0 {name=S2CP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1100 0 0 {name=S2CP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1070 0 1 {name=l141 lab=OUTN}
 C {lab_pin.sym} 1620 1130 0 1 {name=l142 lab=RAN}
 C {lab_pin.sym} 1580 1100 0 0 {name=l143 lab=PHI2_B}
 C {lab_pin.sym} 1620 1100 0 1 {name=l144 lab=VDDA}
-T {PMOS half of the same gate} 1640 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 1300 0 0 {name=S2DN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PMOS half, as wide as the NMOS so their channel charges cancel} 1640 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 1300 0 0 {name=S2DN l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 1270 0 1 {name=l145 lab=RBN}
 C {lab_pin.sym} -480 1330 0 1 {name=l146 lab=VC}
 C {lab_pin.sym} -520 1300 0 0 {name=l147 lab=PHI2}
 C {lab_pin.sym} -480 1300 0 1 {name=l148 lab=VSS}
 T {refresh switch} -460 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -80 1300 0 0 {name=S2DP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 1300 0 0 {name=S2DP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -60 1270 0 1 {name=l149 lab=VC}
 C {lab_pin.sym} -60 1330 0 1 {name=l150 lab=RBN}
 C {lab_pin.sym} -100 1300 0 0 {name=l151 lab=PHI2_B}
 C {lab_pin.sym} -60 1300 0 1 {name=l152 lab=VDDA}
-T {PMOS half of the same gate} -40 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 1300 0 0 {name=MCA l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PMOS half, as wide as the NMOS so their channel charges cancel} -40 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1300 0 0 {name=MCA l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 1270 0 1 {name=l153 lab=VQ}
 C {lab_pin.sym} 360 1330 0 1 {name=l154 lab=CT}
 C {lab_pin.sym} 320 1300 0 0 {name=l155 lab=VC}
 C {lab_pin.sym} 360 1300 0 1 {name=l156 lab=VSS}
-T {CMFB pair, VC against VCM} 380 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 1300 0 0 {name=MCB l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB pair, VC against VCM, wide for gm against the 8 mV spread of the needed current} 380 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 1300 0 0 {name=MCB l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1270 0 1 {name=l157 lab=VQB}
 C {lab_pin.sym} 780 1330 0 1 {name=l158 lab=CT}
 C {lab_pin.sym} 740 1300 0 0 {name=l159 lab=VCM}
 C {lab_pin.sym} 780 1300 0 1 {name=l160 lab=VSS}
 T {CMFB pair, gate only on VCM} 800 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 1300 0 0 {name=MCT l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 1300 0 0 {name=MCT l=1u w=8.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 1270 0 1 {name=l161 lab=CT}
 C {lab_pin.sym} 1200 1330 0 1 {name=l162 lab=VSS}
 C {lab_pin.sym} 1160 1300 0 0 {name=l163 lab=VBN}
 C {lab_pin.sym} 1200 1300 0 1 {name=l164 lab=VSS}
-T {CMFB tail} 1220 1340 0 0 0.2 0.2 {}
+T {CMFB tail, 8.5u so that MQD carries what M3B must add to M3A} 1220 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=MQD l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1270 0 1 {name=l165 lab=VDDA}
 C {lab_pin.sym} 1620 1330 0 1 {name=l166 lab=VQ}
@@ -315,3 +315,41 @@ C {sg13g2_pr/cap_cpara.sym} -500 1900 0 0 {name=CW7 model=cparasitic C=5f spicep
 C {lab_pin.sym} -500 1870 0 1 {name=l185 lab=VQ}
 C {lab_pin.sym} -500 1930 0 1 {name=l186 lab=VSS}
 T {wire estimate} -460 1940 0 0 0.2 0.2 {}
+T {START-UP AND LOAD REPLICA} -540 1990 0 0 0.4 0.4 {}
+T {The fixed loads copy a replica of one side of the input stage rather than IBIAS, so that the current left to
+the CMFB tracks the tail over corners. M1X and M2X keep the tail flowing into stage 1 when both summing nodes
+sit low, where the pair is off and the CMFB would have nothing to pull stage 1 down with.} -540 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 2100 0 0 {name=MNR l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -480 2070 0 1 {name=l201 lab=RT}
+C {lab_pin.sym} -480 2130 0 1 {name=l202 lab=VSS}
+C {lab_pin.sym} -520 2100 0 0 {name=l203 lab=VBN}
+C {lab_pin.sym} -480 2100 0 1 {name=l204 lab=VSS}
+T {replica tail, a copy of MNB that sinks 10 uA} -460 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 2100 0 0 {name=MR1 l=1u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -60 2070 0 1 {name=l205 lab=VBP}
+C {lab_pin.sym} -60 2130 0 1 {name=l206 lab=RT}
+C {lab_pin.sym} -100 2100 0 0 {name=l207 lab=VCM}
+C {lab_pin.sym} -60 2100 0 1 {name=l208 lab=VSS}
+T {replica input device in weak inversion as M1, holds RT near the voltage of TAIL} -40 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 2100 0 0 {name=MPD l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 2070 0 1 {name=l209 lab=VDDA}
+C {lab_pin.sym} 360 2130 0 1 {name=l210 lab=VBP}
+C {lab_pin.sym} 320 2100 0 0 {name=l211 lab=VBP}
+C {lab_pin.sym} 360 2100 0 1 {name=l212 lab=VDDA}
+T {diode for the replica current, sized as MPB} 380 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 2100 0 0 {name=M1X l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 2070 0 1 {name=l213 lab=XP}
+C {lab_pin.sym} 780 2130 0 1 {name=l214 lab=TAIL}
+C {lab_pin.sym} 740 2100 0 0 {name=l215 lab=VCM}
+C {lab_pin.sym} 780 2100 0 1 {name=l216 lab=VSS}
+T {start-up device, 4 % of M1 so that gm and noise barely change} 800 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 2100 0 0 {name=M2X l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1200 2070 0 1 {name=l217 lab=XN}
+C {lab_pin.sym} 1200 2130 0 1 {name=l218 lab=TAIL}
+C {lab_pin.sym} 1160 2100 0 0 {name=l219 lab=VCM}
+C {lab_pin.sym} 1200 2100 0 1 {name=l220 lab=VSS}
+T {start-up device, matched to M1X} 1220 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 2100 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1600 2070 0 1 {name=l221 lab=VBP}
+C {lab_pin.sym} 1600 2130 0 1 {name=l222 lab=VSS}
+T {wire estimate} 1640 2140 0 0 0.2 0.2 {}
