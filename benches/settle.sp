@@ -7,6 +7,8 @@ WAVSTEP first integrator, full-scale DAC step
 .param period=50n
 .param ramp=20n
 .csparam half={vdd/2}
+.csparam ramp_end={ramp}
+.csparam clock_period={period}
 
 * SUPPLIES AND REFERENCES
 vvdda vdda_source 0 pwl(0 0 {ramp} {vdd})
@@ -73,4 +75,30 @@ let step_mv = (final - before) * 1000
 meas tran plates_free when v(pupb1)=$&half rise=1 from=$&finish
 let dac_margin_ns = (plates_free - finish) * 1e9
 print settle_ns step_mv dac_margin_ns
+* Output common modes at the end of the step, and the cycles after the ramp until both stay within
+* 5 mV of VCM, sampled in the middle of every phase before the step.
+let cm1 = (v(x1p) + v(x1n))/2 - v(vcm)
+let cm2 = (v(x2p) + v(x2n))/2 - v(vcm)
+meas tran cm1_final find cm1 at=$&finish
+meas tran cm2_final find cm2 at=$&finish
+let cm1_error_mv = 1000*cm1_final
+let cm2_error_mv = 1000*cm2_final
+let cm1_error_abs_mv = abs(cm1_error_mv)
+let cm2_error_abs_mv = abs(cm2_error_mv)
+let phase_length = clock_period/2
+let phase = (time - phase_length/2)/phase_length
+let offset = phase - floor(phase)
+let sampled = (offset lt 0.03) + (offset gt 0.97)
+let inside = (abs(cm1) lt 5e-3) * (abs(cm2) lt 5e-3)
+let window = (time gt ramp_end) * (time lt start)
+let last_outside = vecmax((1 - inside) * sampled * window * time)
+let cm_lock_cycles = (last_outside + phase_length - ramp_end)/clock_period
+if cm_lock_cycles lt 0
+  let cm_lock_cycles = 0
+end
+echo "cm1_error_mv = $&cm1_error_mv"
+echo "cm2_error_mv = $&cm2_error_mv"
+echo "cm1_error_abs_mv = $&cm1_error_abs_mv"
+echo "cm2_error_abs_mv = $&cm2_error_abs_mv"
+echo "cm_lock_cycles = $&cm_lock_cycles"
 .endc

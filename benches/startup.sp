@@ -3,6 +3,7 @@ WAVSTEP start-up of the integrators, clock generator and bias
 * controls hold the integrators in reset, as the logic does while START is low.
 
 .param period=50n
+.csparam clock_period={period}
 
 * SUPPLIES AND REFERENCES
 vvdda vdda_source 0 pwl(0 0 200n {vdd})
@@ -41,9 +42,39 @@ xflash x2p x2n vrefp vrefn compclk dacforce dacforceval phi2 phi2_b d1 d2 d3 d4 
 + vdda 0 wavstep_flash
 
 * MEASUREMENTS
-* Read 1 us after the ramp, in the middle of phase 1.
+* Read 1 us after the ramp, in the middle of phase 1. The lock count takes a sample in the middle of
+* every phase after the ramp and counts the cycles until both common modes stay within 5 mV of VCM.
 .tran 0.5n 1.22u
-.meas tran cm1 find par('(v(x1p) + v(x1n))/2 - v(vcm)') at=1.2125u
-.meas tran cm2 find par('(v(x2p) + v(x2n))/2 - v(vcm)') at=1.2125u
-.meas tran cm_error_mv param='1000*max(abs(cm1), abs(cm2))'
+.control
+run
+let cm1 = (v(x1p) + v(x1n))/2 - v(vcm)
+let cm2 = (v(x2p) + v(x2n))/2 - v(vcm)
+meas tran cm1_error find cm1 at=1.2125u
+meas tran cm2_error find cm2 at=1.2125u
+let cm1_error_mv = 1000*cm1_error
+let cm2_error_mv = 1000*cm2_error
+let cm1_error_abs_mv = abs(cm1_error_mv)
+let cm2_error_abs_mv = abs(cm2_error_mv)
+let cm_error_mv = max(cm1_error_abs_mv, cm2_error_abs_mv)
+* lock count
+let ramp_end = 200e-9
+let half = $&clock_period/2
+let phase = (time - half/2)/half
+let offset = phase - floor(phase)
+let sampled = (offset lt 0.03) + (offset gt 0.97)
+let inside = (abs(cm1) lt 5e-3) * (abs(cm2) lt 5e-3)
+let after = time gt ramp_end
+let last_outside = vecmax((1 - inside) * sampled * after * time)
+let cm_lock_cycles = (last_outside + half - ramp_end)/$&clock_period
+if cm_lock_cycles lt 0
+  let cm_lock_cycles = 0
+end
+echo "cm1_error_mv = $&cm1_error_mv"
+echo "cm2_error_mv = $&cm2_error_mv"
+echo "cm1_error_abs_mv = $&cm1_error_abs_mv"
+echo "cm2_error_abs_mv = $&cm2_error_abs_mv"
+echo "cm_error_mv = $&cm_error_mv"
+echo "cm_lock_cycles = $&cm_lock_cycles"
+quit
+.endc
 .end
