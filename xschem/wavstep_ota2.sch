@@ -317,8 +317,7 @@ C {lab_pin.sym} -500 1930 0 1 {name=l186 lab=VSS}
 T {wire estimate} -460 1940 0 0 0.2 0.2 {}
 T {START-UP AND LOAD REPLICA} -540 1990 0 0 0.4 0.4 {}
 T {The fixed loads copy a replica of one side of the input stage rather than IBIAS, so that the current left to
-the CMFB tracks the tail over corners. M1X and M2X keep the tail flowing into stage 1 when both summing nodes
-sit low, where the pair is off and the CMFB would have nothing to pull stage 1 down with.} -540 2030 0 0 0.2 0.2 {}
+the CMFB tracks the tail over corners.} -540 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 2100 0 0 {name=MNR l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 2070 0 1 {name=l201 lab=RT}
 C {lab_pin.sym} -480 2130 0 1 {name=l202 lab=VSS}
@@ -337,19 +336,39 @@ C {lab_pin.sym} 360 2130 0 1 {name=l210 lab=VBP}
 C {lab_pin.sym} 320 2100 0 0 {name=l211 lab=VBP}
 C {lab_pin.sym} 360 2100 0 1 {name=l212 lab=VDDA}
 T {diode for the replica current, sized as MPB} 380 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 2100 0 0 {name=M1X l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 2070 0 1 {name=l213 lab=XP}
-C {lab_pin.sym} 780 2130 0 1 {name=l214 lab=TAIL}
-C {lab_pin.sym} 740 2100 0 0 {name=l215 lab=VCM}
-C {lab_pin.sym} 780 2100 0 1 {name=l216 lab=VSS}
-T {start-up device, 4 % of M1 so that gm and noise barely change} 800 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 2100 0 0 {name=M2X l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1200 2070 0 1 {name=l217 lab=XN}
-C {lab_pin.sym} 1200 2130 0 1 {name=l218 lab=TAIL}
-C {lab_pin.sym} 1160 2100 0 0 {name=l219 lab=VCM}
-C {lab_pin.sym} 1200 2100 0 1 {name=l220 lab=VSS}
-T {start-up device, matched to M1X} 1220 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 2100 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1600 2070 0 1 {name=l221 lab=VBP}
 C {lab_pin.sym} 1600 2130 0 1 {name=l222 lab=VSS}
 T {wire estimate} 1640 2140 0 0 0.2 0.2 {}
+T {Low-output detector. K stays at ground while either output is above about 0.3 V. When both sit low,
+K rises and MDP and MDQ pull stage 1 down whatever the pair and the CMFB do.} -540 2230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 2350 0 0 {name=MKP l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -480 2320 0 1 {name=l301 lab=VDDA}
+C {lab_pin.sym} -480 2380 0 1 {name=l302 lab=K}
+C {lab_pin.sym} -520 2350 0 0 {name=l303 lab=IBIAS}
+C {lab_pin.sym} -480 2350 0 1 {name=l304 lab=VDDA}
+T {about 1 uA pull-up on K, weak against MKA or MKB} -460 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 2350 0 0 {name=MKA l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -60 2320 0 1 {name=l305 lab=K}
+C {lab_pin.sym} -60 2380 0 1 {name=l306 lab=VSS}
+C {lab_pin.sym} -100 2350 0 0 {name=l307 lab=OUTP}
+C {lab_pin.sym} -60 2350 0 1 {name=l308 lab=VSS}
+T {holds K low from an output 0.1 V below VCM at slow_cold} -40 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 2350 0 0 {name=MKB l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 360 2320 0 1 {name=l309 lab=K}
+C {lab_pin.sym} 360 2380 0 1 {name=l310 lab=VSS}
+C {lab_pin.sym} 320 2350 0 0 {name=l311 lab=OUTN}
+C {lab_pin.sym} 360 2350 0 1 {name=l312 lab=VSS}
+T {as MKA, for the other output} 380 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 2350 0 0 {name=MDP l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 2320 0 1 {name=l313 lab=XP}
+C {lab_pin.sym} 780 2380 0 1 {name=l314 lab=VSS}
+C {lab_pin.sym} 740 2350 0 0 {name=l315 lab=K}
+C {lab_pin.sym} 780 2350 0 1 {name=l316 lab=VSS}
+T {start-up sink, off with K at ground} 800 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 2350 0 0 {name=MDQ l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1200 2320 0 1 {name=l317 lab=XN}
+C {lab_pin.sym} 1200 2380 0 1 {name=l318 lab=VSS}
+C {lab_pin.sym} 1160 2350 0 0 {name=l319 lab=K}
+C {lab_pin.sym} 1200 2350 0 1 {name=l320 lab=VSS}
+T {start-up sink, matched to MDP} 1220 2390 0 0 0.2 0.2 {}
