@@ -181,3 +181,70 @@ Start-up at slow_cold
 * At slow_cold an integrator has not reached its operating point after 1 us, despite the start-up
   clear switches. This is a likely common cause of the settling and dc_linearity misses at slow_cold.
 * Not mended yet. The row stands in the pending list.
+* Mended by the low-output detector of the next entry. slow_cold now reads 2.4 mV.
+
+OTA latched low in the reset phase
+----------------------------------
+
+* Seen at slow_cold in ``startup``: OTA1's outputs stayed below 0.35 V for 1 us, the summing nodes sat
+  at 0.24 to 0.45 V, VC at 0.03 V and VQ at 0.78 V.
+* Cause: in the reset phase the reset switch ties each summing node to its output and the clear switch
+  ties it to VCM. With the output at ground the NMOS of the reset switch has the full supply as gate
+  drive, so the divider leaves the summing node near 0.31 V. The pair then carries less than the
+  fixed 40 uA of the load, and the CMFB, which controls only the rest of the load, can do no more than
+  turn its part off. A DC sweep of OTA1 in its reset network, with the reset switches driven from a
+  forced voltage instead of the outputs, gave outputs at ground for any forced voltage below 80 mV.
+  OTA2 had the same state below 10 mV.
+* First attempt: two small devices beside the pair (4 % of M1, gates on VCM) to keep the tail flowing
+  into stage 1. The sweep then gave 2 mV at 0 V, a marginal escape, and the crossover at slow_hot fell
+  by 2.5 MHz.
+* Fix: a low-output detector in both OTAs. A weak pull-up of about 1 uA holds node K against two
+  devices gated by the outputs. When both outputs sit below about 0.3 V, K rises and two sinks pull
+  XP and XN down, whatever the pair and the CMFB do. The sweep now gives outputs at 0.29 V (OTA1) and
+  0.32 V (OTA2) with the forced voltage at ground at slow_cold, and no stable low state at any corner
+  or crossing (sf and fs at 1.08 V and 0 C). K sits below 2 mV in normal operation at every corner.
+
+Static common-mode error from the fixed load
+--------------------------------------------
+
+* The CMFB left 12 to 20 mV at tt and 28 to 31 mV at slow_hot and fast_cold.
+* Cause: the fixed load copied IBIAS through a PMOS mirror while the tail is an NMOS mirror whose
+  current moves from 114 uA (slow_cold) to 142 uA (fast_cold). The CMFB had to supply 12 to 26 uA
+  through its diode-loaded pair, balanced at 16 to 21 uA, and a diode-loaded pair turns each uA of
+  imbalance into about 6 mV.
+* Fix: the fixed loads copy a replica of one side of the input stage (MNR, a copy of MNB, under MR1 on
+  VCM, into the diode MPD), so their current tracks the tail. The CMFB tail was then trimmed to the
+  remaining current. In DC OTA1 is now within 2.6 mV at every corner.
+* OTA2 kept 8 mV of spread, because its cascode bias current (MNC, about a quarter of its tail) comes
+  from MPC, which leaves saturation at slow_hot (7.9 uA against 9.6 uA). We widened OTA2's CMFB pair to
+  16 um for gain. OTA2 is within 4.9 mV in DC.
+
+CMFB controlling the whole load
+-------------------------------
+
+* A first fix of the static error put all of OTA1's stage-1 load under the CMFB (M3B three times
+  MQD, no fixed load). The static error fell below 4 mV, but the common-mode phase margin fell to
+  25 to 34 degrees and the gain at slow_hot to 66.3 dB.
+* Cause: the threefold gate area on VQ moved its pole down to the common-mode crossover, and the
+  controlled load at L = 1u has a lower output resistance than the fixed load at 2u.
+* Fix: the replica of the entry above, which keeps the CMFB on a small part of the load.
+
+CMFB pair too narrow for the tail at slow_cold
+----------------------------------------------
+
+* Narrowing the CMFB pair to 2/1 um, to lower the common-mode crossover, gave 69 mV of static error at
+  slow_cold.
+* Cause: the strongly inverted pair needs more gate voltage than VCM leaves above the CMFB tail, which
+  drops out of saturation.
+* Fix: the pair stays wide (8/0.5 um in OTA1, 16/0.5 um in OTA2).
+
+Charge injection of the CMFB switches
+-------------------------------------
+
+* With the CMFB switches grown to 1/2 um at L = 0.3u, for 0.1 % settling within a phase at slow_cold,
+  an OTA in unity feedback with running clocks read 4 to 7 mV more common-mode error than in DC.
+* Cause: the PMOS half of each gate, twice as wide as the NMOS half, injects more channel charge onto
+  VC and the refresh capacitors than the NMOS half removes.
+* Fix: equal widths, 1/1 um at L = 0.3u. The clocked error is then within 0.5 mV of the DC error. The
+  gate settles the 98 fF capacitors well within a phase at slow_cold.
+
