@@ -89,8 +89,20 @@ let phase_length = clock_period/2
 let phase = (time - phase_length/2)/phase_length
 let offset = phase - floor(phase)
 let sampled = (offset lt 0.03) + (offset gt 0.97)
-let inside = (abs(cm1) lt 5e-3) * (abs(cm2) lt 5e-3)
 let window = (time gt ramp_end) * (time lt start)
+let inside1 = abs(cm1) lt 5e-3
+let last_outside1 = vecmax((1 - inside1) * sampled * window * time)
+let cm1_lock_cycles = (last_outside1 + phase_length - ramp_end)/clock_period
+if cm1_lock_cycles lt 0
+  let cm1_lock_cycles = 0
+end
+let inside2 = abs(cm2) lt 5e-3
+let last_outside2 = vecmax((1 - inside2) * sampled * window * time)
+let cm2_lock_cycles = (last_outside2 + phase_length - ramp_end)/clock_period
+if cm2_lock_cycles lt 0
+  let cm2_lock_cycles = 0
+end
+let inside = (abs(cm1) lt 5e-3) * (abs(cm2) lt 5e-3)
 let last_outside = vecmax((1 - inside) * sampled * window * time)
 let cm_lock_cycles = (last_outside + phase_length - ramp_end)/clock_period
 if cm_lock_cycles lt 0
@@ -100,5 +112,7 @@ echo "cm1_error_mv = $&cm1_error_mv"
 echo "cm2_error_mv = $&cm2_error_mv"
 echo "cm1_error_abs_mv = $&cm1_error_abs_mv"
 echo "cm2_error_abs_mv = $&cm2_error_abs_mv"
+echo "cm1_lock_cycles = $&cm1_lock_cycles"
+echo "cm2_lock_cycles = $&cm2_lock_cycles"
 echo "cm_lock_cycles = $&cm_lock_cycles"
 .endc

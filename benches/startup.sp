@@ -62,8 +62,20 @@ let half = $&clock_period/2
 let phase = (time - half/2)/half
 let offset = phase - floor(phase)
 let sampled = (offset lt 0.03) + (offset gt 0.97)
-let inside = (abs(cm1) lt 5e-3) * (abs(cm2) lt 5e-3)
 let after = time gt ramp_end
+let inside1 = abs(cm1) lt 5e-3
+let last_outside1 = vecmax((1 - inside1) * sampled * after * time)
+let cm1_lock_cycles = (last_outside1 + half - ramp_end)/$&clock_period
+if cm1_lock_cycles lt 0
+  let cm1_lock_cycles = 0
+end
+let inside2 = abs(cm2) lt 5e-3
+let last_outside2 = vecmax((1 - inside2) * sampled * after * time)
+let cm2_lock_cycles = (last_outside2 + half - ramp_end)/$&clock_period
+if cm2_lock_cycles lt 0
+  let cm2_lock_cycles = 0
+end
+let inside = (abs(cm1) lt 5e-3) * (abs(cm2) lt 5e-3)
 let last_outside = vecmax((1 - inside) * sampled * after * time)
 let cm_lock_cycles = (last_outside + half - ramp_end)/$&clock_period
 if cm_lock_cycles lt 0
@@ -74,6 +86,8 @@ echo "cm2_error_mv = $&cm2_error_mv"
 echo "cm1_error_abs_mv = $&cm1_error_abs_mv"
 echo "cm2_error_abs_mv = $&cm2_error_abs_mv"
 echo "cm_error_mv = $&cm_error_mv"
+echo "cm1_lock_cycles = $&cm1_lock_cycles"
+echo "cm2_lock_cycles = $&cm2_lock_cycles"
 echo "cm_lock_cycles = $&cm_lock_cycles"
 quit
 .endc

@@ -84,8 +84,20 @@ while count lt 2
   let phase = (time - phase_length/2)/phase_length
   let offset = phase - floor(phase)
   let sampled = (offset lt 0.03) + (offset gt 0.97)
-  let inside = (abs(cm1) lt 5e-3) * (abs(cm2) lt 5e-3)
   let after = time gt release_time
+  let inside1 = abs(cm1) lt 5e-3
+  let last_outside1 = vecmax((1 - inside1) * sampled * after * time)
+  let cm1_lock_cycles = (last_outside1 + phase_length - release_time)/clock_period
+  if cm1_lock_cycles lt 0
+    let cm1_lock_cycles = 0
+  end
+  let inside2 = abs(cm2) lt 5e-3
+  let last_outside2 = vecmax((1 - inside2) * sampled * after * time)
+  let cm2_lock_cycles = (last_outside2 + phase_length - release_time)/clock_period
+  if cm2_lock_cycles lt 0
+    let cm2_lock_cycles = 0
+  end
+  let inside = (abs(cm1) lt 5e-3) * (abs(cm2) lt 5e-3)
   let last_outside = vecmax((1 - inside) * sampled * after * time)
   let cm_lock_cycles = (last_outside + phase_length - release_time)/clock_period
   if cm_lock_cycles lt 0
@@ -94,10 +106,14 @@ while count lt 2
   if count eq 0
     echo "cm1_ground_error_mv = $&cm1_error_mv"
     echo "cm2_ground_error_mv = $&cm2_error_mv"
+    echo "cm1_ground_lock_cycles = $&cm1_lock_cycles"
+    echo "cm2_ground_lock_cycles = $&cm2_lock_cycles"
     echo "cm_ground_lock_cycles = $&cm_lock_cycles"
   else
     echo "cm1_vdda_error_mv = $&cm1_error_mv"
     echo "cm2_vdda_error_mv = $&cm2_error_mv"
+    echo "cm1_vdda_lock_cycles = $&cm1_lock_cycles"
+    echo "cm2_vdda_lock_cycles = $&cm2_lock_cycles"
     echo "cm_vdda_lock_cycles = $&cm_lock_cycles"
   end
   let count = count + 1
