@@ -172,6 +172,8 @@ First integrator step too large at slow_cold
   22.21 ns and -321.7 mV, the same to 0.1 %. So the cause is not the CMFB settling after power-up,
   which we had suspected first.
 * Cause not found yet. Both rows stand in the pending list with their figures.
+* Cause: OTA1 latched low in the reset phase (see below). With the low-output detector the same bench
+  reads -297.6 mV and 18.6 ns at slow_cold. The step is still 0.8 % short of -300 mV there.
 
 Start-up at slow_cold
 ---------------------
@@ -247,4 +249,16 @@ Charge injection of the CMFB switches
   VC and the refresh capacitors than the NMOS half removes.
 * Fix: equal widths, 1/1 um at L = 0.3u. The clocked error is then within 0.5 mV of the DC error. The
   gate settles the 98 fF capacitors well within a phase at slow_cold.
+
+Second integrator common mode moves with the phase
+--------------------------------------------------
+
+* In the whole core OTA2's output common mode reads 2.4 mV in phase 1 and -5.8 mV in phase 2 at
+  slow_cold, and 8.2 mV (tt) and 10.1 mV (fast_cold) in the middle of phase 1, where the same OTA in
+  unity feedback with ideal clocks reads within 1.5 mV.
+* Cause, in part: the CMFB switches inject charge unevenly when PHI2 and PHI2_B do not switch at the
+  same instant. A skew of 0.4 ns moved OTA2's common mode by 3 mV and OTA1's by 2 mV in the
+  unity-feedback bench. Doubling OTA2's CMFB capacitors removed little of it.
+* Not mended yet. The startup rows hold at 20 mV, but the plan's 5 mV is missed by OTA2 at tt and
+  fast_cold.
 
