@@ -165,7 +165,7 @@ C {lab_pin.sym} 1200 670 0 1 {name=l89 lab=RAP}
 C {lab_pin.sym} 1200 730 0 1 {name=l90 lab=VCM}
 C {lab_pin.sym} 1160 700 0 0 {name=l91 lab=PHI1}
 C {lab_pin.sym} 1200 700 0 1 {name=l92 lab=VSS}
-T {refresh switch, 1/1 um at L = 0.3u settles 98 fF to 0.1 % in 12 ns at slow_cold} 1220 740 0 0 0.2 0.2 {}
+T {refresh switch, 1/1 um at L = 0.3u, 13 kOhm at slow_cold, refreshes 98 fF to 0.1 % in 18 ns} 1220 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 700 0 0 {name=S1AP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 670 0 1 {name=l93 lab=VCM}
 C {lab_pin.sym} 1620 730 0 1 {name=l94 lab=RAP}

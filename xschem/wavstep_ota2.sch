@@ -165,7 +165,7 @@ C {lab_pin.sym} 1200 670 0 1 {name=l89 lab=RAP}
 C {lab_pin.sym} 1200 730 0 1 {name=l90 lab=VCM}
 C {lab_pin.sym} 1160 700 0 0 {name=l91 lab=PHI1}
 C {lab_pin.sym} 1200 700 0 1 {name=l92 lab=VSS}
-T {refresh switch, 1/1 um at L = 0.3u settles 98 fF to 0.1 % in 12 ns at slow_cold} 1220 740 0 0 0.2 0.2 {}
+T {refresh switch, 1/1 um at L = 0.3u, 13 kOhm at slow_cold, refreshes 49 fF to 0.1 % in 9 ns} 1220 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 700 0 0 {name=S1AP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 670 0 1 {name=l93 lab=VCM}
 C {lab_pin.sym} 1620 730 0 1 {name=l94 lab=RAP}
@@ -261,7 +261,7 @@ C {lab_pin.sym} 360 1270 0 1 {name=l153 lab=VQ}
 C {lab_pin.sym} 360 1330 0 1 {name=l154 lab=CT}
 C {lab_pin.sym} 320 1300 0 0 {name=l155 lab=VC}
 C {lab_pin.sym} 360 1300 0 1 {name=l156 lab=VSS}
-T {CMFB pair, VC against VCM, wide for gm against the 8 mV spread of the needed current} 380 1340 0 0 0.2 0.2 {}
+T {CMFB pair, VC against VCM, wide for gm against the corner spread of the needed current} 380 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 1300 0 0 {name=MCB l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1270 0 1 {name=l157 lab=VQB}
 C {lab_pin.sym} 780 1330 0 1 {name=l158 lab=CT}
