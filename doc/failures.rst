@@ -248,7 +248,7 @@ Charge injection of the CMFB switches
 * Cause: the PMOS half of each gate, twice as wide as the NMOS half, injects more channel charge onto
   VC and the refresh capacitors than the NMOS half removes.
 * Fix: equal widths, 1/1 um at L = 0.3u. The clocked error is then within 0.5 mV of the DC error. The
-  gate settles the 98 fF capacitors well within a phase at slow_cold.
+  gate has 13 kOhm at slow_cold, so a refresh of 98 fF through two gates settles to 0.1 % in 18 ns.
 
 Second integrator common mode moves with the phase
 --------------------------------------------------

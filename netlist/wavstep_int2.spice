@@ -23,10 +23,10 @@ XMRNN SUMN RESET2 OUTN VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
 XMRPN SUMN RESET2_B OUTN VDDA sg13_lv_pmos w=4u l=0.3u ng=1 m=1
 
 * START-UP CLEAR
-* The summing nodes also go to VCM in the reset phase. A loop that powered up with its outputs and
-* summing nodes at ground keeps its NMOS input pair off and cannot leave that state by itself;
-* through these switches the sinks of the output stage see VCM and the pair turns on. In normal
-* operation the outputs sit at VCM, so the switches carry only the OTA's offset and CM error.
+* The summing nodes also go to VCM in the reset phase. In normal operation the outputs sit at VCM,
+* so the switches carry only the OTA's offset and CM error. They do not end a start-up with the
+* outputs at ground: with the reset switch they leave each summing node near 0.3 V at slow_cold,
+* where the pair stays off. The low-output detector inside the OTA removes that state.
 XMCNP SUMP RESET2 VCM VSS sg13_lv_nmos w=5u l=0.3u ng=1 m=1
 XMCPP SUMP RESET2_B VCM VDDA sg13_lv_pmos w=10u l=0.3u ng=1 m=1
 XMCNN SUMN RESET2 VCM VSS sg13_lv_nmos w=5u l=0.3u ng=1 m=1
