@@ -259,6 +259,8 @@ Second integrator common mode moves with the phase
 * Cause, in part: the CMFB switches inject charge unevenly when PHI2 and PHI2_B do not switch at the
   same instant. A skew of 0.4 ns moved OTA2's common mode by 3 mV and OTA1's by 2 mV in the
   unity-feedback bench. Doubling OTA2's CMFB capacitors removed little of it.
-* Not mended yet. The startup rows hold at 20 mV, but the plan's 5 mV is missed by OTA2 at tt and
-  fast_cold.
+* Not mended yet. The startup rows hold at 20 mV, but the plan's 5 mV is missed by OTA2 at tt,
+  slow_hot (14.4 mV) and fast_cold.
+* A trial with OTA2's CMFB switches at 0.5/0.5 um read 5.6 mV at tt in ``startup``, against 8.2 mV.
+  Those switches still refresh 49 fF to 0.1 % in 20 ns at slow_cold. Not yet run at the other corners.
 
