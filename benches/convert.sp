@@ -7,8 +7,9 @@ WAVSTEP whole core, one DC conversion from power-up
 .param vddd=vdd
 .param period=50n
 .param conversion={(18 + 16*fine)*period}
-* Reset cycles after power-up let both CMFB loops settle before the conversion.
-.param resets=6
+* Reset cycles after power-up let both CMFB loops settle before the conversion. The first
+* integrator's common mode reaches VCM +- 5 mV 4.9 cycles after the 20 ns ramp at worst (settle).
+.param resets=5
 .param first={resets*period}
 .param stop={first + conversion + 0.8*period}
 

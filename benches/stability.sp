@@ -52,10 +52,10 @@ xrnp obp vdda sn 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=1
 xrpp obp 0 sn vdda sg13_lv_pmos w=8u l=0.3u ng=1 m=1
 xrnn obn vdda sp 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=1
 xrpn obn 0 sp vdda sg13_lv_pmos w=8u l=0.3u ng=1 m=1
-xclearnp sn vdda vcm 0 sg13_lv_nmos w=20u l=0.3u ng=1 m=1
-xclearpp sn 0 vcm vdda sg13_lv_pmos w=40u l=0.3u ng=1 m=1
-xclearnn sp vdda vcm 0 sg13_lv_nmos w=20u l=0.3u ng=1 m=1
-xclearpn sp 0 vcm vdda sg13_lv_pmos w=40u l=0.3u ng=1 m=1
+xclearnp sn vdda vcm 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=1
+xclearpp sn 0 vcm vdda sg13_lv_pmos w=8u l=0.3u ng=1 m=1
+xclearnn sp vdda vcm 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=1
+xclearpn sp 0 vcm vdda sg13_lv_pmos w=8u l=0.3u ng=1 m=1
 xcpp sp 0 cparasitic C=300f
 xcpn sn 0 cparasitic C=300f
 xcop obp 0 cparasitic C=460f
@@ -98,10 +98,10 @@ xrnp obp vdda sn 0 sg13_lv_nmos w=2u l=0.3u ng=1 m=1
 xrpp obp 0 sn vdda sg13_lv_pmos w=4u l=0.3u ng=1 m=1
 xrnn obn vdda sp 0 sg13_lv_nmos w=2u l=0.3u ng=1 m=1
 xrpn obn 0 sp vdda sg13_lv_pmos w=4u l=0.3u ng=1 m=1
-xclearnp sn vdda vcm 0 sg13_lv_nmos w=5u l=0.3u ng=1 m=1
-xclearpp sn 0 vcm vdda sg13_lv_pmos w=10u l=0.3u ng=1 m=1
-xclearnn sp vdda vcm 0 sg13_lv_nmos w=5u l=0.3u ng=1 m=1
-xclearpn sp 0 vcm vdda sg13_lv_pmos w=10u l=0.3u ng=1 m=1
+xclearnp sn vdda vcm 0 sg13_lv_nmos w=2u l=0.3u ng=1 m=1
+xclearpp sn 0 vcm vdda sg13_lv_pmos w=4u l=0.3u ng=1 m=1
+xclearnn sp vdda vcm 0 sg13_lv_nmos w=2u l=0.3u ng=1 m=1
+xclearpn sp 0 vcm vdda sg13_lv_pmos w=4u l=0.3u ng=1 m=1
 xcpp sp 0 cparasitic C=100f
 xcpn sn 0 cparasitic C=100f
 xcop obp 0 cparasitic C=200f

@@ -23,14 +23,14 @@ XMRNN SUMN RESET2 OUTN VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
 XMRPN SUMN RESET2_B OUTN VDDA sg13_lv_pmos w=4u l=0.3u ng=1 m=1
 
 * START-UP CLEAR
-* The summing nodes also go to VCM in the reset phase. In normal operation the outputs sit at VCM,
-* so the switches carry only the OTA's offset and CM error. They do not end a start-up with the
-* outputs at ground: with the reset switch they leave each summing node near 0.3 V at slow_cold,
-* where the pair stays off. The low-output detector inside the OTA removes that state.
-XMCNP SUMP RESET2 VCM VSS sg13_lv_nmos w=5u l=0.3u ng=1 m=1
-XMCPP SUMP RESET2_B VCM VDDA sg13_lv_pmos w=10u l=0.3u ng=1 m=1
-XMCNN SUMN RESET2 VCM VSS sg13_lv_nmos w=5u l=0.3u ng=1 m=1
-XMCPN SUMN RESET2_B VCM VDDA sg13_lv_pmos w=10u l=0.3u ng=1 m=1
+* Clear of the summing nodes to VCM in the reset phase, as strong as the reset switch (2/4 um).
+* Each OTA then ends its reset in a divider of two, which keeps the reset-phase margin above 45
+* degrees, and leaves x[0] at twice its OTA's offset. The strong clear of the first cut left six
+* times the offset, which the conversion carries into every cycle.
+XMCNP SUMP RESET2 VCM VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
+XMCPP SUMP RESET2_B VCM VDDA sg13_lv_pmos w=4u l=0.3u ng=1 m=1
+XMCNN SUMN RESET2 VCM VSS sg13_lv_nmos w=2u l=0.3u ng=1 m=1
+XMCPN SUMN RESET2_B VCM VDDA sg13_lv_pmos w=4u l=0.3u ng=1 m=1
 
 * WIRE LOADS
 * The outputs run to seven comparators, so their wire is the longest in the core.
