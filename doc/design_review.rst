@@ -77,6 +77,83 @@ that it ran and failed, and "not built" that the test does not exist yet.
      - The CI time rested on no measured cost per cycle.
      - misses the 30 minute CI aim if the cost is high
      - model_agreement inside ``convert16``, a short ``startup``, faults on short benches.
-     - The README records the CPU time of a 10-cycle whole-core run (294 s, 29 s a cycle against
-       the plan's 3 to 6 s) and of each bench at tt. The finding holds: a whole run needs about
-       10 CPU hours and misses the 30 minute aim. **Not met**.
+     - Superseded by R10. The README records the cost of each bench.
+   * - R8
+     - At slow_cold OTA1 stayed railed in every phase, with its input pair off, because the reset
+       switch held each summing node towards its railed output against the clear switch. The
+       ``settle`` bench printed a plausible -322 mV step.
+     - blocks settling, dc_linearity and startup at slow_cold
+     - A low-output detector in each OTA pulls stage 1 down when both outputs sit low, whatever the
+       pair and the CMFB do. Every integrator bench prints its output common modes.
+     - ``startup`` at the four corners, ``startup_forced`` from either rail at slow_cold and
+       fast_cold (**met**, under 11 mV), and the project rows on the common-mode errors of
+       ``settle``, ``startup``, ``convert16``, ``convert32`` and ``offset``.
+   * - R9
+     - The CMFB's error amplifier worked into diode loads and left 12 to 31 mV of common-mode error,
+       and its 0.3/0.6 um switches at L = 0.13 um had a 25 ns time constant at slow_cold.
+     - blocks startup at three corners
+     - The fixed loads copy a replica of the input stage, so the CMFB's share tracks the tail. The
+       CMFB switches are 1/1 um at L = 0.3 um and refresh to 0.1 % in 18 ns at slow_cold.
+     - ``startup`` at the four corners (**met**). OTA1's static error is within 4.4 mV. OTA2's
+       reads up to 14 mV in phase 1 at slow_hot, against the plan's 5 mV budget (**not met**, listed).
+   * - R10
+     - A whole-core cycle cost 33 CPU s as configured, and a CI run about 10 CPU hours.
+     - every row, since a CI run that times out passes nothing
+     - Trapezoidal integration at reltol 1e-3 with a 1 ns print step in the whole-core benches, with
+       a recorded comparison against gear at 1e-4 (``make solver-check``), and counted reset cycles.
+     - The README records each bench's CPU time and the whole CI run.
+   * - R11
+     - With sigma 1.2 mV and a 1 mV mean, mean plus 3s of 16 samples exceeded 5 mV in a quarter of
+       seed sets, and the first cut's spread was 1.75 mV.
+     - blocks offset
+     - The contributors were found first (doc/failures.rst, "Offset contributors"). The strong clear
+       switch multiplied OTA1's offset in x1[0] by six. It now forms a divider of two with the reset
+       switch. The offset is read at P = 16 from the decisions and the final x2.
+     - ``make offset-breakdown``, ``test_residue_gives_the_input_exactly`` and
+       ``test_residue_refers_the_ota_offsets_by_their_factors`` (**met**), and the ``offset`` row.
+   * - R12
+     - +0.011 V lay 1.24 mV from a 0.51 LSB step, and no end input above 0.491 V passed the R1 test.
+     - loses margin on model_agreement
+     - Inputs -0.4908, -0.243, +0.0095, +0.263 and +0.4908 V in every bench and test. ``make
+       transfer-top`` records the transfer from 0.49 to 0.54 V.
+     - See R1.
+   * - R13
+     - The model carried no integrator offset, charge injection or reset residue.
+     - loses margin on model_agreement
+     - Each integrator's own offset and reset state at the corner are parameters of the model.
+     - **Not built**, because the model is not. The stage offset bench (``stage_offset``) reads
+       both integrators' own offsets and reset states, which the model can take.
+
+Cases from the second reading of the plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Case
+     - Fix
+     - Test or run, and state
+   * - 1
+     - The model takes one leakage figure per OTA, so gain curvature at slow_cold would cost fine-mode
+       SNDR and SFDR while every row passed.
+     - The model takes each OTA's gain against output voltage and the settling error against step
+       size and output level.
+     - **Not built**, with the model.
+   * - 2
+     - A control launched on the falling edge of CLK can reach the clock generator's latches too late
+       in the routed logic, and act one phase 2 late.
+     - The ``clkgen`` bench drives a second generator with every control 12 ns after the falling
+       edge, and the logic's flow will constrain its control outputs to that window.
+     - Project rows clkgen_late_controls and clkgen_force_margin at every corner. At slow_cold the
+       late controls act in their intended cycles and the staged force settles 15.3 ns before the
+       comparator clock could rise. The flow's constraint is **not built**, with the flow.
+   * - 3
+     - No bench was given the extracted first integrator, so the extracted rows could pass on the
+       schematic.
+     - signoff/wavstep_int1.toml of kind analog, and the layout key of ``wavstep_int1`` in
+       signoff/wavstep.toml, so every whole-core bench simulates the extracted block.
+     - The whole-core bench command stops when build/layout/wavstep_int1.gds is missing or older
+       than layout/wavstep_int1.tcl (``test_a_missing_or_stale_layout_fails``), and signoff fails
+       a bench whose extraction cannot be made.

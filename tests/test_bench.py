@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from wavstep import bench
@@ -21,3 +23,17 @@ def test_parameters_are_replaced_once_and_missing_ones_fail():
     assert ".param fine=1" in body and ".param u=-0.243" in body
     with pytest.raises(SystemExit):
         bench.deck_body(bench.ROOT / "benches/convert.sp", absent=1)
+
+
+def test_a_missing_or_stale_layout_fails(tmp_path):
+    script = tmp_path / "block.tcl"
+    layout = tmp_path / "block.gds"
+    script.write_text("# script\n")
+    with pytest.raises(SystemExit):
+        bench.check_layout(script, layout)
+    layout.write_text("layout")
+    os.utime(script, (layout.stat().st_mtime + 10, layout.stat().st_mtime + 10))
+    with pytest.raises(SystemExit):
+        bench.check_layout(script, layout)
+    os.utime(layout, (script.stat().st_mtime + 10, script.stat().st_mtime + 10))
+    bench.check_layout(script, layout)

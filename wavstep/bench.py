@@ -26,9 +26,18 @@ def environment():
         sys.exit(f"wavstep.bench: {missing.args[0]} is not set; run this through signoff")
 
 
+def check_layout(script=ROOT / "layout/wavstep_int1.tcl", layout=ROOT / "build/layout/wavstep_int1.gds"):
+    """The drawn first integrator must exist and be newer than its script, or its extraction is stale."""
+    if not layout.is_file():
+        sys.exit(f"wavstep.bench: {layout} is missing; run make layout")
+    if layout.stat().st_mtime < script.stat().st_mtime:
+        sys.exit(f"wavstep.bench: {layout} is older than {script}; run make layout")
+
+
 def write_deck(deck_name, body, folder):
     """A deck of the corner's header, the cells, the core and a bench body, in its run folder."""
     setting = environment()
+    check_layout()
     logic = ROOT / "build/rtl/wavstep_logic.vvp"
     if not logic.is_file():
         sys.exit(f"wavstep.bench: {logic} is missing; run make rtl")
