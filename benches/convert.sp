@@ -88,7 +88,7 @@ xloadvalid loadvalid valid vddd 0 sg13g2_inv_1
 * SOLVER
 * Trapezoidal integration at reltol 1e-3 with a 1 ns print step costs a third of gear at 1e-4. It
 * stands on the recorded comparison of make solver-check, which runs the same decks without this line.
-.options method=trap reltol=1e-3
+.options method=gear reltol=1e-3
 * ngspice cuts trtol to 1 for any XSPICE device, which made the whole core four times slower for
 * no accuracy that the conversion needs: xtrtol restores the analog default of 7, and Newton still
 * converges to reltol. The control block ends with quit, because in batch mode ngspice would
