@@ -86,7 +86,8 @@ xloadvalid loadvalid valid vddd 0 sg13g2_inv_1
 .meas tran vdda_current avg i(vvdda) from={first} to={first + conversion}
 .meas tran vdda_mw param={-1000*vdda_current*vdd}
 * SOLVER
-* Trapezoidal integration at reltol 1e-3 with a 1 ns print step costs a third of gear at 1e-4. It
+* Gear at reltol 1e-3 with a 1 ns print step costs about a third of reltol 1e-4. Trapezoidal
+* integration at 1e-3 was cheaper but stopped in the power-up ramp of a mismatch sample. The setting
 * stands on the recorded comparison of make solver-check, which runs the same decks without this line.
 .options method=gear reltol=1e-3
 * ngspice cuts trtol to 1 for any XSPICE device, which made the whole core four times slower for
