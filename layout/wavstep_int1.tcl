@@ -6,8 +6,10 @@ array set ota {
     M0 {4 1 13}    M1 {10 1 2}    M2 {10 1 2}    M1C {14 0.7 4} M2C {14 0.7 4}
     M3A {8 2 4}    M4A {8 2 4}    M3B {4 1 2}    M4B {4 1 2}
     M5 {10 0.2 20} M6 {10 0.2 20} M7 {4 1 30}    M8 {4 1 30}
-    MCA {4 0.5 2}  MCB {4 0.5 2}  MCT {4 1 4}    MQD {4 1 2}    MQE {4 1 2}
-    SN {0.3 0.13 1} SP {0.6 0.13 1}
+    MCA {4 0.5 2}  MCB {4 0.5 2}  MCT {4.375 1 4} MQD {4 1 2}   MQE {4 1 2}
+    MNR {4 1 1}    MR1 {8 1 4}    MPD {8 2 1}
+    MKP {1 2 1}    MKA {4 0.5 1}  MKB {4 0.5 1}  MDP {2 1 1}    MDQ {2 1 1}
+    SN {1 0.3 1}   SP {1 0.3 1}
 }
 # input pair: ten two-finger cells a side, interdigitated
 set pair_cells 10
@@ -218,7 +220,7 @@ set sampler(n) {
     MTND {5 0.3 4 TOPCM  {VCM TOPD}}
     MSND {5 0.3 4 TOPSUM {SUM TOPD}}
     MRN  {4 0.3 1 RESET2 {SUM OUT}}
-    MCN  {5 0.3 4 RESET2 {SUM VCM}}
+    MCN  {4 0.3 1 RESET2 {SUM VCM}}
 }
 set sampler(p) {
     MIP  {5 0.3 8 PHI1_B   {IN BOT}}
@@ -228,7 +230,7 @@ set sampler(p) {
     MTPD {5 0.3 8 TOPCM_B  {VCM TOPD}}
     MSPD {5 0.3 8 TOPSUM_B {SUM TOPD}}
     MRP  {4 0.3 2 RESET2_B {SUM OUT}}
-    MCP  {5 0.3 8 RESET2_B {SUM VCM}}
+    MCP  {4 0.3 2 RESET2_B {SUM VCM}}
 }
 foreach side {P N} {
     foreach {type y} [list n $y_n p $y_p] {
@@ -349,10 +351,10 @@ foreach x [list $x0 $x1] { rect metal5 [expr {$x-1}] $y0 [expr {$x+1}] $y1 }
 # rows above the array as in the switch rows; device bottoms aligned, a cursor sets x.
 # The two halves of a differential net never share an edge of a track or riser.
 set y_ota 290.5
-set ota_gates_n {SUMP VBN SUMN VCASC VC VCM PHI1 PHI2 VSS ZP ZN}
-set ota_drains_n {XP TAIL XN O1P VCASC O1N VBN OUTP VSS OUTN CT VQ VQB RAP RAN RBP RBN VCM VC}
-set ota_gates_p {IBIAS O1P VQ O1N VQB PHI1_B PHI2_B}
-set ota_drains_p {IBIAS O1P VDDA O1N VBN OUTP VCASC OUTN RAP VQ RBP VQB RAN VCM RBN VC}
+set ota_gates_n {SUMP VBN SUMN VCASC VC VCM PHI1 PHI2 VSS ZP ZN OUTP K OUTN}
+set ota_drains_n {XP TAIL XN O1P VCASC O1N VBN OUTP VSS OUTN CT VQ VQB RAP RAN RBP RBN VCM VC RT VBP K}
+set ota_gates_p {IBIAS O1P VQ O1N VQB PHI1_B PHI2_B VBP}
+set ota_drains_p {IBIAS O1P VDDA O1N VBN OUTP VCASC OUTN RAP VQ RBP VQB RAN VCM RBN VC VBP K}
 proc ota_tracks {row names y {key ""}} {
     global left right
     upvar #0 $row R
@@ -387,6 +389,14 @@ proc ota_mos {name type gate nets} {
 }
 
 use ota_n
+# load replica and low-output detector in the bias corner, far from the summing nodes
+set cursor 50.0
+ota_mos MNR n VBN {RT VSS}
+ota_mos MR1 n VCM {VBP RT}
+ota_mos MKA n OUTP {K VSS}
+ota_mos MDP n K {XP VSS}
+ota_mos MDQ n K {XN VSS}
+ota_mos MKB n OUTN {K VSS}
 # left of the pair, so that the pair sits on the centre line
 set cursor 74.7
 ota_mos M7 n VBN {OUTP VSS}
@@ -429,12 +439,15 @@ foreach {name gate a b} {S1AN PHI1 RAP VCM S1BN PHI1 RBP VCM S1CN PHI1 RAN VCM S
 }
 
 use ota_p
+set cursor 61.0
+ota_mos MPD p VBP {VBP VDDA}
+ota_mos MKP p IBIAS {K VDDA}
 set cursor 70.0
 ota_mos MPB p IBIAS {IBIAS VDDA}
 ota_mos MPN p IBIAS {VBN VDDA}
 ota_mos MPC p IBIAS {VCASC VDDA}
-ota_mos M3A p IBIAS {O1P VDDA}
-ota_mos M4A p IBIAS {O1N VDDA}
+ota_mos M3A p VBP {O1P VDDA}
+ota_mos M4A p VBP {O1N VDDA}
 ota_mos M3B p VQ {O1P VDDA}
 ota_mos M4B p VQ {O1N VDDA}
 ota_mos M5 p O1P {OUTP VDDA}
@@ -468,7 +481,7 @@ foreach {name size x top bottom} [list CCP $cc 95 ZP OUTP CCN $cc 122 ZN OUTN \
 
 # shared nets of the two OTA rows
 set x 24.0
-foreach net {VBN O1P VCASC O1N VQ OUTP RAP OUTN RBP VQB RAN RBN VC IBIAS} {
+foreach net {VBN O1P VCASC O1N VQ OUTP RAP OUTN RBP VQB RAN RBN VC IBIAS VBP K} {
     riser $net $x {} $y_ota
     set x [expr {$x + 2.0}]
 }
