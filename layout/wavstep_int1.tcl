@@ -94,31 +94,16 @@ proc strap {x y0 y1} {
 
 # MOS with gate contacts below; stripes alternate between the two nets, each
 # strapped up on Metal2 to its track, the gate strapped down to its track.
-# The generator's Metal2 gate bar for long fingers crowds the stripes, and its
-# gate contact on a 0.3 um finger crowds the stripe contacts, so gates leave
-# through Metal1 and the narrowest fingers get their own poly contact.
+# The generator's Metal2 gate bar for long fingers crowds the stripes, so gates
+# leave through Metal1.
 proc mos {name type x y w l nf gate nets} {
     global T
     set p [expr {$l + 0.38}]
     set xg [expr {$x + (0.5 - $nf/2.0)*$p}]
-    if {$w < 0.5} {
-        dev $name sg13_lv_${type}mos $x $y w $w l $l nf $nf topc 0 botc 0 conn_gates 0
-        set yc [expr {$y - $w/2.0 - 0.6}]
-        rect poly [expr {$xg-$l/2}] [expr {$y-$w/2.0}] [expr {$xg+$l/2}] $yc
-        rect poly [expr {$xg-0.18}] [expr {$yc-0.18}] [expr {$xg+0.18}] [expr {$yc+0.18}]
-        rect metal1 [expr {$xg-0.15}] [expr {$yc-0.55}] [expr {$xg+0.15}] [expr {$yc+0.13}]
-        rect polycont [expr {$xg-0.08}] [expr {$yc-0.08}] [expr {$xg+0.08}] [expr {$yc+0.08}]
-        set yv [expr {$yc - 0.35}]
-        for {set i 0} {$i <= $nf} {incr i} {
-            set xs [expr {$x + ($i - $nf/2.0)*$p}]
-            rect metal1 [expr {$xs-0.15}] [expr {$y-0.1}] [expr {$xs+0.15}] [expr {$y+$w/2.0+0.35}]
-        }
-    } else {
-        dev $name sg13_lv_${type}mos $x $y w $w l $l nf $nf topc 0 botc 1 conn_gates 1 viagate 0
-        set yc [expr {$y - $w/2.0 - 0.125}]
-        set yv [expr {$yc - 0.5}]
-        rect metal1 [expr {$xg-0.15}] [expr {$yv-0.2}] [expr {$xg+0.15}] $yc
-    }
+    dev $name sg13_lv_${type}mos $x $y w $w l $l nf $nf topc 0 botc 1 conn_gates 1 viagate 0
+    set yc [expr {$y - $w/2.0 - 0.125}]
+    set yv [expr {$yc - 0.5}]
+    rect metal1 [expr {$xg-0.15}] [expr {$yv-0.2}] [expr {$xg+0.15}] $yc
     for {set i 0} {$i <= $nf} {incr i} {
         set xs [expr {$x + ($i - $nf/2.0)*$p}]
         strap $xs $y $T([lindex $nets [expr {$i % 2}]])
