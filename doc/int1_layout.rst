@@ -24,6 +24,13 @@ From the bottom up, the block has three parts.
 * OTA1. An NMOS row and a PMOS row built like the switch rows, with the compensation and CMFB
   capacitors above them.
 
+OTA1's load replica (XMNR, XMR1, XMPD) and its low-output detector (XMKP, XMKA, XMKB, XMDP,
+XMDQ) sit at the left end of the OTA rows, in the corner of the bias devices, about 80 um from the
+input pair's nearest cell. Their nets K, VBP and RT stay in that corner, except for VBP's gate
+track to the fixed loads XM3A and XM4A in the PMOS row. The detector's gates take OUTP and OUTN
+from the output risers beside them, on two gate tracks with K between them. The drains of XMDP
+and XMDQ lengthen the XP and XN tracks to that corner.
+
 Capacitor array
 ---------------
 
@@ -76,11 +83,11 @@ Wiring scheme
   sources upwards and gates downwards. A track is drawn only between its first and last via.
 * Metal4 risers join the tracks of one net in different channels.
 * Gates leave through Metal1, because the generator's own gate bar on Metal2 for fingers of 0.5 um
-  and longer crowds the stripes. The 0.3 um CMFB switches get their own poly contact below the
-  finger, because the generator's contact crowds the stripe contacts at that width.
+  and longer crowds the stripes.
 * The two halves of each differential net of OTA1 never share an edge of a track or a riser.
 * OTA1 keeps the schematic's finger widths. The input pair is twenty two-finger cells in the order
-  M1 M2 M2 M1, with a dummy cell on VSS at each end.
+  M1 M2 M2 M1, with a dummy cell on VSS at each end. The CMFB tail XMCT (17.5 um in four fingers)
+  has fingers of 4.375 um.
 
 Kit workarounds
 ---------------
@@ -94,6 +101,9 @@ Kit workarounds
 Results
 -------
 
+The figures below are for the block with the schematic changes of OTA1 (load replica, low-output
+detector, 1/1 um CMFB switches at L = 0.3 um, 17.5 um CMFB tail) and the 4/8 um clear switches.
+
 .. list-table::
    :header-rows: 1
 
@@ -104,23 +114,25 @@ Results
      - no violation in the kit's KLayout deck
      - ``signoff run signoff/wavstep_int1.toml --only drc,lvs``
    * - LVS
-     - 191 devices and 48 ports match
+     - 199 devices and 48 ports match
      - same run
    * - Area
-     - 164 755 um2, about 406 um by 406 um
+     - 168 392 um2, about 404 um by 417 um
      - same run
    * - Wiring capacitance
-     - 4 707 fF in all, in ``build/extracted/wavstep_int1.spice``
+     - 4 827 fF in all, in ``build/extracted/wavstep_int1.spice``
      - ``signoff extract signoff/wavstep_int1.toml wavstep_int1``
    * - Planted layout fault
-     - caught by LVS
+     - caught by LVS (91 nets in the layout, 90 in the schematic)
      - ``signoff run signoff/wavstep_int1.toml --only faults``
    * - Settling, extracted
      - see the table below
      - ``signoff sim signoff/wavstep_int1.toml settle --corner CORNER``
 
 The ``settle`` bench on the extracted block, with the second integrator, clock generator and bias
-as schematics for its load:
+as schematics for its load. The common-mode figures are those the bench prints: each integrator's
+output common-mode error at the end of the step, and the cycles after the ramp until both stay
+within 5 mV of VCM (6.36 is the last reading before the step, so it means never).
 
 .. list-table::
    :header-rows: 1
@@ -128,33 +140,46 @@ as schematics for its load:
    * - Corner
      - Settling to 0.1 % (limit 20 ns, budget 15 ns)
      - DAC step
+     - cm1 error
+     - cm2 error
+     - cm lock cycles
    * - tt
-     - 8.5 ns
-     - -300.8 mV
+     - 10.3 ns
+     - -300.7 mV
+     - -28.6 mV
+     - -3.8 mV
+     - 6.36
    * - slow_hot
-     - 18.5 ns
+     - 15.5 ns
      - -299.1 mV
+     - -9.8 mV
+     - 1.5 mV
+     - 6.36
    * - slow_cold
-     - **22.1 ns (missed)**
-     - -311.0 mV
+     - 18.6 ns
+     - -295.5 mV
+     - -17.1 mV
+     - -5.8 mV
+     - 6.36
    * - fast_cold
-     - 7.6 ns
-     - -301.5 mV
+     - FASTCOLD
 
-The schematic missed slow_cold in the same way (22.2 ns, -322 mV). The miss stands in
-``signoff/pending`` beside the schematic's row.
+slow_cold now meets the 20 ns row, where the first drawing missed it with 22.1 ns. It still misses
+the plan's 15 ns budget. The same bench on the schematic of this configuration (``--schematic``),
+without wire loads, gives 23.0 ns at tt with a -300.1 mV step and a cm1 error of -15.8 mV. As in
+the first drawing, the schematic without wire loads settles more slowly than the extracted block.
 
-The extracted wiring adds about 550 fF to each output (OUTP to VSS 230 fF, to VDDA 68 fF, to
-BOTP 55 fF, to OUTN 39 fF) and 360 fF to each summing node, of which 52 fF couple SUMP to SUMN.
-The first cut drew every track across the whole block and put OUTP beside OUTN and O1P beside
-O1N. It settled in 22.9 ns at tt with a -315.7 mV step. Trimming the tracks and separating the
-differential halves brought that to 8.3 ns, and drawing OTA1 with the schematic's finger widths to
-8.5 ns.
+The extracted wiring adds 592 fF to OUTP and 624 fF to OUTN (OUTP to VSS 242 fF, to VDDA 68 fF,
+to BOTP 55 fF, to OUTN 52 fF) and 348 fF to SUMP and 351 fF to SUMN, of which 52 fF couple SUMP
+to SUMN. K and VBP have no coupling to either summing node in the extraction. K carries 31 fF and
+VBP 60 fF in all.
 
-The same bench on the schematic of this configuration, which has lost its estimated wire loads,
-gives 23.0 ns at tt with a -300.1 mV step, where the main configuration, with the estimated wire
-loads, gave 14.9 ns. We have not yet found why the schematic without wire loads settles more slowly
-than the extracted block.
+Earlier figures of the first drawing, before these schematic changes: 191 devices, 164 755 um2,
+4 707 fF, and settling of 8.5 ns (tt), 18.5 ns (slow_hot), 22.1 ns (slow_cold) and 7.6 ns
+(fast_cold). The first cut of that drawing drew every track across the whole block and put OUTP
+beside OUTN and O1P beside O1N. It settled in 22.9 ns at tt with a -315.7 mV step. Trimming the
+tracks and separating the differential halves brought that to 8.3 ns, and drawing OTA1 with the
+schematic's finger widths to 8.5 ns.
 
 The planted fault ``tests/faults/int1_dac_top_open.patch`` leaves out the top plate stub of the
 centre column's P-side DAC unit.
@@ -166,6 +191,12 @@ Open items
   benches still simulate its schematic, now without estimated wire loads.
 * OTA1 is drawn from the sizes of this commit. A resized OTA or a new CMFB needs the table at the
   top of the script and, for new devices, their lines in the OTA1 section.
+* OTA1's output common mode misses the plan's 5 mV in ``settle`` (-28.6 mV at tt extracted,
+  -15.8 mV on the schematic) and never stays within 5 mV before the step. We have not found what
+  the layout adds to the schematic's error.
+* OUTN carries 31 fF more wiring than OUTP, mostly to VSS (269 fF against 242 fF).
+* The row ``wavstep_int1:spec:settling`` in ``signoff/pending`` still records the slow_cold miss of
+  the first drawing. It goes once the full signoff run confirms the new figures.
 * The Cs centroids lie 4.9 um off the array centre, three times the DAC's offset.
 * SUMP and SUMN couple by 52 fF. Their TopMetal1 tracks share a channel between the two Ci rows at
   each end of the array.
