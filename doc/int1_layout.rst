@@ -164,14 +164,15 @@ within 5 mV of VCM (6.36 is the last reading before the step, so it means never)
    * - fast_cold
      - FASTCOLD
 
-slow_cold now meets the 20 ns row, where the first drawing missed it with 22.1 ns. It still misses
-the plan's 15 ns budget. The same bench on the schematic of this configuration (``--schematic``),
-without wire loads, gives 23.0 ns at tt with a -300.1 mV step and a cm1 error of -15.8 mV. As in
-the first drawing, the schematic without wire loads settles more slowly than the extracted block.
+slow_cold now meets the 20 ns row, where the first drawing missed it with 22.1 ns. slow_cold and
+slow_hot still miss the plan's 15 ns budget. The same bench on the schematic of this configuration
+(``--schematic``), without wire loads, gives 23.0 ns at tt with a -300.1 mV step and a cm1 error
+of -15.8 mV. As in the first drawing, the schematic without wire loads settles more slowly than the
+extracted block.
 
 The extracted wiring adds 592 fF to OUTP and 624 fF to OUTN (OUTP to VSS 242 fF, to VDDA 68 fF,
 to BOTP 55 fF, to OUTN 52 fF) and 348 fF to SUMP and 351 fF to SUMN, of which 52 fF couple SUMP
-to SUMN. K and VBP have no coupling to either summing node in the extraction. K carries 31 fF and
+to SUMN. Magic reports no coupling between K or VBP and either summing node. K carries 31 fF and
 VBP 60 fF in all.
 
 Earlier figures of the first drawing, before these schematic changes: 191 devices, 164 755 um2,
@@ -201,3 +202,5 @@ Open items
 * SUMP and SUMN couple by 52 fF. Their TopMetal1 tracks share a channel between the two Ci rows at
   each end of the array.
 * No density fill and no antenna check.
+* Not run on this drawing: the full ``signoff run signoff/wavstep_int1.toml`` (lock, pex and spec
+  checks together), and the ``settle`` bench on the schematic at corners other than tt.
