@@ -162,7 +162,11 @@ within 5 mV of VCM (6.36 is the last reading before the step, so it means never)
      - -5.8 mV
      - 6.36
    * - fast_cold
-     - FASTCOLD
+     - 10.2 ns
+     - -301.2 mV
+     - -30.4 mV
+     - -3.6 mV
+     - 6.36
 
 slow_cold now meets the 20 ns row, where the first drawing missed it with 22.1 ns. slow_cold and
 slow_hot still miss the plan's 15 ns budget. The same bench on the schematic of this configuration
@@ -193,7 +197,8 @@ Open items
 * OTA1 is drawn from the sizes of this commit. A resized OTA or a new CMFB needs the table at the
   top of the script and, for new devices, their lines in the OTA1 section.
 * OTA1's output common mode misses the plan's 5 mV in ``settle`` (-28.6 mV at tt extracted,
-  -15.8 mV on the schematic) and never stays within 5 mV before the step. We have not found what
+  -15.8 mV on the schematic, -30.4 mV at fast_cold extracted) and never stays within 5 mV before
+  the step. We have not found what
   the layout adds to the schematic's error.
 * OUTN carries 31 fF more wiring than OUTP, mostly to VSS (269 fF against 242 fF).
 * The row ``wavstep_int1:spec:settling`` in ``signoff/pending`` still records the slow_cold miss of
