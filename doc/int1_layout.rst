@@ -198,8 +198,7 @@ Open items
   top of the script and, for new devices, their lines in the OTA1 section.
 * OTA1's output common mode misses the plan's 5 mV in ``settle`` (-28.6 mV at tt extracted,
   -15.8 mV on the schematic, -30.4 mV at fast_cold extracted) and never stays within 5 mV before
-  the step. We have not found what
-  the layout adds to the schematic's error.
+  the step. We have not found what the layout adds to the schematic's error.
 * OUTN carries 31 fF more wiring than OUTP, mostly to VSS (269 fF against 242 fF).
 * The row ``wavstep_int1:spec:settling`` in ``signoff/pending`` still records the slow_cold miss of
   the first drawing. It goes once the full signoff run confirms the new figures.
