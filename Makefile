@@ -88,6 +88,15 @@ solver-check: $(foreach run,$(SOLVER_RUNS),build/recorded/$(run).log)
 
 transfer-top: build/recorded/transfer_top16.tt.log build/recorded/transfer_top32.tt.log
 
+# Both rails at the two cold corners, the rail set through the deck's parameter.
+FORCED_RUNS := $(foreach corner,slow_cold fast_cold,$(foreach rail,0 1,build/recorded/startup_forced.$(corner).rail$(rail).log))
+
+startup-forced: $(FORCED_RUNS)
+
+build/recorded/startup_forced.%.log: all
+	@mkdir -p $(@D)
+	-signoff sim -j 1 --out build/recorded/startup_forced.$* --at rail=$(subst rail,,$(word 2,$(subst ., ,$*))) corners/recorded.toml startup_forced --corner $(word 1,$(subst ., ,$*)) > $@ 2>&1
+
 offset-breakdown: build/recorded/stage_offset.log
 
 build/recorded/stage_offset.log: all
