@@ -396,3 +396,46 @@ Not run
 * Any of the recommended changes. Their effects above are computed from the measured factors.
 * The split with both OTAs quiet on samples 9 to 16, the split into capacitors and switches on
   samples 5 to 16, a split by single switch group, and a split of the OTAs' own offsets by device.
+
+Reset-phase margin without the clear switch
+-------------------------------------------
+
+* The offset breakdown showed that the strong clear switch (20/40 um against the 4/8 um reset
+  switch) left x1[0] at six times OTA1's offset. Without any clear switch, the ``stability`` bench
+  gave 41.4 degrees (OTA1) and 40.3 degrees (OTA2) of reset-phase margin at fast_cold, against the
+  project's 45 degree rows, because each OTA then resets in unity feedback.
+* Cause: the divider of the clear and reset switches sets the feedback factor of the reset phase,
+  and the same divider multiplies the offset that the reset leaves. A factor of six gave margin and
+  offset, a factor of one neither.
+* Fix: a clear switch as strong as the reset switch (4/8 um in the first integrator, 2/4 um in the
+  second), a divider of two. The reset-phase margins are now 59.9 degrees (OTA1, slow_cold) and
+  81.4 degrees (OTA2, fast_cold) at worst, and OTA1's offset counts 2.72 times at the input at
+  P = 16 instead of 3.74, by the breakdown's factors. The detector inside each OTA, not the clear
+  switch, ends a start-up at ground (``startup`` at slow_cold reads 1.8 mV).
+
+ngspice applies options inside a false .if
+------------------------------------------
+
+* The whole-core deck first chose its solver with ``.if (tight == 0)`` around an ``.options`` line.
+  A small diode deck ran the same number of iterations with the condition false, and even with
+  ``.if (1 == 0)``, as with the options line alone.
+* Fix: the bench command removes the options line itself for the tight comparison runs.
+
+Trapezoidal integration in the power-up of a mismatch sample
+------------------------------------------------------------
+
+* With method=trap at reltol 1e-3, the sixth offset sample at tt stopped with "Timestep too small"
+  at 14.5 ns, in the supply ramp, and samples 2 and 3 ran past 22 CPU minutes where the others took
+  about 12.
+* Fix: method=gear at reltol 1e-3. Samples 1 and 4 gave -0.7376 and +0.4519 mV with gear against
+  -0.7341 and +0.4551 mV with trap, the same decisions.
+
+Whole-core cost after the start-up and layout changes
+------------------------------------------------------
+
+* A P = 16 conversion with its reset cycles cost about 11 CPU s a cycle at tt with the first cut's
+  circuits and trap at 1e-3, and about 34 s a cycle after the OTAs gained their detector and replica
+  and the first integrator lost its wire loads to the layout, with either trap or gear.
+* A run with the first integrator's old wire loads added back to its schematic was no faster, so
+  the wire loads are not the cause. The cause is not found. The README records the CPU time of
+  every bench from the CI run, against the plan's budget.
