@@ -436,6 +436,7 @@ Whole-core cost after the start-up and layout changes
 * A P = 16 conversion with its reset cycles cost about 11 CPU s a cycle at tt with the first cut's
   circuits and trap at 1e-3, and about 34 s a cycle after the OTAs gained their detector and replica
   and the first integrator lost its wire loads to the layout, with either trap or gear.
-* A run with the first integrator's old wire loads added back to its schematic was no faster, so
-  the wire loads are not the cause. The cause is not found. The README records the CPU time of
+* A run with the first integrator's old wire loads added back to its schematic had not finished after
+  10 CPU minutes, where the runs without them took 11 to 12, so the wire loads are at most a small
+  part of it. The cause is not found. The README records the CPU time of
   every bench from the CI run, against the plan's budget.
