@@ -85,18 +85,31 @@ The plan's block budgets that the first cut misses, none of them a row of the sp
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine with the tools of this project's machine image
-(ngspice, xschem, Icarus Verilog, the IHP kit under `PDK_ROOT`, and `signoff`):
+(ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, the IHP kit under `PDK_ROOT`, and
+`signoff`):
 
 | Command | What it does |
 |---|---|
-| `make convert` | installs the Python packages, netlists the schematics, compiles the logic, and runs the five DC conversions of the whole core at typical with P = 16, printing each code and the DC error |
-| `make test` | the same set-up, then the pytest tests of the reference loop, filter and measurements |
+| `make convert` | installs the Python packages, netlists the schematics, draws the first integrator, compiles the logic, and runs the five DC conversions of the whole core at typical with P = 16, printing each code and the DC error |
+| `make test` | the same set-up, then the pytest tests of the reference loop, filter, measurements and bench command |
 
-`make signoff` runs `signoff run signoff/wavstep.toml`, which is what CI runs. `signoff` is the
-project's sign-off tool and is needed to run any bench. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-While working, one bench at one corner is run with
+`signoff` is the project's sign-off tool and is needed to run any bench. `make signoff` runs
+`signoff run` on both configurations, `signoff/wavstep.toml` (the converter, kind models) and
+`signoff/wavstep_int1.toml` (the drawn first integrator, kind analog), which is what CI runs. The
+last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list. While working, one bench at one corner is run with
 `signoff sim signoff/wavstep.toml BENCH --corner tt`.
+
+Runs too long for CI are make targets. Their results are recorded, failures too.
+
+| Target | Run |
+|---|---|
+| `make layout`, `make picture` | draws the first integrator into build/layout, and its picture into doc/ |
+| `make crossed` | each block's shortest bench at the four crossings of the specification's ranges, into doc/crossed_corners.rst |
+| `make startup-forced` | start-up from outputs and summing nodes forced to either rail, at slow_cold and fast_cold |
+| `make solver-check` | the whole-core benches with and without the looser solver setting, at tt and slow_cold |
+| `make transfer-top` | transistor and ideal codes from 0.49 to 0.54 V at tt, both modes |
+| `make offset-breakdown` | both integrators' own offsets over 16 mismatch samples |
 
 The Python measurement code needs numpy, scipy and pytest from PyPI (`requirements.txt`).
 
@@ -106,13 +119,14 @@ The Python measurement code needs numpy, scipy and pytest from PyPI (`requiremen
 |---|---|
 | `xschem/` | leaf schematics: sampling networks, DACs, DAC drivers, OTAs, comparator, ladder, clock generator, bias |
 | `netlist/` | SPICE above the leaves: both integrators, the flash and the core |
-| `layout/` | the Magic script that draws the first integrator (`make layout`), and its KLayout helpers |
+| `layout/` | the Magic script that draws the first integrator, and its KLayout helpers |
 | `rtl/` | the conversion control and decimator in SystemVerilog, co-simulated in ngspice through d_cosim |
 | `benches/` | ngspice decks of the benches |
-| `wavstep/` | Python reference loop, integer filter, measurements and the whole-core bench commands |
-| `tests/` | pytest tests; `tests/cases/` holds inputs that the project writes itself |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design failures, the design review table and the first integrator's layout |
+| `wavstep/` | Python reference loop, integer filter, measurements, the whole-core bench commands and the crossed-corner report |
+| `tests/` | pytest tests, with the planted faults in `tests/faults/`; `tests/cases/` holds inputs that the project writes itself |
+| `signoff/` | both sign-off configurations, the locked limits and the pending list |
+| `corners/` | configurations of the recorded make targets, kept out of CI |
+| `doc/` | design failures, the design review table, the first integrator's layout and the crossed corners |
 
 ## Simulation cost
 
