@@ -34,53 +34,59 @@ b1 = a1 = 1/2 and c1 = a2 = 1, and its matched-filter decimation (Section II.B) 
 
 ## Results
 
-All figures below are from transistor-level simulation of the schematics ("schematic") at the
-named corners, run with `signoff sim signoff/wavstep.toml BENCH --corner ...` on the netlists of this
-commit. No model exists yet. The first integrator has since been drawn. Its schematic has lost its
-estimated wire loads to the extraction of its layout, so a rerun on the schematic gives other
-figures (settle at tt 23.0 ns in place of 14.9 ns), and its results on the extracted layout are in
-doc/int1_layout.rst.
+Every figure below comes from the clean-clone CI run of this commit (`.ci/run`, which runs
+`signoff run` on both configurations), unless its row names another run. "extracted" means that the
+first integrator is simulated from the capacitance extraction of its layout, with every other block
+from its schematic; the whole-core benches and `settle` use it. "schematic" means transistor-level
+simulation of the xschem schematics with estimated wire loads. The offset row is taken on the same
+netlists as the whole-core benches, so its first integrator is extracted too. No model exists yet.
 
-| Row | Limit | Result | Worst corner | Source | Run |
+| Row | Limit | Result | Worst corner | View | Bench |
 |---|---|---|---|---|---|
-| dc_linearity | at most 2 LSB at 10 bits, every corner | 0.35 tt, 0.28 slow_hot, 0.36 fast_cold, **7.15 slow_cold (missed)** | slow_cold | schematic | `convert16` at tt, then slow_hot, slow_cold, fast_cold |
-| conversion_tt | at most 2 LSB at 12 bits, tt | 0.13 LSB | tt | schematic | `convert32` at tt |
-| settling | at most 20 ns to 0.1 % | 14.9 tt, 19.0 slow_hot, 16.9 fast_cold, **22.2 slow_cold (missed)** | slow_cold | schematic | `settle` at all four corners |
-| power | at most 2.4 mW, tt | 1.55 mW (1.27 slow_hot, 1.15 slow_cold, 1.90 fast_cold) | tt | schematic | `convert16` |
-| int1_dm_stability | at least 60 deg | 61.9 deg | fast_cold | schematic | `stability` at all four corners |
-| int2_dm_stability | at least 60 deg | 83.9 deg | fast_cold | schematic | `stability` |
-| int1_cm_stability | at least 45 deg | 54.4 deg | slow_cold | schematic | `stability` |
-| int2_cm_stability | at least 45 deg | 66.9 deg | fast_cold | schematic | `stability` |
-| int1_reset_stability (project) | at least 45 deg | 104.9 deg | fast_cold | schematic | `stability` |
-| int2_reset_stability (project) | at least 45 deg | 92.3 deg | fast_cold | schematic | `stability` |
-| startup | at most 20 mV, every corner | 16.3 mV at tt, **31.1 mV at slow_hot, 28.1 mV at fast_cold and 532 mV at slow_cold (missed)** | slow_cold | schematic | `startup` in the CI run |
-| ota1_offset_sigma (project) | at most 0.5 mV, tt | 0.488 mV, 30 samples | tt | schematic | `ota_offset` at tt |
-| ota2_offset_sigma (project) | at most 1.0 mV, tt | 0.671 mV, 30 samples | tt | schematic | `ota_offset` at tt |
-| offset | +-5 mV at mean +- 3 sigma, 16 samples | **-6.2 mV at mean - 3 sigma, +4.3 mV at mean + 3 sigma (missed)** | tt | schematic | `offset` in the CI run |
+| dc_linearity | at most 2 LSB at 10 bits | 0.33 tt, 0.12 slow_hot, 0.67 slow_cold, 0.43 fast_cold | slow_cold | extracted | `convert16` |
+| conversion_tt | at most 2 LSB at 12 bits, tt | 0.37 LSB | tt | extracted | `convert32` |
+| settling (both configurations) | at most 20 ns to 0.1 % | 10.3 tt, 15.6 slow_hot, 18.6 slow_cold, 10.3 fast_cold | slow_cold | extracted | `settle` |
+| offset | +-5 mV at mean +- 3 sigma, 16 samples, tt | mean -0.03 mV, sigma 0.93 mV, so +2.75 and -2.82 mV | tt | extracted | `offset` |
+| power | at most 2.4 mW, tt | 1.60 mW (1.31 slow_hot, 1.27 slow_cold, 1.96 fast_cold) | tt | extracted | `convert16` |
+| int1_dm_stability | at least 60 deg | 66.1 tt, 69.1 slow_hot, 70.5 slow_cold, 61.5 fast_cold | fast_cold | schematic | `stability` |
+| int2_dm_stability | at least 60 deg | 83.1 deg | fast_cold | schematic | `stability` |
+| int1_cm_stability | at least 45 deg | 55.7 deg | fast_cold | schematic | `stability` |
+| int2_cm_stability | at least 45 deg | 65.0 deg | fast_cold | schematic | `stability` |
+| int1_reset_stability (project) | at least 45 deg | 59.9 deg | slow_cold | schematic | `stability` |
+| int2_reset_stability (project) | at least 45 deg | 81.4 deg | fast_cold | schematic | `stability` |
+| startup | at most 20 mV | 3.3 to 13.9 mV over the four corners | slow_hot | extracted | `startup` |
+| clkgen_late_controls, clkgen_force_margin (project) | late controls act as intended, margin at least 1 ns | all four corners, margin 14.1 ns at fast_cold | fast_cold | schematic | `clkgen` |
+| settle_cm1 (project) | at most 20 mV | **-28.6 tt, -30.4 fast_cold (missed)**, -9.8 slow_hot, -17.0 slow_cold | fast_cold | extracted | `settle` |
+| convert16_cm1, convert32_cm1, offset_cm1 (project) | at most 20 mV | **25.6 to 44.2 mV (missed)** | fast_cold | extracted | whole-core benches |
+| convert16_cm2, convert32_cm2, offset_cm2, settle_cm2 (project) | at most 20 mV | 7.2 mV at most | fast_cold | extracted | whole-core benches, `settle` |
+| ota1_offset_sigma (project) | at most 0.35 mV, tt | **0.487 mV (missed)**, 30 samples | tt | schematic | `ota_offset` |
+| ota2_offset_sigma (project) | at most 0.6 mV, tt | **0.750 mV (missed)**, 30 samples | tt | schematic | `ota_offset` |
 | sndr_coarse, sndr_fine, sfdr_fine, model_agreement | | not built | | model | |
 | logic rows | | not built | | | |
 
-The five P = 16 codes at tt were -28010, -13272, 609, 14367 and 28317, against -28011, -13277,
-609, 14368 and 28326 from the ideal floating-point loop. The RTL decimator's DATA words equalled the
-Python filter's codes in every conversion that ran (data_mismatches = 0).
+The five P = 16 codes at tt were -26800, -13290, 512, 14366 and 26800, against -26815, -13277, 512,
+14368 and 26815 from the ideal floating-point loop. The gain error of 0.06 % follows the reference
+at the pins (598.55 mV in place of 600 mV). The RTL decimator's DATA words equalled the Python
+filter's codes in every conversion (data_mismatches = 0).
 
-The misses at slow_cold come with one symptom that we have not yet explained: the first integrator's
-full-scale DAC step reads -322 mV instead of -300 mV there, with or without ten more reset cycles
-before it. Both rows stand in `signoff/pending` with their best figures.
+The first integrator as drawn passes DRC and LVS (199 devices, 48 ports) and carries 4.8 pF of
+extracted wiring. Its notes are in doc/int1_layout.rst.
 
-Figures come from the runs named in the table. "schematic" means transistor-level simulation of the
-xschem schematics with estimated wire loads; nothing here is extracted from a layout yet. Every row
-that is not met at every corner stands in `signoff/pending`, with the item's reason.
+Every row that is not met stands in `signoff/pending` with its figure. The first integrator's
+output common mode is the open design problem: OTA1 alone holds VCM within 4.4 mV, but in the
+extracted integrator it sits 8 to 15 mV low in steady conversion and moves by up to 44 mV with the
+input and with mismatch at the final decision.
 
-The plan's block budgets that the first cut misses, none of them a row of the specification:
+The plan's block budgets that the design misses, none of them a row of the specification:
 
-- OTA1 crossover 78.3 MHz at slow_hot against 81 MHz (`stability`), with settling there still inside
-  the row.
-- OTA2 power 0.315 mW at tt against 0.3 mW (DC check of the OTA alone).
-- Clock non-overlap 0.70 ns at fast_cold and up to 3.0 ns at slow_hot against 1 to 2 ns, and the
-  early margin 0.46 ns at fast_cold against 0.5 ns (`clkgen`). The phases never overlap.
-- Flash outer thresholds more than 4.9 mV outward at tt (`flash` prints wrong_bits = 2 for its
-  +-5 mV test levels), inside the loop's 21 mV tolerance.
+- First integrator settling 15.6 ns at slow_hot and 18.6 ns at slow_cold against 15 ns (extracted,
+  `settle`).
+- OTA1 crossover 77.9 MHz at slow_hot against 81 MHz (`stability`).
+- Static common-mode error of the first integrator above 5 mV in the whole core (see above), and of
+  the second up to 14 mV in phase 1 at slow_hot (`startup`, before the layout).
+- Common mode within 5 mV within 10 cycles: the first integrator does not lock to 5 mV in the
+  `settle` bench at any corner (cm_lock_cycles 6.36, the last reading). The whole-core benches give
+  five reset cycles, the cycles that OTA1's common mode needed to come within 5 mV on the schematic.
 
 ## Set-up and use
 
