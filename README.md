@@ -136,19 +136,30 @@ The Python measurement code needs numpy, scipy and pytest from PyPI (`requiremen
 
 ## Simulation cost
 
-The whole core has about 1 100 MOS devices. A 10-cycle whole-core run from power-up (the
-`convert` deck stopped at 500 ns, at tt) took 294 CPU seconds, 29 s a cycle, against the plan's
-3 to 6 s. One P = 16 conversion with its six reset cycles takes about 10 CPU minutes, and one
-P = 32 conversion about 18. The benches' CPU times at tt, from the runs above, are:
+The whole core has about 1 100 MOS devices. The whole-core benches run gear at reltol 1e-3 with a
+1 ns print step, and each conversion starts from a 20 ns supply ramp and five reset cycles, so a
+P = 16 conversion simulates 23 cycles and a P = 32 conversion 39.
 
-| Bench | CPU time at tt |
-|---|---|
-| `convert16` (five conversions side by side) | 52 min |
-| `convert32` (five conversions side by side) | 90 min |
-| `offset` (one sample) | 17 min |
-| `settle` (the earlier start without power-up; the power-up start runs about twice as long) | 2.8 min |
-| `startup` | 8.5 min |
-| `stability` | under 1 min |
+The clean-clone CI run of this commit (`.ci/run` with an empty HOME, on eight cores) took
+74.5 minutes and 498 CPU minutes (user time of the whole run), against the plan's 35 minutes and
+200 CPU minutes. `signoff run signoff/wavstep.toml` took 67 minutes of that, and
+`signoff run signoff/wavstep_int1.toml` 7 minutes. On a machine with two cores the run would take
+about four hours and would not land, so this budget is an open item in `signoff/pending`.
 
-A whole `signoff run` therefore needs about 10 CPU hours, roughly 80 minutes on eight cores, which
-misses the 30 minute aim. The causes and the steps taken so far are in doc/failures.rst.
+CPU time of each bench in that run, read from the ngspice processes while they ran (so to about a
+minute):
+
+| Bench | Runs | CPU time |
+|---|---|---|
+| `convert16` | 4 corners x 5 conversions | 8 to 10 min a conversion, about 180 min |
+| `convert32` | 5 conversions at tt | about 15 min a conversion, about 75 min |
+| `offset` | 16 samples at tt | 7 to 13 min a sample, about 160 min |
+| `startup` | 4 corners | about 20 min a corner, 80 min |
+| `settle` | 4 corners in each configuration | about 8 min a corner, 64 min |
+| `clkgen` | 4 corners | about 4 min a corner |
+| `stability`, `ota_offset` (30 samples) | | under 2 min each |
+
+A whole-core cycle costs about 25 to 34 CPU seconds at tt, three times the 11 s that the first cut
+cost at trap 1e-3 (doc/failures.rst, "Whole-core cost after the start-up and layout changes").
+`make solver-check` compares the looser setting with gear at 1e-4, but it has not been run on the
+present circuits; the one recorded comparison is listed in doc/failures.rst.
