@@ -34,8 +34,8 @@ b1 = a1 = 1/2 and c1 = a2 = 1, and its matched-filter decimation (Section II.B) 
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of this commit (`.ci/run`, which runs
-`signoff run` on both configurations), unless its row names another run. "extracted" means that the
+Every figure below comes from the clean-clone CI run described under Simulation cost (`.ci/run`,
+which runs `signoff run` on both configurations), unless its row names another run. "extracted" means that the
 first integrator is simulated from the capacitance extraction of its layout, with every other block
 from its schematic; the whole-core benches and `settle` use it. "schematic" means transistor-level
 simulation of the xschem schematics with estimated wire loads. The offset row is taken on the same
@@ -140,22 +140,26 @@ The whole core has about 1 100 MOS devices. The whole-core benches run gear at r
 1 ns print step, and each conversion starts from a 20 ns supply ramp and five reset cycles, so a
 P = 16 conversion simulates 23 cycles and a P = 32 conversion 39.
 
-The clean-clone CI run of this commit (`.ci/run` with an empty HOME, on eight cores) took
+The clean-clone CI run (`.ci/run` with an empty HOME, on eight cores), made after the last change
+to a circuit, bench or configuration, took
 74.5 minutes and 498 CPU minutes (user time of the whole run), against the plan's 35 minutes and
 200 CPU minutes. `signoff run signoff/wavstep.toml` took 67 minutes of that, and
 `signoff run signoff/wavstep_int1.toml` 7 minutes. On a machine with two cores the run would take
-about four hours and would not land, so this budget is an open item in `signoff/pending`.
+about four hours and would not land, so this budget is an open item in `signoff/pending`. That run
+ended SIGNOFF FAIL on `signoff/wavstep.toml`, because the pending list still held the first cut's
+rows. Every failure it reported, and nothing else, is now on the list, which is the only
+configuration file changed since.
 
-CPU time of each bench in that run, read from the ngspice processes while they ran (so to about a
-minute):
+CPU time of each bench in that run, read from the ngspice processes while they ran. These are
+readings to a minute or two, and they add up to about 515 CPU minutes against the 498 measured:
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| `convert16` | 4 corners x 5 conversions | 8 to 10 min a conversion, about 180 min |
-| `convert32` | 5 conversions at tt | about 15 min a conversion, about 75 min |
-| `offset` | 16 samples at tt | 7 to 13 min a sample, about 160 min |
+| `convert16` | 4 corners x 5 conversions | 7 to 9 min a conversion, about 150 min |
+| `convert32` | 5 conversions at tt | about 10 min a conversion, about 50 min |
+| `offset` | 16 samples at tt | about 10 min a sample, about 160 min |
 | `startup` | 4 corners | about 20 min a corner, 80 min |
-| `settle` | 4 corners in each configuration | about 8 min a corner, 64 min |
+| `settle` | 4 corners in each configuration | 6 to 8 min a corner, about 55 min |
 | `clkgen` | 4 corners | about 4 min a corner |
 | `stability`, `ota_offset` (30 samples) | | under 2 min each |
 
