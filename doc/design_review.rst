@@ -85,9 +85,12 @@ that it ran and failed, and "not built" that the test does not exist yet.
      - blocks settling, dc_linearity and startup at slow_cold
      - A low-output detector in each OTA pulls stage 1 down when both outputs sit low, whatever the
        pair and the CMFB do. Every integrator bench prints its output common modes.
-     - ``startup`` at the four corners, ``startup_forced`` from either rail at slow_cold and
-       fast_cold (**met**, under 11 mV), and the project rows on the common-mode errors of
-       ``settle``, ``startup``, ``convert16``, ``convert32`` and ``offset``.
+     - ``startup`` at the four corners (**met**, 13.9 mV at worst, CI run). ``make startup-forced``
+       from either rail at slow_cold and fast_cold gave under 11 mV on the schematic before the clear
+       switches shrank, and has not been run since. The project rows on the common-mode errors of
+       ``settle``, ``startup``, ``convert16``, ``convert32`` and ``offset`` are **met** for the
+       second integrator and for ``startup``, and **not met** for the first integrator in the other
+       benches (up to 44 mV, listed).
    * - R9
      - The CMFB's error amplifier worked into diode loads and left 12 to 31 mV of common-mode error,
        and its 0.3/0.6 um switches at L = 0.13 um had a 25 ns time constant at slow_cold.
@@ -101,7 +104,9 @@ that it ran and failed, and "not built" that the test does not exist yet.
      - every row, since a CI run that times out passes nothing
      - Trapezoidal integration at reltol 1e-3 with a 1 ns print step in the whole-core benches, with
        a recorded comparison against gear at 1e-4 (``make solver-check``), and counted reset cycles.
-     - The README records each bench's CPU time and the whole CI run.
+     - The README records each bench's CPU time and the whole CI run: 74.5 minutes and 498 CPU
+       minutes on eight cores, against 35 minutes and 200 CPU minutes (**not met**, listed).
+       ``make solver-check`` has not been run on the present circuits.
    * - R11
      - With sigma 1.2 mV and a 1 mV mean, mean plus 3s of 16 samples exceeded 5 mV in a quarter of
        seed sets, and the first cut's spread was 1.75 mV.
@@ -110,7 +115,9 @@ that it ran and failed, and "not built" that the test does not exist yet.
        switch multiplied OTA1's offset in x1[0] by six. It now forms a divider of two with the reset
        switch. The offset is read at P = 16 from the decisions and the final x2.
      - ``make offset-breakdown``, ``test_residue_gives_the_input_exactly`` and
-       ``test_residue_refers_the_ota_offsets_by_their_factors`` (**met**), and the ``offset`` row.
+       ``test_residue_refers_the_ota_offsets_by_their_factors`` (**met**), and the ``offset`` row
+       (**met** in the CI run: mean -0.03 mV, sigma 0.93 mV, -2.82 and +2.75 mV at mean -+ 3 sigma).
+       The OTA offset rows at the plan's budgets are **not met** (0.487 and 0.750 mV, listed).
    * - R12
      - +0.011 V lay 1.24 mV from a 0.51 LSB step, and no end input above 0.491 V passed the R1 test.
      - loses margin on model_agreement

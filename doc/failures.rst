@@ -171,9 +171,10 @@ First integrator step too large at slow_cold
   sixteen reset cycles before the step (a copy of the settle deck at slow_cold, run by hand) gave
   22.21 ns and -321.7 mV, the same to 0.1 %. So the cause is not the CMFB settling after power-up,
   which we had suspected first.
-* Cause not found yet. Both rows stand in the pending list with their figures.
 * Cause: OTA1 latched low in the reset phase (see below). With the low-output detector the same bench
-  reads -297.6 mV and 18.6 ns at slow_cold. The step is still 0.8 % short of -300 mV there.
+  reads -297.6 mV and 18.6 ns at slow_cold. The step is still 0.8 % short of -300 mV there. With
+  the drawn first integrator the CI run gives 18.6 ns and -295.5 mV at slow_cold, and dc_linearity
+  0.67 LSB.
 
 Start-up at slow_cold
 ---------------------
