@@ -70,7 +70,8 @@ at the pins (598.55 mV in place of 600 mV). The RTL decimator's DATA words equal
 filter's codes in every conversion (data_mismatches = 0).
 
 The first integrator as drawn passes DRC and LVS (199 devices, 48 ports) and carries 4.8 pF of
-extracted wiring. Its notes are in doc/int1_layout.rst.
+extracted wiring. Its notes are in doc/int1_layout.rst, and its picture is
+doc/wavstep_int1_layout.png.
 
 Every row that is not met stands in `signoff/pending` with its figure. The first integrator's
 output common mode is the open design problem: OTA1 alone holds VCM within 4.4 mV, but in the
