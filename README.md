@@ -149,7 +149,9 @@ to a circuit, bench or configuration, took
 about four hours and would not land, so this budget is an open item in `signoff/pending`. That run
 ended SIGNOFF FAIL on `signoff/wavstep.toml`, because the pending list still held the first cut's
 rows. Every failure it reported, and nothing else, is now on the list, which is the only
-configuration file changed since.
+configuration file changed since. After that change, `signoff run signoff/wavstep_int1.toml` on a
+clean clone ended SIGNOFF OPEN (9.1 minutes, 34 CPU minutes). `signoff/wavstep.toml` was not run
+again.
 
 CPU time of each bench in that run, read from the ngspice processes while they ran. These are
 readings to a minute or two, and they add up to about 515 CPU minutes against the 498 measured:
