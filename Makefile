@@ -8,6 +8,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 PYTHON ?= python3
 CONFIG := signoff/wavstep.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps netlists rtl layout picture convert test signoff crossed startup-forced solver-check transfer-top offset-breakdown clean
 
@@ -63,7 +64,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	for config in signoff/wavstep.toml signoff/wavstep_int1.toml; do signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # RECORDED RUNS
 # Runs too long for CI. Each writes its figures, failures too, under doc/ or build/.
