@@ -439,5 +439,35 @@ Whole-core cost after the start-up and layout changes
   and the first integrator lost its wire loads to the layout, with either trap or gear.
 * A run with the first integrator's old wire loads added back to its schematic had not finished after
   10 CPU minutes, where the runs without them took 11 to 12, so the wire loads are at most a small
-  part of it. The cause is not found. The README records the CPU time of
-  every bench from the CI run, against the plan's budget.
+  part of it.
+* A second look timed the offset bench's deck by hand (tt, mismatch sample 1), stopped at 470 ns,
+  which is the 20 ns ramp and 9.4 cycles. With the extracted first integrator it took 213 CPU s:
+  2 634 timepoints (594 of them rejected), 11 326 Newton iterations and 16.6 ms of device loading
+  an iteration for 1 307 MOS devices. The same deck with the first integrator's schematic, which has
+  433 MOS devices fewer because the extraction splits every finger, took 215 s, with 17 560
+  iterations of 11.0 ms. The extracted wiring capacitance helps Newton more than its devices cost.
+* The accepted timepoints show where the time goes. Each CLK edge starts about 4 ns of 50 ps steps
+  (about 85 points), while the clock generator's phases, the switches, the OTAs' slewing and the
+  comparators follow one another. The rest of each half period runs at the 1 ns cap of the print
+  step, five points in 5 ns. A cycle has about 210 accepted points and 4.3 iterations a point.
+* Settings tried on the same deck, CPU s to 470 ns:
+
+  ============================================================  =======
+  Setting                                                       CPU s
+  ============================================================  =======
+  gear at 1e-3, 1 ns print step (the benches' setting)          213
+  kit capacitor model without its 55 mOhm series resistor        208
+  largest step 2.5 ns                                           stopped at 9 ns, timestep too small
+  largest step 2.5 ns and 1 TOhm from every node to ground      196
+  gear at 2e-3 from 100 ns on                                   166
+  trap at 1e-3 from 100 ns on                                   160
+  trap at 2e-3 from 100 ns on                                   148
+  ============================================================  =======
+
+* Over the 370 ns after 100 ns, the last three cost 17.3, 16.5 and 14.9 s a cycle against 23.5. None
+  of them halves the cost, and each needs the recorded comparison with gear at 1e-4 before it may
+  stand, which we have not run. The plan's 900 whole-core cycles with two reset cycles would still
+  take 220 to 260 CPU minutes at these rates, before the other benches.
+* Not mended. The budget needs fewer device evaluations a cycle, for instance fewer devices switching
+  at each edge, or fewer simulated cycles. The README records the CPU time of every bench from the
+  CI run, against the plan's budget.
