@@ -441,3 +441,72 @@ Whole-core cost after the start-up and layout changes
   10 CPU minutes, where the runs without them took 11 to 12, so the wire loads are at most a small
   part of it. The cause is not found. The README records the CPU time of
   every bench from the CI run, against the plan's budget.
+
+Offset of the second OTA
+------------------------
+
+* ``ota_offset`` at tt gave OTA2 a sigma of 0.750 mV over its 30 samples against the 0.6 mV row.
+* We split it with ``ota2_offset_split`` (``benches/ota2_offset_split.sp``, in
+  ``corners/offset_breakdown.toml``), a copy of ``ota_offset`` in which every MOS device of OTA2 sits
+  in a wrapper that can quiet its mismatch, as in ``stage_offset_split``. With every group on it
+  gives the figures of ``ota_offset`` sample for sample. Each run below leaves one group on:
+  ``signoff sim corners/offset_breakdown.toml ota2_offset_split --corner tt -j 2 --at pair_mm=0 ...``.
+* Cause: the input pair (100/1 um, 0.39 mV sigma per device) and the stage-1 loads, which were
+  small (2/1 and 4/1 um) and carry a gm of a fifth of the pair's. The cascodes gave a little through
+  the pair's output conductance. The output stage, the CMFB, the bias and the detector give nothing
+  differential.
+* Fix: a pair of 196 um2 at W/L = 100, longer loads, and a CMFB that keeps its phase margin with
+  them. The sizes are in the table below. A controlled load of 8/2 um with a one-to-one diode cut
+  OTA2's common-mode margin at tt to 38.5 degrees, from the gate area on VQ. At 3/1.5 um it needs
+  so much gate drive that MCA leaves saturation at slow_hot. So the controlled load is 6/1.5 um and
+  its diode MQD 9/1.5 um, with MCT grown to match, which costs about 11 uA from VDDA.
+* A pair of 200/1 um gave the same offset, but its lower gate voltage raised TAIL and with it VCASC,
+  so that MPC lost more current at slow_hot and the static common mode there reached 14 to 19 mV
+  in DC. With W/L = 100, a wider cascode and a wider MNC, the pair stays 50 mV above saturation at
+  slow_hot and VCASC sits lower. MCT at 13.1 um then centres the static error over the corners.
+
+=========================  ==============  ==============
+Device                     Before          After
+=========================  ==============  ==============
+M1, M2 (pair)              100/1 um        140/1.4 um
+M1C, M2C (cascodes)        6/0.5 um        36/1 um
+MNC (cascode bias diode)   1/1 um          1.5/1 um
+M3A, M4A (fixed load)      2/1 um          4/2 um
+MPD (replica diode)        4/1 um          8/2 um
+M3B, M4B (controlled)      4/1 um          6/1.5 um
+MQD, MQE                   4/1 um          9/1.5 um
+MCT (CMFB tail)            8.5/1 um        13.1/1 um
+=========================  ==============  ==============
+
+OTA2's offset sigma at tt over the 30 samples, with one group on at a time:
+
+=========================  ==============  ==============
+Group                      Before          After
+=========================  ==============  ==============
+Input pair                 0.621 mV        0.450 mV
+Loads, fixed part                          0.146 mV
+Loads, controlled part                     0.174 mV
+Loads, both                0.492 mV
+Cascodes                   0.110 mV        0.034 mV
+Output stage               0.007 mV        0.005 mV
+CMFB, bias, detector       below 0.001 mV
+All (``ota_offset``)       0.750 mV        0.515 mV
+=========================  ==============  ==============
+
+``stability`` of OTA2 (phase margins in degrees, crossover in MHz, DC gain in dB), before and after.
+The before figures at slow_cold were not run.
+
+==========  ===========  ===========  ===========  ============  ===========
+Corner      dm2          cm2          reset        crossover     gain
+==========  ===========  ===========  ===========  ============  ===========
+tt          85.2, 78.2   68.0, 56.6   84.0, 64.6   48.7, 44.1    69.9, 72.9
+slow_hot    85.7, 78.4   69.7, 60.3   86.5, 66.9   35.3, 31.9    63.7, 62.0
+slow_cold   81.5         58.6         69.1         41.1          73.6
+fast_cold   83.1, 75.8   65.0, 52.2   81.4, 62.4   61.2, 54.7    70.8, 73.8
+==========  ===========  ===========  ===========  ============  ===========
+
+* Static common mode of OTA2 in ``ota_offset`` without mismatch (``--samples 0``), before and after:
+  -1.0 and -1.1 mV at tt, 5.6 and 2.9 mV at slow_hot, -4.2 and -4.1 mV at slow_cold, 0.0 and
+  0.2 mV at fast_cold.
+* Not run: ``settle``, the whole-core benches, and the second integrator's own 1 % settling. The
+  crossover at slow_hot fell from 35.3 to 31.9 MHz, so that settling needs a check in the whole core.

@@ -41,12 +41,12 @@ C {lab_pin.sym} 780 -270 0 1 {name=l14 lab=VCASC}
 C {lab_pin.sym} 740 -300 0 0 {name=l15 lab=IBIAS}
 C {lab_pin.sym} 780 -300 0 1 {name=l16 lab=VDDA}
 T {cascode bias current} 800 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -300 0 0 {name=MNC l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -300 0 0 {name=MNC l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 -330 0 1 {name=l17 lab=VCASC}
 C {lab_pin.sym} 1200 -270 0 1 {name=l18 lab=TAIL}
 C {lab_pin.sym} 1160 -300 0 0 {name=l19 lab=VCASC}
 C {lab_pin.sym} 1200 -300 0 1 {name=l20 lab=VSS}
-T {narrow diode on TAIL, keeps the pair 0.1 V out of triode at any VCM} 1220 -260 0 0 0.2 0.2 {}
+T {diode on TAIL, 1.5u lowers VCASC so that MPC loses less current at slow_hot} 1220 -260 0 0 0.2 0.2 {}
 T {INPUT STAGE} -540 -210 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 -100 0 0 {name=M0 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 -130 0 1 {name=l21 lab=TAIL}
@@ -54,49 +54,49 @@ C {lab_pin.sym} -480 -70 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} -520 -100 0 0 {name=l23 lab=VBN}
 C {lab_pin.sym} -480 -100 0 1 {name=l24 lab=VSS}
 T {tail, pair current plus the cascode bias} -460 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 -100 0 0 {name=M1 l=1u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 -100 0 0 {name=M1 l=1.4u w=140u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -60 -130 0 1 {name=l25 lab=XP}
 C {lab_pin.sym} -60 -70 0 1 {name=l26 lab=TAIL}
 C {lab_pin.sym} -100 -100 0 0 {name=l27 lab=INP}
 C {lab_pin.sym} -60 -100 0 1 {name=l28 lab=VSS}
-T {area for offset, weak inversion for gm per uA} -40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 -100 0 0 {name=M2 l=1u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {196 um2 for the 0.6 mV offset budget, W/L = 100 keeps TAIL low for MPC} -40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -100 0 0 {name=M2 l=1.4u w=140u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -130 0 1 {name=l29 lab=XN}
 C {lab_pin.sym} 360 -70 0 1 {name=l30 lab=TAIL}
 C {lab_pin.sym} 320 -100 0 0 {name=l31 lab=INN}
 C {lab_pin.sym} 360 -100 0 1 {name=l32 lab=VSS}
 T {matched to M1, separate instance} 380 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 -100 0 0 {name=M1C l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -100 0 0 {name=M1C l=1u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -130 0 1 {name=l33 lab=O1P}
 C {lab_pin.sym} 780 -70 0 1 {name=l34 lab=XP}
 C {lab_pin.sym} 740 -100 0 0 {name=l35 lab=VCASC}
 C {lab_pin.sym} 780 -100 0 1 {name=l36 lab=VSS}
-T {cascode, NMOS output resistance is low} 800 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -100 0 0 {name=M2C l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode in weak inversion, leaves the pair 50 mV above vdsat at slow_hot} 800 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -100 0 0 {name=M2C l=1u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 -130 0 1 {name=l37 lab=O1N}
 C {lab_pin.sym} 1200 -70 0 1 {name=l38 lab=XN}
 C {lab_pin.sym} 1160 -100 0 0 {name=l39 lab=VCASC}
 C {lab_pin.sym} 1200 -100 0 1 {name=l40 lab=VSS}
 T {cascode} 1220 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -100 0 0 {name=M3A l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -100 0 0 {name=M3A l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 1 {name=l41 lab=VDDA}
 C {lab_pin.sym} 1620 -70 0 1 {name=l42 lab=O1P}
 C {lab_pin.sym} 1580 -100 0 0 {name=l43 lab=VBP}
 C {lab_pin.sym} 1620 -100 0 1 {name=l44 lab=VDDA}
-T {fixed part of the load, half of MPD, 4 um fingers as MPD} 1640 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 100 0 0 {name=M4A l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fixed part of the load, half of MPD, L = 2u for offset} 1640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 100 0 0 {name=M4A l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -480 70 0 1 {name=l45 lab=VDDA}
 C {lab_pin.sym} -480 130 0 1 {name=l46 lab=O1N}
 C {lab_pin.sym} -520 100 0 0 {name=l47 lab=VBP}
 C {lab_pin.sym} -480 100 0 1 {name=l48 lab=VDDA}
 T {fixed part of the load} -460 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -80 100 0 0 {name=M3B l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 100 0 0 {name=M3B l=1.5u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -60 70 0 1 {name=l49 lab=VDDA}
 C {lab_pin.sym} -60 130 0 1 {name=l50 lab=O1P}
 C {lab_pin.sym} -100 100 0 0 {name=l51 lab=VQ}
 C {lab_pin.sym} -60 100 0 1 {name=l52 lab=VDDA}
-T {part of the load under common-mode control} -40 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 100 0 0 {name=M4B l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {controlled part of the load, L = 1.5u for offset, W/L = 4 for headroom} -40 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 100 0 0 {name=M4B l=1.5u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 70 0 1 {name=l53 lab=VDDA}
 C {lab_pin.sym} 360 130 0 1 {name=l54 lab=O1N}
 C {lab_pin.sym} 320 100 0 0 {name=l55 lab=VQ}
@@ -268,24 +268,24 @@ C {lab_pin.sym} 780 1330 0 1 {name=l158 lab=CT}
 C {lab_pin.sym} 740 1300 0 0 {name=l159 lab=VCM}
 C {lab_pin.sym} 780 1300 0 1 {name=l160 lab=VSS}
 T {CMFB pair, gate only on VCM} 800 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 1300 0 0 {name=MCT l=1u w=8.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 1300 0 0 {name=MCT l=1u w=13.1u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 1270 0 1 {name=l161 lab=CT}
 C {lab_pin.sym} 1200 1330 0 1 {name=l162 lab=VSS}
 C {lab_pin.sym} 1160 1300 0 0 {name=l163 lab=VBN}
 C {lab_pin.sym} 1200 1300 0 1 {name=l164 lab=VSS}
-T {CMFB tail, 8.5u so that MQD carries what M3B must add to M3A} 1220 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=MQD l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {CMFB tail, 13.1u centres the static error over the four corners} 1220 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=MQD l=1.5u w=9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1270 0 1 {name=l165 lab=VDDA}
 C {lab_pin.sym} 1620 1330 0 1 {name=l166 lab=VQ}
 C {lab_pin.sym} 1580 1300 0 0 {name=l167 lab=VQ}
 C {lab_pin.sym} 1620 1300 0 1 {name=l168 lab=VDDA}
-T {diode that M3B and M4B copy, one to one} 1640 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 1500 0 0 {name=MQE l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode that M3B and M4B copy at 2 to 3, more gm on VQ for the CMFB margin} 1640 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 1500 0 0 {name=MQE l=1.5u w=9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -480 1470 0 1 {name=l169 lab=VDDA}
 C {lab_pin.sym} -480 1530 0 1 {name=l170 lab=VQB}
 C {lab_pin.sym} -520 1500 0 0 {name=l171 lab=VQB}
 C {lab_pin.sym} -480 1500 0 1 {name=l172 lab=VDDA}
-T {matches the drain voltage of MCB to MCA, else DIBL offsets the output common mode} -460 1540 0 0 0.2 0.2 {}
+T {sized as MQD, matches the drain voltage of MCB to MCA, else DIBL offsets the output common mode} -460 1540 0 0 0.2 0.2 {}
 T {WIRE LOADS} -540 1590 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} -500 1700 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} -500 1670 0 1 {name=l173 lab=O1P}
@@ -330,12 +330,12 @@ C {lab_pin.sym} -60 2130 0 1 {name=l206 lab=RT}
 C {lab_pin.sym} -100 2100 0 0 {name=l207 lab=VCM}
 C {lab_pin.sym} -60 2100 0 1 {name=l208 lab=VSS}
 T {replica input device in weak inversion as M1, holds RT near the voltage of TAIL} -40 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 2100 0 0 {name=MPD l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 2100 0 0 {name=MPD l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 2070 0 1 {name=l209 lab=VDDA}
 C {lab_pin.sym} 360 2130 0 1 {name=l210 lab=VBP}
 C {lab_pin.sym} 320 2100 0 0 {name=l211 lab=VBP}
 C {lab_pin.sym} 360 2100 0 1 {name=l212 lab=VDDA}
-T {diode for the replica current, sized as MPB} 380 2140 0 0 0.2 0.2 {}
+T {diode for the replica current, L = 2u as M3A} 380 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 2100 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1600 2070 0 1 {name=l221 lab=VBP}
 C {lab_pin.sym} 1600 2130 0 1 {name=l222 lab=VSS}
