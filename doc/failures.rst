@@ -508,5 +508,9 @@ fast_cold   83.1, 75.8   65.0, 52.2   81.4, 62.4   61.2, 54.7    70.8, 73.8
 * Static common mode of OTA2 in ``ota_offset`` without mismatch (``--samples 0``), before and after:
   -1.0 and -1.1 mV at tt, 5.6 and 2.9 mV at slow_hot, -4.2 and -4.1 mV at slow_cold, 0.0 and
   0.2 mV at fast_cold.
-* Not run: ``settle``, the whole-core benches, and the second integrator's own 1 % settling. The
-  crossover at slow_hot fell from 35.3 to 31.9 MHz, so that settling needs a check in the whole core.
+* ``startup`` at tt reads 11.6 mV for OTA2's common mode (4.2 mV for OTA1), where the entry on the
+  common mode that moves with the phase records 8.2 mV before this change. The DC error at tt did
+  not move, so the clocked part grew. The row's 20 mV holds, the plan's 5 mV is missed as before.
+* Not run: ``startup`` at the other corners, ``settle``, the whole-core benches, and the second
+  integrator's own 1 % settling. The crossover at slow_hot fell from 35.3 to 31.9 MHz, so that
+  settling needs a check in the whole core.
