@@ -439,7 +439,6 @@ Whole-core cost after the start-up and layout changes
   and the first integrator lost its wire loads to the layout, with either trap or gear.
 * A run with the first integrator's old wire loads added back to its schematic had not finished after
   10 CPU minutes, where the runs without them took 11 to 12, so the wire loads are at most a small
-<<<<<<< HEAD
   part of it.
 * A second look timed the offset bench's deck by hand (tt, mismatch sample 1), stopped at 470 ns,
   which is the 20 ns ramp and 9.4 cycles. With the extracted first integrator it took 213 CPU s:
@@ -472,9 +471,6 @@ Whole-core cost after the start-up and layout changes
 * Not mended. The budget needs fewer device evaluations a cycle, for instance fewer devices switching
   at each edge, or fewer simulated cycles. The README records the CPU time of every bench from the
   CI run, against the plan's budget.
-=======
-  part of it. The cause is not found. The README records the CPU time of
-  every bench from the CI run, against the plan's budget.
 
 Offset of the second OTA
 ------------------------
@@ -548,4 +544,3 @@ fast_cold   83.1, 75.8   65.0, 52.2   81.4, 62.4   61.2, 54.7    70.8, 73.8
 * Not run: ``startup`` at the other corners, ``settle``, the whole-core benches, and the second
   integrator's own 1 % settling. The crossover at slow_hot fell from 35.3 to 31.9 MHz, so that
   settling needs a check in the whole core.
->>>>>>> ota2-2
