@@ -10,7 +10,7 @@ PYTHON ?= python3
 CONFIG := signoff/wavstep.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists rtl layout picture convert test signoff crossed startup-forced solver-check transfer-top offset-breakdown clean
+.PHONY: all deps netlists rtl layout picture convert test signoff crossed startup-forced solver-check solver-check-blocks transfer-top offset-breakdown clean
 
 all: deps netlists rtl layout
 
@@ -82,10 +82,25 @@ build/crossed/%.log: all
 	@mkdir -p $(@D)
 	-signoff sim -j 1 --out build/crossed/$* corners/crossed.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) > $@ 2>&1
 
-# Each comparison runs a whole-core bench at both solver settings and keeps both outputs.
+# Each comparison runs a bench at both solver settings and keeps both outputs. The block benches run
+# at every corner of CI, their tight setting given through a deck parameter.
 SOLVER_RUNS := convert16.tt convert16_tight.tt convert16.slow_cold convert16_tight.slow_cold offset.tt offset_tight.tt
+CORNERS := tt slow_hot slow_cold fast_cold
+BLOCK_SOLVER_RUNS := $(foreach bench,settle startup,$(foreach corner,$(CORNERS),$(bench).$(corner).loose $(bench).$(corner).tight))
+TIGHT_settle := step_cap=5e-11
+TIGHT_startup := solver_reltol=1e-4
 
-solver-check: $(foreach run,$(SOLVER_RUNS),build/recorded/$(run).log)
+solver-check: solver-check-blocks $(foreach run,$(SOLVER_RUNS),build/recorded/$(run).log)
+
+solver-check-blocks: $(foreach run,$(BLOCK_SOLVER_RUNS),build/recorded/solver/$(run).log)
+
+build/recorded/solver/%.loose.log: all
+	@mkdir -p $(@D)
+	-signoff sim -j 1 --out build/recorded/solver/$*.loose $(CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) > $@ 2>&1
+
+build/recorded/solver/%.tight.log: all
+	@mkdir -p $(@D)
+	-signoff sim -j 1 --out build/recorded/solver/$*.tight --at $(TIGHT_$(word 1,$(subst ., ,$*))) $(CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) > $@ 2>&1
 
 transfer-top: build/recorded/transfer_top16.tt.log build/recorded/transfer_top32.tt.log
 

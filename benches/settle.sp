@@ -58,9 +58,13 @@ xint2 x1p x1n x2p x2n vcm vrefp vrefn
 + phi1 phi1_b phi2 phi2_b topcm topcm_b topsum topsum_b reset2 reset2_b ib2 vdda 0 wavstep_int2
 
 * MEASUREMENTS
-.tran 0.05n 360n uic
+* The step may grow to 0.2 ns between edges, and every measure reads the waveform interpolated to
+* 50 ps. make solver-check runs the same deck with the step held to 50 ps (step_cap=5e-11).
+.param step_cap=2e-10
+.tran 0.05n 360n 0 {step_cap} uic
 .control
 run
+linearize
 let x1 = v(x1p) - v(x1n)
 meas tran start when v(topsum)=$&half rise=1 from=310n
 meas tran finish when v(topsum)=$&half fall=1 from=310n

@@ -44,7 +44,12 @@ xflash x2p x2n vrefp vrefn compclk dacforce dacforceval phi2 phi2_b d1 d2 d3 d4 
 * MEASUREMENTS
 * Read 1 us after the ramp, in the middle of phase 1. The lock count takes a sample in the middle of
 * every phase after the ramp and counts the cycles until both common modes stay within 5 mV of VCM.
-.tran 0.5n 1.22u
+* SOLVER
+* Gear at reltol 1e-3 with a 1 ns print step, as in the whole-core benches. make solver-check runs
+* the same deck at the header's reltol (solver_reltol=1e-4).
+.param solver_reltol=1e-3
+.options method=gear reltol={solver_reltol}
+.tran 1n 1.22u
 .control
 run
 let cm1 = (v(x1p) + v(x1n))/2 - v(vcm)
