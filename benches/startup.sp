@@ -37,7 +37,14 @@ xint1 inp inn x1p x1n vcm vrefp vrefn
 xint2 x1p x1n x2p x2n vcm vrefp vrefn
 + pupb1 pdn1 nupb1 ndn1 pupb2 pdn2 nupb2 ndn2 pupb3 pdn3 nupb3 ndn3 pupb4 pdn4 nupb4 ndn4 pupb5 pdn5 nupb5 ndn5 pupb6 pdn6 nupb6 ndn6 pupb7 pdn7 nupb7 ndn7
 + phi1 phi1_b phi2 phi2_b topcm topcm_b topsum topsum_b reset2 reset2_b ib2 vdda 0 wavstep_int2
-xflash x2p x2n vrefp vrefn compclk dacforce dacforceval phi2 phi2_b d1 d2 d3 d4 d5 d6 d7
+* FLASH OFFSET
+* Both integrators sit in reset, so in a run without mismatch x2 is exactly zero and comparator 4,
+* whose references are both tap 14, has no input at all. At ss_fast_passives, with the first
+* integrator's schematic, ngspice stopped with "timestep too small" while that comparator came out
+* of metastability in the supply ramp. A real comparator has an offset, so the flash sees x2
+* shifted by 1 mV, the plan's resolution figure.
+vflashoffset flash_x2p x2p dc 1m
+xflash flash_x2p x2n vrefp vrefn compclk dacforce dacforceval phi2 phi2_b d1 d2 d3 d4 d5 d6 d7
 + pupb1 pdn1 nupb1 ndn1 pupb2 pdn2 nupb2 ndn2 pupb3 pdn3 nupb3 ndn3 pupb4 pdn4 nupb4 ndn4 pupb5 pdn5 nupb5 ndn5 pupb6 pdn6 nupb6 ndn6 pupb7 pdn7 nupb7 ndn7
 + vdda 0 wavstep_flash
 
