@@ -48,16 +48,19 @@ xflash flash_x2p x2n vrefp vrefn compclk dacforce dacforceval phi2 phi2_b d1 d2 
 + pupb1 pdn1 nupb1 ndn1 pupb2 pdn2 nupb2 ndn2 pupb3 pdn3 nupb3 ndn3 pupb4 pdn4 nupb4 ndn4 pupb5 pdn5 nupb5 ndn5 pupb6 pdn6 nupb6 ndn6 pupb7 pdn7 nupb7 ndn7
 + vdda 0 wavstep_flash
 
+* SOLVER
+* Gear at reltol 1e-3 with a 1 ns print step, as in the whole-core benches. make solver-check runs
+* the same deck at the header's reltol (solver_reltol=1e-4). The setting goes through the control
+* block, because a .options line with a parameter does not override the header's literal one.
+.param solver_reltol=1e-3
+.csparam solver_reltol={solver_reltol}
+
 * MEASUREMENTS
 * Read 1 us after the ramp, in the middle of phase 1. The lock count takes a sample in the middle of
 * every phase after the ramp and counts the cycles until both common modes stay within 5 mV of VCM.
-* SOLVER
-* Gear at reltol 1e-3 with a 1 ns print step, as in the whole-core benches. make solver-check runs
-* the same deck at the header's reltol (solver_reltol=1e-4).
-.param solver_reltol=1e-3
-.options method=gear reltol={solver_reltol}
 .tran 1n 1.22u
 .control
+option reltol=$&solver_reltol
 run
 let cm1 = (v(x1p) + v(x1n))/2 - v(vcm)
 let cm2 = (v(x2p) + v(x2n))/2 - v(vcm)
