@@ -74,10 +74,12 @@ CROSSED_LOGS := $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BE
 
 crossed: doc/crossed_corners.rst
 
-doc/crossed_corners.rst: $(CROSSED_LOGS)
+doc/crossed_corners.rst: $(CROSSED_LOGS) wavstep/report.py
 	$(PYTHON) -m wavstep.report build/crossed --benches $(CROSSED_BENCHES) --corners $(CROSSED_CORNERS) --title "Crossed corners" > $@
 
-# A failed bench is recorded in its log, so the target goes on to the page.
+# A failed bench is recorded in its log, so the target goes on to the page. Every log depends on
+# the phony all, so make crossed reruns every bench, and make -o all crossed writes the page from
+# the logs already made.
 build/crossed/%.log: all
 	@mkdir -p $(@D)
 	-signoff sim -j 1 --out build/crossed/$* corners/crossed.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) > $@ 2>&1

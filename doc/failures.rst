@@ -441,3 +441,90 @@ Whole-core cost after the start-up and layout changes
   10 CPU minutes, where the runs without them took 11 to 12, so the wire loads are at most a small
   part of it. The cause is not found. The README records the CPU time of
   every bench from the CI run, against the plan's budget.
+
+Start-up stopped in the supply ramp at ss_fast_passives
+-------------------------------------------------------
+
+* The first ``make crossed`` run of ``startup`` at ss_fast_passives, with the first integrator's
+  schematic, stopped at 161.3 ns with "Timestep too small ... trouble with node vdda", while VDDA
+  was at 0.87 V in its 200 ns ramp. We reproduced the stop at the same instant with
+  ``signoff sim --schematic`` and read the waveform.
+* Cause: comparator 4 of the flash had no input. In the reset both integrators hold x2 at exactly
+  zero in a run without mismatch, and both reference gates of comparator 4 sit on tap 14, so the
+  comparator and its SR latch are perfectly balanced. The SR latch had stayed at mid-rail since the
+  ramp began (HOLD 0.42 V, HOLD_B 0.44 V at VDDA 0.84 V), with D4 at 0.40 V into the DAC drivers.
+  At the comparator clock edge near 157 ns its regeneration nodes fell together to 0.40 V and hung
+  there for 3 ns. The step collapsed at 161.3 ns, as they began to part on rounding error alone.
+  VDDA is the node that ngspice named because it carries the current of every stage involved.
+* This is not a start-up fault of the converter. A real comparator has an offset (the plan allows
+  a sigma of 7 mV) and noise, so it never sees an exactly balanced input. Only idle reset cycles
+  hold x2 exactly on comparator 4's threshold, and the logic discards their decisions.
+* Fix in the bench: ``benches/startup.sp`` shifts the flash's x2 input by 1 mV (``vflashoffset``),
+  the plan's comparator resolution figure. With it, the schematic run at ss_fast_passives ran to
+  the end (cm1 -0.34 mV, cm2 +3.37 mV at 1.2125 us).
+* The extracted first integrator breaks the balance by itself. The run without the shift at
+  ss_fast_passives on the extracted netlist completed with cm1 7.41 mV and cm2 3.90 mV. The same run
+  with the shift gave 7.40 and 3.87 mV and the same lock counts, so the shift does not move the
+  figures. No other bench was changed. The whole-core benches also start with reset cycles, on the
+  extracted first integrator, and they completed at the four locked corners in the CI run.
+
+Settling at ss_fast_passives on the first integrator's schematic
+----------------------------------------------------------------
+
+* ``settle`` at ss_fast_passives read 22.05 ns with the first integrator's schematic, against the
+  20 ns row. The extracted block, which every bench now simulates, reads 14.6 ns at the same
+  crossing, so the row is met there. We ran the schematic again with ``--schematic`` (22.05 ns, the
+  same figures) and read both waveforms.
+* Cause on the schematic: the bench reads the final x1 at the instant TOPSUM falls through half
+  the supply, and by then the top-plate switch has begun to open. Between 90 % and 50 % of that
+  edge x1 moves by -0.19 mV on the schematic and by -0.04 mV on the extracted block. Through the
+  phase x1 also drifts by about 0.02 mV/ns, because the reference pins (10 Ohm and 1 nF, as the
+  plan drives them) recover from the DAC's charge with a 10 ns time constant. The OTA itself has
+  brought x1 within about 1 mV of its end value 12 ns after the step. In the last 5 ns before the
+  edge the schematic waveform lies 0.33 to 0.42 mV from the mid-edge value, just outside the
+  0.3 mV band.
+* Read from the same waveforms with the final value taken where TOPSUM falls through 90 % of the
+  supply, settling is 15.5 ns on the schematic and 14.2 ns on the extracted block.
+* Not changed. The bench is the one that the locked settling row uses at every corner, so moving
+  its reading instant is for the lead to decide. Proposal: read the final value where TOPSUM starts
+  to fall, and print the step across the opening edge as a figure of its own, since it is charge
+  injection and not settling.
+
+First integrator common mode at the crossings
+---------------------------------------------
+
+* ``settle`` misses the settle_cm1 row at three crossings: -24.5 mV (ss_fast_passives), -26.9 mV
+  (sf_low_cold) and -27.4 mV (fs_low_cold), against 20 mV. ff_low_hot reads -14.5 mV. This is the
+  open problem of the extracted first integrator's common mode that signoff/pending lists at the
+  locked corners. The schematic at ss_fast_passives reads -10.3 mV.
+* ``startup`` meets its rows at every crossing, but the plan's 5 mV only at sf_low_cold. The
+  readings are 7.4 mV (cm1, ss_fast_passives), 12.9 and 17.2 mV (cm1 and cm2, ff_low_hot), and
+  5.9 and 8.2 mV (fs_low_cold).
+* Neither run reaches the plan's lock within 10 cycles. In ``startup`` the lock count ends at the
+  last sample at every crossing (20.3 to 20.8 cycles). The schematic run at ss_fast_passives shows
+  why for the second integrator: its common mode settles at +3.4 mV in phase 1 and -6.9 mV in
+  phase 2, the symptom of "Second integrator common mode moves with the phase".
+* Open. The first integrator's OTA is being changed in another branch, and we did not diagnose these
+  readings further.
+
+Flash thresholds at ss_fast_passives
+------------------------------------
+
+* The ``flash`` bench reads 6 wrong bits at ss_fast_passives. The other three crossings and tt read
+  2, the outer thresholds of "Kickback moves the outer thresholds". At ss_fast_passives
+  comparators 2, 3, 5 and 6 (thresholds of -171.4, -85.7, +85.7 and +171.4 mV) also decide wrong at
+  the levels 5.4 to 5.7 mV inside their thresholds, so those thresholds moved inward.
+* A hand-edited copy of the run deck at ss_fast_passives with every level 10 mV from its threshold
+  decides those four correctly, so they moved by less than 10 mV. Comparators 1 and 7 still decide
+  wrong there.
+  With every level 15 mV from its threshold all bits are right, so the outer thresholds lie 10 to
+  15 mV outward at this crossing.
+* Likely cause, not proven: ss_fast_passives is the only crossing with the capacitors at bcs, 10 %
+  small. The entry on kickback found the inner thresholds moving with the tap decoupling (8 um taps
+  gave -11 mV), and the bcs corner shrinks the tap decoupling capacitors (XCDECOUPLE8 to
+  XCDECOUPLE20 in wavstep_ladder) in the same direction.
+* Open. Every threshold lies within 15 mV here, and the loop tolerates 21 mV. Proposal for
+  wavstep_flash: a threshold search at this crossing and at slow_cold in 1 mV steps, and a
+  comparator whose kickback does not reach x2 and the taps (a preamplifier or input isolation in
+  wavstep_comparator), so that the thresholds no longer rest on a balance of capacitances that the
+  passives corner moves.
