@@ -545,7 +545,6 @@ fast_cold   83.1, 75.8   65.0, 52.2   81.4, 62.4   61.2, 54.7    70.8, 73.8
   integrator's own 1 % settling. The crossover at slow_hot fell from 35.3 to 31.9 MHz, so that
   settling needs a check in the whole core.
 
-
 Start-up stopped in the supply ramp at ss_fast_passives
 -------------------------------------------------------
 
