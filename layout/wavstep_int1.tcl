@@ -335,17 +335,28 @@ foreach x [list $x0 $x1] { rect metal5 [expr {$x-1}] $y0 [expr {$x+1}] $y1 }
 # OTA1
 # rows above the array as in the switch rows; device bottoms aligned, a cursor sets x.
 # The two halves of a differential net never share an edge of a track or riser.
+# The CMFB sense nets run as one group, OUTP RAP RBP VC RBN RAN OUTN, in every row and among
+# the risers, so that VC and the refresh plates see both outputs alike. Interleaved, the group
+# coupled 37 fF more to the N side than to the P side, and the CMFB sensed x1 as common mode.
+# VBN, VBP and VC, slow nodes at high impedance, have only quiet neighbours: VSS, VDDA, VCM, K,
+# IBIAS or each other. SHIELD is a VSS track.
 set y_ota 290.5
-set ota_gates_n {SUMP VBN SUMN VCASC VC VCM PHI1 PHI2 VSS ZP ZN OUTP K OUTN}
-set ota_drains_n {XP TAIL XN O1P VCASC O1N VBN OUTP VSS OUTN CT VQ VQB RAP RAN RBP RBN VCM VC RT VBP K}
-set ota_gates_p {IBIAS O1P VQ O1N VQB PHI1_B PHI2_B VBP}
-set ota_drains_p {IBIAS O1P VDDA O1N VBN OUTP VCASC OUTN RAP VQ RBP VQB RAN VCM RBN VC VBP K}
+set ota_gates_n {SUMP VCASC SUMN VSS VBN K VC VCM PHI1 PHI2 SHIELD ZP OUTP SHIELD ZN OUTN}
+set ota_drains_n {XP TAIL XN O1P VCASC O1N VQB VQ CT SHIELD OUTP RAP RBP VC RBN RAN OUTN SHIELD VCM RT VBP K VBN VSS}
+set ota_gates_p {PHI1_B PHI2_B SHIELD VQ VQB IBIAS VBP O1P SHIELD O1N}
+set ota_drains_p {IBIAS VBN VDDA VBP K VQ VQB O1P VCASC O1N VCM OUTP RAP RBP VC RBN RAN OUTN}
+set shields {}
 proc ota_tracks {row names y {key ""}} {
-    global left right
+    global left right shields
     upvar #0 $row R
     foreach name $names {
-        set R($key$name) $y
-        track $name $name $y $left $right
+        if {$name eq "SHIELD"} {
+            lappend ::S(VSS) [list $y $left $right]
+            lappend shields [list $row $y]
+        } else {
+            set R($key$name) $y
+            track $name $name $y $left $right
+        }
         set y [expr {$y + 1.0}]
     }
     return $y
@@ -417,11 +428,15 @@ foreach name {RZP RZN} o {O1P O1N} z {ZP ZN} {
     strap $x [expr {$y-2.28}] $T(g:$z)
     set cursor [expr {$cursor + 4.5}]
 }
-foreach {name gate a b} {S1AN PHI1 RAP VCM S1BN PHI1 RBP VCM S1CN PHI1 RAN VCM S1DN PHI1 RBN VCM
-                        S2AN PHI2 RAP OUTP S2BN PHI2 RBP VC S2CN PHI2 RAN OUTN S2DN PHI2 RBN VC} {
+# CMFB switches mirrored about the middle, so that neighbouring stripes pair the same nets on both sides
+# CMFB switches mirrored about the middle, so that neighbouring stripes pair the same nets on both sides
+foreach {name gate a b} {S2AN PHI2 OUTP RAP S1AN PHI1 RAP VCM S1BN PHI1 VCM RBP S2BN PHI2 RBP VC
+                        S2DN PHI2 VC RBN S1DN PHI1 RBN VCM S1CN PHI1 VCM RAN S2CN PHI2 RAN OUTN} {
     set ota($name) $ota(SN)
     ota_mos $name n $gate [list $a $b]
 }
+
+set end(ota_n) $cursor
 
 use ota_p
 set cursor 61.0
@@ -439,34 +454,48 @@ ota_mos M5 p O1P {OUTP VDDA}
 ota_mos M6 p O1N {OUTN VDDA}
 ota_mos MQD p VQ {VQ VDDA}
 ota_mos MQE p VQB {VQB VDDA}
-foreach {name gate a b} {S1AP PHI1_B RAP VCM S1BP PHI1_B RBP VCM S1CP PHI1_B RAN VCM S1DP PHI1_B RBN VCM
-                        S2AP PHI2_B RAP OUTP S2BP PHI2_B RBP VC S2CP PHI2_B RAN OUTN S2DP PHI2_B RBN VC} {
+foreach {name gate a b} {S2AP PHI2_B OUTP RAP S1AP PHI1_B RAP VCM S1BP PHI1_B VCM RBP S2BP PHI2_B RBP VC
+                        S2DP PHI2_B VC RBN S1DP PHI1_B RBN VCM S1CP PHI1_B VCM RAN S2CP PHI2_B RAN OUTN} {
     set ota($name) $ota(SP)
     ota_mos $name p $gate [list $a $b]
 }
 
+set end(ota_p) $cursor
+# shields run from the VSS riser to the last device of their row
+foreach shield $shields {
+    lassign $shield row y
+    mark $end($row) $y
+}
+
 # compensation and CMFB capacitors: top plate through TopVia1 to a Metal5 island, both plates down on Metal4
-foreach {name size x top bottom} [list CCP $cc 95 ZP OUTP CCN $cc 122 ZN OUTN \
-        CSP $cmfb_cap 143 OUTP VC CSN $cmfb_cap 153 OUTN VC CRP $cmfb_cap 170 RAP RBP CRN $cmfb_cap 180 RAN RBN] {
+# Each entry gives the x of the bottom plate's riser and of the top plate's riser against the centre.
+# Every column of the array sends an OUTP and an OUTN riser up to these rows (at 135.48 + 26 k and
+# 143.48 + 26 k), so the CMFB capacitors are mirrored about x = 178.48, between such a pair, and each
+# of their risers keeps 1 um from the column risers. The P and N sides of the sense network then
+# see the outputs alike.
+foreach {name size x bottom_dx top_dx top bottom} [list CCP $cc 95 -5 5 ZP OUTP CCN $cc 122 -5 5 ZN OUTN \
+        CRN $cmfb_cap 163.48 2 0 RAN RBN CSN $cmfb_cap 173.48 2 -2 OUTN VC \
+        CSP $cmfb_cap 183.48 -2 2 OUTP VC CRP $cmfb_cap 193.48 -2 0 RAP RBP] {
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size]
     box values 0 0 0 0
     getcell $cell child 0 0 parent $x $y_caps
     identify X$name
-    set a [expr {$size > 10 ? 5.0 : 2.0}]
+    set xb [expr {$x + $bottom_dx}]
+    set xt [expr {$x + $top_dx}]
     set edge [expr {$y_caps - $size/2.0 - 0.6}]
-    rect metal5 [expr {$x-$a-0.6}] [expr {$edge-2.2}] [expr {$x-$a+0.6}] $edge
-    cut 4 [expr {$x-$a}] [expr {$edge-1.6}] 0.4
-    riser $bottom [expr {$x-$a}] [expr {$edge-1.6}] $y_ota
-    rect metal6 [expr {$x+$a-0.9}] [expr {$edge+1.2}] [expr {$x+$a+0.9}] [expr {$edge-2.6}]
-    rect metal5 [expr {$x+$a-0.6}] [expr {$edge-1.0}] [expr {$x+$a+0.6}] [expr {$edge-2.6}]
-    rect via5 [expr {$x+$a-0.4}] [expr {$edge-1.2}] [expr {$x+$a+0.4}] [expr {$edge-2.0}]
-    cut 4 [expr {$x+$a}] [expr {$edge-1.6}] 0.4
-    riser $top [expr {$x+$a}] [expr {$edge-1.6}] $y_ota
+    rect metal5 [expr {$xb-0.6}] [expr {$edge-2.2}] [expr {$xb+0.6}] $edge
+    cut 4 $xb [expr {$edge-1.6}] 0.4
+    riser $bottom $xb [expr {$edge-1.6}] $y_ota
+    rect metal6 [expr {$xt-0.9}] [expr {$edge+1.2}] [expr {$xt+0.9}] [expr {$edge-2.6}]
+    rect metal5 [expr {$xt-0.6}] [expr {$edge-1.0}] [expr {$xt+0.6}] [expr {$edge-2.6}]
+    rect via5 [expr {$xt-0.4}] [expr {$edge-1.2}] [expr {$xt+0.4}] [expr {$edge-2.0}]
+    cut 4 $xt [expr {$edge-1.6}] 0.4
+    riser $top $xt [expr {$edge-1.6}] $y_ota
 }
 
 # shared nets of the two OTA rows
 set x 24.0
-foreach net {VBN O1P VCASC O1N VQ OUTP RAP OUTN RBP VQB RAN RBN VC IBIAS VBP K} {
+foreach net {VCASC O1P VQB O1N VQ VBP IBIAS VBN K OUTP RAP RBP VC RBN RAN OUTN} {
     riser $net $x {} $y_ota
     set x [expr {$x + 2.0}]
 }
