@@ -264,6 +264,65 @@ Second integrator common mode moves with the phase
 * A trial with OTA2's CMFB switches at 0.5/0.5 um read 5.6 mV at tt in ``startup``, against 8.2 mV.
   Those switches still refresh 49 fF to 0.1 % in 20 ns at slow_cold. Not yet run at the other corners.
 
+First integrator common mode from the drawn CMFB wiring
+-------------------------------------------------------
+
+* ``settle`` on the extracted first integrator read cm1_error_mv -28.6 at tt and -30.4 at
+  fast_cold at the end of the -300 mV DAC step, and -15.8 at tt on the schematic. OTA1 alone in
+  unity feedback holds VCM within 4.4 mV.
+* The waveforms of ``settle`` at tt (extracted) show no single static error. In the reset cycles
+  the output common mode sat 13 to 25 mV high in phase 1 and -3 to +6 mV in phase 2. In the step's
+  phase 2 it fell from +17 mV to -27.5 mV while VC fell only from +4.7 to -13.2 mV. VBP jumped by
+  about 3 mV at every phase edge and relaxed over about 15 ns, and VBN fell by 1.2 mV in the step.
+* Cause 1, the sense network. In phase 2 VC, RBP and RBN form one island. The extraction gave it
+  52 fF to the N side (OUTN, RAN) against 16 fF to the P side. RAN's track ran beside RBP's, the
+  CMFB switches lay in the order S1A to S1D, S2A to S2D, and the risers of CSP and CRP sat 1.5 to
+  2.5 um from the OUTN risers of the two leftmost array columns. The CMFB therefore weighted OUTN
+  about 8 % more than OUTP, which reads the full-scale step as about 12 mV of common mode and the
+  larger x1 of a conversion as more. A copy of the deck with VBN and VBP tied to ideal sources
+  held the reset cycles within 2.6 mV and still read -17.0 mV at the end of the step, with VC at
+  -2.2 mV.
+* Cause 2, the bias nets. VBP ran beside PHI2_B (3.7 fF), VBN beside OUTP (20.7 fF, against 8.3 fF
+  to OUTN) and O1N (12.8 fF), and VC beside VCASC (17.6 fF). VBN (about 2.5 pF on the 10 uA diode
+  XMNB) and VBP (about 1.3 pF on XMPD) recover over tens of ns. Every mV on either moves the
+  stage-1 currents by 0.3 to 0.7 uA per side, and the CMFB amplifier needs 6 to 7 mV at VC for each
+  uA.
+* Fix, in the layout only. The sense nets run as one mirrored group, OUTP RAP RBP VC RBN RAN OUTN,
+  in every OTA track row and among the risers. The CMFB switches are placed mirrored, and the four
+  CMFB capacitors are mirrored about x = 178.48, between an OUTN and an OUTP column riser, 1 um or
+  more from each. VBN, VBP and VC have only quiet neighbours, VSS shield tracks separate clocks,
+  outputs and the O1 nodes from them, and O1P and O1N have alike neighbours. The island's coupling
+  to the two sides now differs by 1.7 fF. DRC and LVS pass.
+
+``settle``, extracted, before and after (``signoff sim signoff/wavstep.toml settle --corner C``):
+
+==========  =====================  =====================  =====================
+Corner      cm1_error_mv           settle_ns              step_mv
+==========  =====================  =====================  =====================
+tt          -28.6 before, -9.1     10.3 before, 7.7       -300.6 before, -300.2
+fast_cold   -30.4 before, -10.6    10.2 before, 13.5      -301.2 before, -300.2
+slow_cold   -17.1 before, -1.5     18.6 before, 19.1      -295.5 before, -295.7
+==========  =====================  =====================  =====================
+
+The figures before are the CI run's, except tt, which we ran again. No device changed, and
+``stability`` simulates the schematic. We ran it at tt (dm1 66.1 degrees, cm1 58.2, reset 71.9)
+and at fast_cold (61.5, 55.7, 74.5).
+
+Still open:
+
+* The remaining error is static. With the step moved to the thirteenth cycle (a copy of the tt deck
+  on the first version of this fix) the reset cycles settle to -8.7 mV in phase 1 and -6.0 mV in
+  phase 2, with VC at -4.7 and -2.3 mV, and the step reads -11.4 mV. About -3 mV of it is VC, the
+  CMFB amplifier's DC error (-2.8 mV for OTA1 in DC at tt), and about -4 mV lies between VC and the
+  outputs. We have not separated the latter. The charge that the refresh switches leave on the
+  island each cycle is the likely source. The six reset cycles of ``settle`` end before the
+  start-up has died out, so its reading depends on the start as well.
+* At fast_cold the differential output settles to 0.05 mV in 7.5 ns and then drifts by 0.4 mV
+  while the common mode falls from -8 to -15 mV and recovers, so settle_ns reads 13.5 ns. The
+  common mode's slow recovery after the step's slewing kick, not the differential loop, sets that
+  figure. The first drawing read 10.2 ns there. We have not found why its drift stayed smaller.
+* Not run on this drawing: slow_hot, the ``startup`` bench and the whole-core benches.
+
 Offset contributors
 -------------------
 

@@ -28,7 +28,7 @@ OTA1's load replica (XMNR, XMR1, XMPD) and its low-output detector (XMKP, XMKA, 
 XMDQ) sit at the left end of the OTA rows, in the corner of the bias devices, about 80 um from the
 input pair's nearest cell. Their nets K, VBP and RT stay in that corner, except for VBP's gate
 track to the fixed loads XM3A and XM4A in the PMOS row. The detector's gates take OUTP and OUTN
-from the output risers beside them, on two gate tracks with K between them. The drains of XMDP
+from the output risers beside them, each on its own gate track beside its own Z node. The drains of XMDP
 and XMDQ lengthen the XP and XN tracks to that corner.
 
 Capacitor array
@@ -85,6 +85,16 @@ Wiring scheme
 * Gates leave through Metal1, because the generator's own gate bar on Metal2 for fingers of 0.5 um
   and longer crowds the stripes.
 * The two halves of each differential net of OTA1 never share an edge of a track or a riser.
+* OTA1's CMFB sense nets run as one mirrored group, OUTP RAP RBP VC RBN RAN OUTN, in each of the
+  four OTA track rows and among the risers. The eight CMFB switches of a row are placed mirrored
+  (S2A S1A S1B S2B S2D S1D S1C S2C), and the four CMFB capacitors are mirrored about x = 178.48,
+  between the OUTN riser of one array column and the OUTP riser of the next, each of their risers
+  at least 1 um from those. VC and the refresh plates then see OUTP and OUTN alike (1.7 fF apart
+  in the extraction). Interleaved, they differed by 37 fF, which the CMFB read as common mode
+  (doc/failures.rst).
+* VBN, VBP and VC, slow nodes at high impedance, have only quiet neighbours (VSS, VDDA, VCM, K,
+  IBIAS or each other). VSS shield tracks, strapped to the VSS riser at the left edge, separate
+  them from clocks, outputs and the stage-one outputs, and give O1P and O1N alike neighbours.
 * OTA1 keeps the schematic's finger widths. The input pair is twenty two-finger cells in the order
   M1 M2 M2 M1, with a dummy cell on VSS at each end. The CMFB tail XMCT (17.5 um in four fingers)
   has fingers of 4.375 um.
@@ -102,7 +112,8 @@ Results
 -------
 
 The figures below are for the block with the schematic changes of OTA1 (load replica, low-output
-detector, 1/1 um CMFB switches at L = 0.3 um, 17.5 um CMFB tail) and the 4/8 um clear switches.
+detector, 1/1 um CMFB switches at L = 0.3 um, 17.5 um CMFB tail), the 4/8 um clear switches and
+the symmetric CMFB wiring.
 
 .. list-table::
    :header-rows: 1
@@ -117,17 +128,17 @@ detector, 1/1 um CMFB switches at L = 0.3 um, 17.5 um CMFB tail) and the 4/8 um 
      - 199 devices and 48 ports match
      - same run
    * - Area
-     - 168 392 um2, about 404 um by 417 um
+     - 173 241 um2, about 404 um by 429 um
      - same run
    * - Wiring capacitance
-     - 4 827 fF in all, in ``build/extracted/wavstep_int1.spice``
+     - 5 161 fF in all, in ``build/extracted/wavstep_int1.spice``
      - ``signoff extract signoff/wavstep_int1.toml wavstep_int1``
    * - Planted layout fault
      - caught by LVS (91 nets in the layout, 90 in the schematic)
      - ``signoff run signoff/wavstep_int1.toml --only faults``
    * - Settling, extracted
      - see the table below
-     - ``signoff sim signoff/wavstep_int1.toml settle --corner CORNER``
+     - ``signoff sim signoff/wavstep.toml settle --corner CORNER``
 
 The ``settle`` bench on the extracted block, with the second integrator, clock generator and bias
 as schematics for its load. The common-mode figures are those the bench prints: each integrator's
@@ -144,40 +155,42 @@ within 5 mV of VCM (6.36 is the last reading before the step, so it means never)
      - cm2 error
      - cm lock cycles
    * - tt
-     - 10.3 ns
-     - -300.7 mV
-     - -28.6 mV
-     - -3.8 mV
+     - 7.7 ns
+     - -300.2 mV
+     - -9.1 mV
+     - -3.3 mV
      - 6.36
    * - slow_hot
-     - 15.5 ns
-     - -299.1 mV
-     - -9.8 mV
-     - 1.5 mV
-     - 6.36
+     - not run
+     -
+     -
+     -
+     -
    * - slow_cold
-     - 18.6 ns
-     - -295.5 mV
-     - -17.1 mV
-     - -5.8 mV
-     - 6.36
+     - 19.1 ns
+     - -295.7 mV
+     - -1.5 mV
+     - -5.1 mV
+     - 4.86
    * - fast_cold
-     - 10.2 ns
-     - -301.2 mV
-     - -30.4 mV
-     - -3.6 mV
+     - 13.5 ns
+     - -300.2 mV
+     - -10.6 mV
+     - -3.5 mV
      - 6.36
 
-slow_cold now meets the 20 ns row, where the first drawing missed it with 22.1 ns. slow_cold and
-slow_hot still miss the plan's 15 ns budget. The same bench on the schematic of this configuration
-(``--schematic``), without wire loads, gives 23.0 ns at tt with a -300.1 mV step and a cm1 error
-of -15.8 mV. As in the first drawing, the schematic without wire loads settles more slowly than the
-extracted block.
+With the interleaved CMFB wiring the same bench gave 10.3 ns and -28.6 mV at tt, 18.6 ns and
+-17.1 mV at slow_cold, 10.2 ns and -30.4 mV at fast_cold, and 15.5 ns and -9.8 mV at slow_hot.
+slow_cold meets the 20 ns row and misses the plan's 15 ns budget. At fast_cold the settling
+figure comes from a 0.4 mV differential drift that follows the common mode's recovery after the
+step (doc/failures.rst). The same bench on the schematic (``--schematic``), without wire loads,
+gives 23.0 ns at tt with a -300.1 mV step and a cm1 error of -15.8 mV.
 
-The extracted wiring adds 592 fF to OUTP and 624 fF to OUTN (OUTP to VSS 242 fF, to VDDA 68 fF,
-to BOTP 55 fF, to OUTN 52 fF) and 348 fF to SUMP and 351 fF to SUMN, of which 52 fF couple SUMP
-to SUMN. Magic reports no coupling between K or VBP and either summing node. K carries 31 fF and
-VBP 60 fF in all.
+The extracted wiring adds 649 fF to OUTP and 678 fF to OUTN (OUTP to VSS 298 fF, to VDDA 67 fF,
+to BOTP 55 fF, to RAP 45 fF, to OUTN 33 fF) and 350 fF to SUMP and 353 fF to SUMN, of which 52 fF
+couple SUMP to SUMN. The 45 fF to RAP and RAN load the outputs only in phase 1, when the refresh
+plates sit on VCM. Magic reports no coupling between K or VBP and either summing node. K carries
+43 fF and VBP 69 fF in all. With the interleaved CMFB wiring the outputs carried 592 and 624 fF.
 
 Earlier figures of the first drawing, before these schematic changes: 191 devices, 164 755 um2,
 4 707 fF, and settling of 8.5 ns (tt), 18.5 ns (slow_hot), 22.1 ns (slow_cold) and 7.6 ns
@@ -196,10 +209,10 @@ Open items
   benches still simulate its schematic, now without estimated wire loads.
 * OTA1 is drawn from the sizes of this commit. A resized OTA or a new CMFB needs the table at the
   top of the script and, for new devices, their lines in the OTA1 section.
-* OTA1's output common mode misses the plan's 5 mV in ``settle`` (-28.6 mV at tt extracted,
-  -15.8 mV on the schematic, -30.4 mV at fast_cold extracted) and never stays within 5 mV before
-  the step. We have not found what the layout adds to the schematic's error.
-* OUTN carries 31 fF more wiring than OUTP, mostly to VSS (269 fF against 242 fF).
+* OTA1's output common mode still misses the plan's 5 mV in ``settle`` (-9.1 mV at tt, -10.6 mV
+  at fast_cold) and does not stay within 5 mV before the step at tt and fast_cold. The static part
+  and what is left open are in doc/failures.rst.
+* OUTN carries 29 fF more wiring than OUTP, mostly to VSS (314 fF against 298 fF).
 * The row ``wavstep_int1:spec:settling`` in ``signoff/pending`` still records the slow_cold miss of
   the first drawing. It goes once the full signoff run confirms the new figures.
 * The Cs centroids lie 4.9 um off the array centre, three times the DAC's offset.

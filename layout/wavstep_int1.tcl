@@ -335,16 +335,15 @@ foreach x [list $x0 $x1] { rect metal5 [expr {$x-1}] $y0 [expr {$x+1}] $y1 }
 # OTA1
 # rows above the array as in the switch rows; device bottoms aligned, a cursor sets x.
 # The two halves of a differential net never share an edge of a track or riser.
-# The CMFB sense nets run as one group, OUTP RAP RBP VC RBN RAN OUTN, in every row and among
-# the risers, so that VC and the refresh plates see both outputs alike. Interleaved, the group
-# coupled 37 fF more to the N side than to the P side, and the CMFB sensed x1 as common mode.
-# VBN, VBP and VC, slow nodes at high impedance, have only quiet neighbours: VSS, VDDA, VCM, K,
-# IBIAS or each other. SHIELD is a VSS track.
+# The CMFB sense nets run as one mirrored group, OUTP RAP RBP VC RBN RAN OUTN, in every row and
+# among the risers. VC and the refresh plates must see both outputs alike, or the CMFB reads x1
+# as common mode. VBN, VBP and VC are slow, high-impedance nodes and get only quiet neighbours.
+# O1P and O1N get alike neighbours. SHIELD is a VSS track.
 set y_ota 290.5
 set ota_gates_n {SUMP VCASC SUMN VSS VBN K VC VCM PHI1 PHI2 SHIELD ZP OUTP SHIELD ZN OUTN}
-set ota_drains_n {XP TAIL XN O1P VCASC O1N VQB VQ CT SHIELD OUTP RAP RBP VC RBN RAN OUTN SHIELD VCM RT VBP K VBN VSS}
-set ota_gates_p {PHI1_B PHI2_B SHIELD VQ VQB IBIAS VBP O1P SHIELD O1N}
-set ota_drains_p {IBIAS VBN VDDA VBP K VQ VQB O1P VCASC O1N VCM OUTP RAP RBP VC RBN RAN OUTN}
+set ota_drains_n {XP TAIL XN SHIELD O1P VCASC O1N SHIELD VQB VQ CT SHIELD OUTP RAP RBP VC RBN RAN OUTN SHIELD VCM RT VBP K VBN VSS}
+set ota_gates_p {PHI1_B PHI2_B SHIELD VQ VQB IBIAS VBP SHIELD O1P SHIELD O1N}
+set ota_drains_p {IBIAS VBN VDDA VBP K VQ VQB SHIELD O1P VCASC O1N SHIELD VCM SHIELD OUTP RAP RBP VC RBN RAN OUTN}
 set shields {}
 proc ota_tracks {row names y {key ""}} {
     global left right shields
@@ -428,8 +427,7 @@ foreach name {RZP RZN} o {O1P O1N} z {ZP ZN} {
     strap $x [expr {$y-2.28}] $T(g:$z)
     set cursor [expr {$cursor + 4.5}]
 }
-# CMFB switches mirrored about the middle, so that neighbouring stripes pair the same nets on both sides
-# CMFB switches mirrored about the middle, so that neighbouring stripes pair the same nets on both sides
+# CMFB switches mirrored, so that neighbouring stripes pair alike nets on both sides
 foreach {name gate a b} {S2AN PHI2 OUTP RAP S1AN PHI1 RAP VCM S1BN PHI1 VCM RBP S2BN PHI2 RBP VC
                         S2DN PHI2 VC RBN S1DN PHI1 RBN VCM S1CN PHI1 VCM RAN S2CN PHI2 RAN OUTN} {
     set ota($name) $ota(SN)
@@ -468,11 +466,10 @@ foreach shield $shields {
 }
 
 # compensation and CMFB capacitors: top plate through TopVia1 to a Metal5 island, both plates down on Metal4
-# Each entry gives the x of the bottom plate's riser and of the top plate's riser against the centre.
-# Every column of the array sends an OUTP and an OUTN riser up to these rows (at 135.48 + 26 k and
-# 143.48 + 26 k), so the CMFB capacitors are mirrored about x = 178.48, between such a pair, and each
-# of their risers keeps 1 um from the column risers. The P and N sides of the sense network then
-# see the outputs alike.
+# bottom and top plate risers given against the centre
+# The array's OUTP and OUTN column risers reach these rows (x = 135.48 + 26 k and 143.48 + 26 k).
+# The CMFB capacitors are mirrored about x = 178.48, between such a pair, with their risers at
+# least 1 um from them.
 foreach {name size x bottom_dx top_dx top bottom} [list CCP $cc 95 -5 5 ZP OUTP CCN $cc 122 -5 5 ZN OUTN \
         CRN $cmfb_cap 163.48 2 0 RAN RBN CSN $cmfb_cap 173.48 2 -2 OUTN VC \
         CSP $cmfb_cap 183.48 -2 2 OUTP VC CRP $cmfb_cap 193.48 -2 0 RAP RBP] {
@@ -495,7 +492,7 @@ foreach {name size x bottom_dx top_dx top bottom} [list CCP $cc 95 -5 5 ZP OUTP 
 
 # shared nets of the two OTA rows
 set x 24.0
-foreach net {VCASC O1P VQB O1N VQ VBP IBIAS VBN K OUTP RAP RBP VC RBN RAN OUTN} {
+foreach net {VSS O1P VCASC O1N VSS VQB VQ VBP IBIAS VBN K OUTP RAP RBP VC RBN RAN OUTN} {
     riser $net $x {} $y_ota
     set x [expr {$x + 2.0}]
 }
