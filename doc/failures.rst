@@ -302,6 +302,7 @@ Corner      cm1_error_mv           settle_ns              step_mv
 tt          -28.6 before, -9.1     10.3 before, 7.7       -300.6 before, -300.2
 fast_cold   -30.4 before, -10.6    10.2 before, 13.5      -301.2 before, -300.2
 slow_cold   -17.1 before, -1.5     18.6 before, 19.1      -295.5 before, -295.7
+slow_hot    -9.8 before, +4.2      15.5 before, 17.3      -299.1 before, -299.0
 ==========  =====================  =====================  =====================
 
 The figures before are the CI run's, except tt, which we ran again. No device changed, and
@@ -321,7 +322,13 @@ Still open:
   while the common mode falls from -8 to -15 mV and recovers, so settle_ns reads 13.5 ns. The
   common mode's slow recovery after the step's slewing kick, not the differential loop, sets that
   figure. The first drawing read 10.2 ns there. We have not found why its drift stayed smaller.
-* Not run on this drawing: slow_hot, the ``startup`` bench and the whole-core benches.
+* Settling got slower at three corners (slow_hot 17.3 ns against 15.5, fast_cold 13.5 against
+  10.2, slow_cold 19.1 against 18.6) and faster at tt (7.7 against 10.3). All four meet the 20 ns
+  row. slow_hot and slow_cold miss the plan's 15 ns, as before. The shields add about 50 fF of
+  wiring to VSS on each output. We have not split the change between that load and the
+  common-mode tail.
+* Not run on this drawing: the ``startup`` bench, the whole-core benches and the planted layout
+  fault.
 
 Offset contributors
 -------------------

@@ -161,11 +161,11 @@ within 5 mV of VCM (6.36 is the last reading before the step, so it means never)
      - -3.3 mV
      - 6.36
    * - slow_hot
-     - not run
-     -
-     -
-     -
-     -
+     - 17.3 ns
+     - -299.0 mV
+     - 4.2 mV
+     - 2.1 mV
+     - 6.36
    * - slow_cold
      - 19.1 ns
      - -295.7 mV
@@ -181,7 +181,8 @@ within 5 mV of VCM (6.36 is the last reading before the step, so it means never)
 
 With the interleaved CMFB wiring the same bench gave 10.3 ns and -28.6 mV at tt, 18.6 ns and
 -17.1 mV at slow_cold, 10.2 ns and -30.4 mV at fast_cold, and 15.5 ns and -9.8 mV at slow_hot.
-slow_cold meets the 20 ns row and misses the plan's 15 ns budget. At fast_cold the settling
+Every corner meets the 20 ns row. slow_hot and slow_cold miss the plan's 15 ns budget, and
+slow_hot, slow_cold and fast_cold settle more slowly than with the interleaved wiring. At fast_cold the settling
 figure comes from a 0.4 mV differential drift that follows the common mode's recovery after the
 step (doc/failures.rst). The same bench on the schematic (``--schematic``), without wire loads,
 gives 23.0 ns at tt with a -300.1 mV step and a cm1 error of -15.8 mV.

@@ -76,10 +76,11 @@ doc/wavstep_int1_layout.png.
 Every row that is not met stands in `signoff/pending` with its figure. The first integrator's
 output common mode is the open design problem: OTA1 alone holds VCM within 4.4 mV, but in the
 extracted integrator of the CI run it sits 8 to 15 mV low in steady conversion and moves by up to
-44 mV with the input and with mismatch at the final decision. Most of that came from the drawn CMFB
-wiring, which weighted OUTN 8 % more than OUTP (doc/failures.rst). With symmetric wiring, `settle`
-alone reads -9.1 mV at tt, -10.6 mV at fast_cold and -1.5 mV at slow_cold. The whole-core benches
-have not been run on that drawing.
+44 mV with the input and with mismatch at the final decision. In `settle`, most of the error came
+from the drawn CMFB wiring, which weighted OUTN 8 % more than OUTP (doc/failures.rst). With
+symmetric wiring, `settle` reads -9.1 mV at tt, -10.6 mV at fast_cold, -1.5 mV at slow_cold and
++4.2 mV at slow_hot, and settles in 7.7, 13.5, 19.1 and 17.3 ns. The whole-core benches have not
+been run on that drawing.
 
 The plan's block budgets that the design misses, none of them a row of the specification:
 
