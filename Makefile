@@ -86,8 +86,8 @@ build/crossed/%.log: all
 
 # Each comparison runs a bench at both solver settings and keeps both outputs. The block benches run
 # at every corner of CI, their tight setting given through a deck parameter.
-SOLVER_RUNS := convert16.tt convert16_tight.tt convert16.slow_cold convert16_tight.slow_cold offset.tt offset_tight.tt
 CORNERS := tt slow_hot slow_cold fast_cold
+SOLVER_RUNS := $(foreach corner,$(CORNERS),convert16.$(corner) convert16_tight.$(corner)) convert32.tt convert32_tight.tt offset.tt offset_tight.tt
 BLOCK_SOLVER_RUNS := $(foreach bench,settle startup,$(foreach corner,$(CORNERS),$(bench).$(corner).loose $(bench).$(corner).tight))
 TIGHT_settle := step_cap=5e-11
 TIGHT_startup := solver_reltol=1e-4

@@ -697,3 +697,16 @@ Flash thresholds at ss_fast_passives
   comparator whose kickback does not reach x2 and the taps (a preamplifier or input isolation in
   wavstep_comparator), so that the thresholds no longer rest on a balance of capacitances that the
   passives corner moves.
+
+Start-up solver setting not applied
+-----------------------------------
+
+* A first trial gave ``startup`` the line ``.options method=gear reltol={solver_reltol}``. At tt the
+  loose and tight runs printed the same common modes to five digits and took the same 17 minutes.
+  ngspice had kept the header's literal reltol of 1e-4, because a literal ``.options`` line in the
+  deck overrides the header's and one with a parameter does not.
+* Fix: ``option reltol=$&solver_reltol`` in the control block before ``run``, with the parameter
+  passed through ``.csparam``. A later ``.param`` from ``signoff sim --at`` then sets it.
+* That trial, which ran at the header's reltol with a 1 ns print step, stopped at fast_cold with
+  "timestep too small" at 96 ns in the ramp. It ran before the bench's 1 mV flash offset came in,
+  and the same corner and step then ran through at both settings.
