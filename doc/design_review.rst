@@ -102,8 +102,9 @@ that it ran and failed, and "not built" that the test does not exist yet.
    * - R10
      - A whole-core cycle cost 33 CPU s as configured, and a CI run about 10 CPU hours.
      - every row, since a CI run that times out passes nothing
-     - Trapezoidal integration at reltol 1e-3 with a 1 ns print step in the whole-core benches, with
-       a recorded comparison against gear at 1e-4 (``make solver-check``), and counted reset cycles.
+     - Gear at reltol 1e-3 with a 1 ns print step in the whole-core benches and ``startup``, steps
+       up to 0.2 ns in ``settle``, each with a recorded comparison against the tight setting
+       (``make solver-check``), and counted reset cycles.
      - The README records each bench's CPU time and the whole CI run: 74.5 minutes and 498 CPU
        minutes on eight cores, against 35 minutes and 200 CPU minutes (**not met**, listed).
        ``make solver-check`` has not been run on the present circuits.

@@ -673,8 +673,13 @@ First integrator common mode at the crossings
   last sample at every crossing (20.3 to 20.8 cycles). The schematic run at ss_fast_passives shows
   why for the second integrator: its common mode settles at +3.4 mV in phase 1 and -6.9 mV in
   phase 2, the symptom of "Second integrator common mode moves with the phase".
-* Open. The first integrator's OTA is being changed in another branch, and we did not diagnose these
-  readings further.
+* After the CMFB wiring of the drawn first integrator was made symmetric (entry "First integrator
+  common mode from the drawn CMFB wiring"), ``settle`` and ``startup`` ran again at every crossing,
+  and ``stability`` with the resized second OTA. Every row is met. ``settle`` reads cm1 -3.2, +0.7,
+  -7.4 and -8.4 mV and settles in 15.9, 9.5, 13.2 and 13.3 ns (ss_fast_passives, ff_low_hot,
+  sf_low_cold, fs_low_cold). ``startup`` reads at most 8.6 mV for the first integrator and 18.4 mV
+  for the second at ff_low_hot, the closest to its 20 mV row.
+* Open against the plan: the 5 mV common-mode budget and the lock within 10 cycles, for both OTAs.
 
 Flash thresholds at ss_fast_passives
 ------------------------------------
