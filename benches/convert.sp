@@ -90,11 +90,14 @@ xloadvalid loadvalid valid vddd 0 sg13g2_inv_1
 * integration at 1e-3 was cheaper but stopped in the power-up ramp of a mismatch sample. The setting
 * stands on the recorded comparison of make solver-check, which runs the same decks without this line.
 .options method=gear reltol=1e-3
+* A 1 TOhm shunt on every node carries nodes that float while the supplies are near 0 V. Mismatch
+* sample 16 of the offset bench stopped with "timestep too small" at 10.3 ns of the ramp without it.
+* It moves a summing node on Ci1 by about 0.1 uV in a conversion.
+.option klu rshunt=1e12
 * ngspice cuts trtol to 1 for any XSPICE device, which made the whole core four times slower for
 * no accuracy that the conversion needs: xtrtol restores the analog default of 7, and Newton still
 * converges to reltol. The control block ends with quit, because in batch mode ngspice would
 * otherwise start the transient a second time, and the co-simulated logic can hang there.
-.option klu
 .control
 set xtrtol=7
 run
