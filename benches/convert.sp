@@ -83,24 +83,32 @@ xloadvalid loadvalid valid vddd 0 sg13g2_inv_1
 + v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) i(vvdda)
 + v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n) v(vcm) v(vrefp) v(vrefn)
 .tran 1n {stop} uic
-.meas tran vdda_current avg i(vvdda) from={first} to={first + conversion}
-.meas tran vdda_mw param={-1000*vdda_current*vdd}
 * SOLVER
-* Gear at reltol 1e-3 with a 1 ns print step costs about a third of reltol 1e-4. Trapezoidal
-* integration at 1e-3 was cheaper but stopped in the power-up ramp of a mismatch sample. The setting
-* stands on the recorded comparison of make solver-check, which runs the same decks without this line.
-.options method=gear reltol=1e-3
-* A 1 TOhm shunt on every node carries nodes that float while the supplies are near 0 V. Mismatch
-* sample 16 of the offset bench stopped with "timestep too small" at 10.3 ns of the ramp without it.
-* It moves a summing node on Ci1 by about 0.1 uV in a conversion.
-.option klu rshunt=1e12
+* The power-up runs at the header's reltol of 1e-4, and the control block loosens it to 1e-3 one
+* cycle after the ramp. At 1e-3 from the start, one run in about 40 stopped with "timestep too
+* small" in the ramp, and a 1 TOhm shunt on every node only moved the stop to another run. Gear at
+* 1e-3 with a 1 ns print step costs about a third of 1e-4. The setting stands on the recorded
+* comparison of make solver-check, which runs the same decks without the line that loosens it.
 * ngspice cuts trtol to 1 for any XSPICE device, which made the whole core four times slower for
 * no accuracy that the conversion needs: xtrtol restores the analog default of 7, and Newton still
 * converges to reltol. The control block ends with quit, because in batch mode ngspice would
 * otherwise start the transient a second time, and the co-simulated logic can hang there.
+.option klu
+.csparam loosen={ramp + period}
+.csparam power_from={first}
+.csparam power_to={first + conversion}
+.csparam supply={vdd}
 .control
 set xtrtol=7
+stop when time = $&loosen
 run
+option reltol=1e-3
+resume
+* MEASUREMENTS
+* Taken here, because a .meas line is evaluated at the stop before resume.
+meas tran vdda_current avg i(vvdda) from=$&power_from to=$&power_to
+let vdda_mw = -1000*vdda_current*supply
+echo "vdda_mw = $&vdda_mw"
 linearize
 wrdata conversions.txt v(clk) v(valid) v(xcore.reset) v(xcore.d1) v(xcore.d2) v(xcore.d3) v(xcore.d4) v(xcore.d5) v(xcore.d6) v(xcore.d7) v(data15) v(data14) v(data13) v(data12) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n) v(vcm) v(vrefp) v(vrefn)
 quit

@@ -85,29 +85,33 @@ that it ran and failed, and "not built" that the test does not exist yet.
      - blocks settling, dc_linearity and startup at slow_cold
      - A low-output detector in each OTA pulls stage 1 down when both outputs sit low, whatever the
        pair and the CMFB do. Every integrator bench prints its output common modes.
-     - ``startup`` at the four corners (**met**, 13.9 mV at worst, CI run). ``make startup-forced``
+     - ``startup`` at the four corners (**met**, 13.4 mV at worst, CI run). ``make startup-forced``
        from either rail at slow_cold and fast_cold gave under 11 mV on the schematic before the clear
        switches shrank, and has not been run since. The project rows on the common-mode errors of
-       ``settle``, ``startup``, ``convert16``, ``convert32`` and ``offset`` are **met** for the
-       second integrator and for ``startup``, and **not met** for the first integrator in the other
-       benches (up to 44 mV, listed).
+       ``settle``, ``startup``, ``convert16`` and ``convert32`` are **met** for both integrators
+       since the drawn CMFB wiring was made symmetric. ``offset_cm1`` is **not met** in some mismatch
+       samples (listed).
    * - R9
      - The CMFB's error amplifier worked into diode loads and left 12 to 31 mV of common-mode error,
        and its 0.3/0.6 um switches at L = 0.13 um had a 25 ns time constant at slow_cold.
      - blocks startup at three corners
      - The fixed loads copy a replica of the input stage, so the CMFB's share tracks the tail. The
        CMFB switches are 1/1 um at L = 0.3 um and refresh to 0.1 % in 18 ns at slow_cold.
-     - ``startup`` at the four corners (**met**). OTA1's static error is within 4.4 mV. OTA2's
-       reads up to 14 mV in phase 1 at slow_hot, against the plan's 5 mV budget (**not met**, listed).
+     - ``startup`` at the four corners (**met**). OTA1 alone holds its static error within 4.4 mV,
+       and in ``settle`` the drawn first integrator reads up to 10.8 mV. OTA2 reads up to 13.4 mV in
+       ``startup``, its common mode moving with the phase. Both miss the plan's 5 mV budget (**not
+       met**, listed in the README).
    * - R10
      - A whole-core cycle cost 33 CPU s as configured, and a CI run about 10 CPU hours.
      - every row, since a CI run that times out passes nothing
-     - Gear at reltol 1e-3 with a 1 ns print step in the whole-core benches and ``startup``, steps
-       up to 0.2 ns in ``settle``, each with a recorded comparison against the tight setting
+     - Gear at reltol 1e-3 with a 1 ns print step in ``startup`` and in the whole-core benches after
+       their power-up at 1e-4, steps up to 0.2 ns in ``settle``, each with a recorded comparison against the tight setting
        (``make solver-check``), and counted reset cycles.
-     - The README records each bench's CPU time and the whole CI run: 74.5 minutes and 498 CPU
-       minutes on eight cores, against 35 minutes and 200 CPU minutes (**not met**, listed).
-       ``make solver-check`` has not been run on the present circuits.
+     - The README records each bench's CPU time. signoff/wavstep.toml alone took 409 CPU minutes
+       and 64 minutes on eight cores, against 35 minutes and 200 CPU minutes for the whole CI run
+       (**not met**, listed). ``make solver-check-blocks`` compares ``settle`` and ``startup`` at
+       every corner (**met**: 0.10 ns and 0.27 mV at most). The whole-core comparison has not been
+       run on the present circuits.
    * - R11
      - With sigma 1.2 mV and a 1 mV mean, mean plus 3s of 16 samples exceeded 5 mV in a quarter of
        seed sets, and the first cut's spread was 1.75 mV.
@@ -117,8 +121,9 @@ that it ran and failed, and "not built" that the test does not exist yet.
        switch. The offset is read at P = 16 from the decisions and the final x2.
      - ``make offset-breakdown``, ``test_residue_gives_the_input_exactly`` and
        ``test_residue_refers_the_ota_offsets_by_their_factors`` (**met**), and the ``offset`` row
-       (**met** in the CI run: mean -0.03 mV, sigma 0.93 mV, -2.82 and +2.75 mV at mean -+ 3 sigma).
-       The OTA offset rows at the plan's budgets are **not met** (0.487 and 0.750 mV, listed).
+       (**met**: mean +0.18 mV, sigma 1.26 mV, -3.61 and +3.96 mV at mean -+ 3 sigma, above the
+       plan's 1.0 mV sigma). OTA2's offset row is **met** (0.515 mV) since its resize, and OTA1's is
+       **not met** (0.487 mV, listed).
    * - R12
      - +0.011 V lay 1.24 mV from a 0.51 LSB step, and no end input above 0.491 V passed the R1 test.
      - loses margin on model_agreement

@@ -715,3 +715,18 @@ Start-up solver setting not applied
 * That trial, which ran at the header's reltol with a 1 ns print step, stopped at fast_cold with
   "timestep too small" at 96 ns in the ramp. It ran before the bench's 1 mV flash offset came in,
   and the same corner and step then ran through at both settings.
+
+Power-up stops of the whole core at reltol 1e-3
+-----------------------------------------------
+
+* A ``signoff run`` of signoff/wavstep.toml on the working tree, after the CMFB wiring change, lost
+  mismatch sample 16 of ``offset``: ngspice stopped with "timestep too small" at 10.3 ns of the
+  20 ns supply ramp. The other 40 whole-core runs went through.
+* A 1 TOhm shunt on every node (``rshunt``) carried sample 16 through, but in the clean-clone CI
+  run that followed, input 3 of ``convert16`` at slow_hot stopped the same way at 12.3 ns. The
+  power-up at 1e-3 is fragile, and a small change only moves the stop to another run.
+* Fix: the whole-core decks run the power-up at the header's reltol of 1e-4 and loosen it to 1e-3
+  in the control block one cycle after the ramp (``stop when``, ``option``, ``resume``). The power
+  measure moved into the control block, because a ``.meas`` line is evaluated at the stop. Every
+  whole-core deck of that CI run (five inputs at four corners for P = 16, five at tt for P = 32,
+  and the 16 offset samples) then ran through to 150 ns.

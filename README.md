@@ -34,64 +34,75 @@ b1 = a1 = 1/2 and c1 = a2 = 1, and its matched-filter decimation (Section II.B) 
 
 ## Results
 
-Every figure below comes from the clean-clone CI run described under Simulation cost (`.ci/run`,
-which runs `signoff run` on both configurations), unless its row names another run. "extracted" means that the
-first integrator is simulated from the capacitance extraction of its layout, with every other block
+Every figure below comes from `signoff run signoff/wavstep.toml` and `signoff run
+signoff/wavstep_int1.toml` on the working tree of commit f6ef2eb, where the circuits and benches
+were as committed. That run lost offset sample 16 to a stop in the power-up, and the figures of
+that sample come from a hand run of the same deck with the shunt of commit dfee7eb. The clean-clone
+CI run on dfee7eb, which we stopped once `convert16`, `convert32`, `settle` and 6 offset samples had
+run, gave the same figures wherever both runs gave one, and in it input 3 of `convert16` at
+slow_hot stopped in the power-up. Simulation cost says which deck change came after these runs.
+
+"extracted" means that the first integrator is simulated from the capacitance extraction of its layout, with every other block
 from its schematic; the whole-core benches and `settle` use it. "schematic" means transistor-level
 simulation of the xschem schematics with estimated wire loads. The offset row is taken on the same
 netlists as the whole-core benches, so its first integrator is extracted too. No model exists yet.
 
 | Row | Limit | Result | Worst corner | View | Bench |
 |---|---|---|---|---|---|
-| dc_linearity | at most 2 LSB at 10 bits | 0.33 tt, 0.12 slow_hot, 0.67 slow_cold, 0.43 fast_cold | slow_cold | extracted | `convert16` |
-| conversion_tt | at most 2 LSB at 12 bits, tt | 0.37 LSB | tt | extracted | `convert32` |
-| settling (both configurations) | at most 20 ns to 0.1 % | 10.3 tt, 15.6 slow_hot, 18.6 slow_cold, 10.3 fast_cold | slow_cold | extracted | `settle` |
-| offset | +-5 mV at mean +- 3 sigma, 16 samples, tt | mean -0.03 mV, sigma 0.93 mV, so +2.75 and -2.82 mV | tt | extracted | `offset` |
-| power | at most 2.4 mW, tt | 1.60 mW (1.31 slow_hot, 1.27 slow_cold, 1.96 fast_cold) | tt | extracted | `convert16` |
+| dc_linearity | at most 2 LSB at 10 bits | 0.21 tt, 0.14 slow_hot, 0.38 slow_cold, 0.33 fast_cold | slow_cold | extracted | `convert16` |
+| conversion_tt | at most 2 LSB at 12 bits, tt | 0.04 LSB | tt | extracted | `convert32` |
+| settling (both configurations) | at most 20 ns to 0.1 % | 7.5 tt, 17.3 slow_hot, 19.1 slow_cold, 13.5 fast_cold (13.3 in the drawn block's configuration) | slow_cold | extracted | `settle` |
+| offset | +-5 mV at mean +- 3 sigma, 16 samples, tt | mean +0.18 mV, sigma 1.26 mV, so +3.96 and -3.61 mV (sample 16 from a hand run, see below) | tt | extracted | `offset` |
+| power | at most 2.4 mW, tt | 1.61 mW (1.33 slow_hot, 1.28 slow_cold, 1.98 fast_cold) | tt | extracted | `convert16` |
 | int1_dm_stability | at least 60 deg | 66.1 tt, 69.1 slow_hot, 70.5 slow_cold, 61.5 fast_cold | fast_cold | schematic | `stability` |
-| int2_dm_stability | at least 60 deg | 83.1 deg | fast_cold | schematic | `stability` |
+| int2_dm_stability | at least 60 deg | 78.2 tt, 78.4 slow_hot, 81.5 slow_cold, 75.8 fast_cold | fast_cold | schematic | `stability` |
 | int1_cm_stability | at least 45 deg | 55.7 deg | fast_cold | schematic | `stability` |
-| int2_cm_stability | at least 45 deg | 65.0 deg | fast_cold | schematic | `stability` |
+| int2_cm_stability | at least 45 deg | 52.2 deg | fast_cold | schematic | `stability` |
 | int1_reset_stability (project) | at least 45 deg | 59.9 deg | slow_cold | schematic | `stability` |
-| int2_reset_stability (project) | at least 45 deg | 81.4 deg | fast_cold | schematic | `stability` |
-| startup | at most 20 mV | 3.3 to 13.9 mV over the four corners | slow_hot | extracted | `startup` |
+| int2_reset_stability (project) | at least 45 deg | 62.4 deg | fast_cold | schematic | `stability` |
+| startup | at most 20 mV | 11.5 tt, 13.4 slow_hot, 5.6 slow_cold, 13.1 fast_cold, all from the second integrator | slow_hot | extracted | `startup` |
 | clkgen_late_controls, clkgen_force_margin (project) | late controls act as intended, margin at least 1 ns | all four corners, margin 14.1 ns at fast_cold | fast_cold | schematic | `clkgen` |
-| settle_cm1 (project) | at most 20 mV | **-28.6 tt, -30.4 fast_cold (missed)**, -9.8 slow_hot, -17.0 slow_cold | fast_cold | extracted | `settle` |
-| convert16_cm1, convert32_cm1, offset_cm1 (project) | at most 20 mV | **25.6 to 44.2 mV (missed)** | fast_cold | extracted | whole-core benches |
-| convert16_cm2, convert32_cm2, offset_cm2, settle_cm2 (project) | at most 20 mV | 7.2 mV at most | fast_cold | extracted | whole-core benches, `settle` |
+| settle_cm1, settle_cm2 (project) | at most 20 mV | first -9.1 tt, 4.1 slow_hot, -1.5 slow_cold, -10.8 fast_cold; second 4.1 mV at most | fast_cold | extracted | `settle` |
+| startup_cm1, startup_cm2 (project) | at most 20 mV | first 7.7 mV, second 13.4 mV at most | tt, slow_hot | extracted | `startup` |
+| convert16_cm1, convert32_cm1 (project) | at most 20 mV | 6.1 tt, 5.4 slow_hot, 16.2 slow_cold, 1.8 fast_cold at P = 16, 6.0 mV at P = 32 | slow_cold | extracted | `convert16`, `convert32` |
+| offset_cm1 (project) | at most 20 mV in every sample | **missed** in 3 of 16 samples: 30.7 mV (sample 2), -21.9 (13) and -28.5 (16) | tt | extracted | `offset` |
+| convert16_cm2, convert32_cm2, offset_cm2 (project) | at most 20 mV | 12.0 mV at most (offset, tt) | | extracted | whole-core benches |
 | ota1_offset_sigma (project) | at most 0.35 mV, tt | **0.487 mV (missed)**, 30 samples | tt | schematic | `ota_offset` |
-| ota2_offset_sigma (project) | at most 0.6 mV, tt | **0.750 mV (missed)**, 30 samples | tt | schematic | `ota_offset` |
+| ota2_offset_sigma (project) | at most 0.6 mV, tt | 0.515 mV, 30 samples | tt | schematic | `ota_offset` |
 | sndr_coarse, sndr_fine, sfdr_fine, model_agreement | | not built | | model | |
 | logic rows | | not built | | | |
 
-The five P = 16 codes at tt were -26800, -13290, 512, 14366 and 26800, against -26815, -13277, 512,
-14368 and 26815 from the ideal floating-point loop. The gain error of 0.06 % follows the reference
-at the pins (598.55 mV in place of 600 mV). The RTL decimator's DATA words equalled the Python
-filter's codes in every conversion (data_mismatches = 0).
+The five P = 16 codes at tt were -26822, -13290, 512, 14386 and 26822, against -26815, -13277, 512,
+14368 and 26815 from the ideal floating-point loop. The RTL decimator's DATA words equalled the
+Python filter's codes in every conversion (data_mismatches = 0).
 
-The first integrator as drawn passes DRC and LVS (199 devices, 48 ports) and carries 4.8 pF of
-extracted wiring. Its notes are in doc/int1_layout.rst, and its picture is
-doc/wavstep_int1_layout.png.
+The first integrator as drawn passes DRC and LVS (199 devices, 48 ports). Its notes are in
+doc/int1_layout.rst, and its picture is doc/wavstep_int1_layout.png. The CMFB's sense network is
+drawn as a mirrored group and its bias nets run between quiet neighbours, because the first drawing
+weighted OUTN 8 % more than OUTP in the CMFB's sense and read x1 as common mode (doc/failures.rst,
+"First integrator common mode from the drawn CMFB wiring"). That change brought the first
+integrator's common mode within the project's 20 mV rows in `settle`, `startup`, `convert16` and
+`convert32`, and slowed settling at fast_cold from 10.3 to 13.5 ns and at slow_cold from 18.6 to
+19.1 ns.
 
-Every row that is not met stands in `signoff/pending` with its figure. The first integrator's
-output common mode is the open design problem: OTA1 alone holds VCM within 4.4 mV, but in the
-extracted integrator of the CI run it sits 8 to 15 mV low in steady conversion and moves by up to
-44 mV with the input and with mismatch at the final decision. In `settle`, most of the error came
-from the drawn CMFB wiring, which weighted OUTN 8 % more than OUTP (doc/failures.rst). With
-symmetric wiring, `settle` reads -9.1 mV at tt, -10.6 mV at fast_cold, -1.5 mV at slow_cold and
-+4.2 mV at slow_hot, and settles in 7.7, 13.5, 19.1 and 17.3 ns. The whole-core benches have not
-been run on that drawing.
+Every row that is not met stands in `signoff/pending` with its figure. The first integrator's common mode at the final decision still leaves
+the 20 mV row in three of the 16 offset samples, where the input sits at VCM and x1 is small, so
+mismatch and not the signal moves it. We have not yet found which devices do.
 
 The plan's block budgets that the design misses, none of them a row of the specification:
 
-- First integrator settling 15.6 ns at slow_hot and 18.6 ns at slow_cold against 15 ns (extracted,
+- First integrator settling 17.3 ns at slow_hot and 19.1 ns at slow_cold against 15 ns (extracted,
   `settle`).
 - OTA1 crossover 77.9 MHz at slow_hot against 81 MHz (`stability`).
-- Static common-mode error of the first integrator above 5 mV in the whole core (see above), and of
-  the second up to 14 mV in phase 1 at slow_hot (`startup`, before the layout).
-- Common mode within 5 mV within 10 cycles: the first integrator does not lock to 5 mV in the
-  `settle` bench at any corner (cm_lock_cycles 6.36, the last reading). The whole-core benches give
-  five reset cycles, the cycles that OTA1's common mode needed to come within 5 mV on the schematic.
+- Static common-mode error above 5 mV: the first integrator up to 10.8 mV in `settle` and the
+  second up to 13.4 mV in `startup`, whose common mode moves with the phase (doc/failures.rst).
+- Common mode within 5 mV within 10 cycles: neither integrator stays within 5 mV in `startup` or
+  `settle` at any corner. The whole-core benches give five reset cycles, the cycles that OTA1's
+  common mode needed to come within 5 mV on the schematic.
+- Offset sigma at most 1.0 mV: sigma 1.26 mV over the 16 offset samples, up from 0.93 mV before the CMFB
+  wiring change and the second OTA's resize. The new spread is not split yet.
+- OTA2's own settling to 1 % in 20 ns is not measured alone. Its crossover at slow_hot fell from
+  35.3 to 31.9 MHz with the offset resize.
 
 ## Set-up and use
 
@@ -141,36 +152,57 @@ The Python measurement code needs numpy, scipy and pytest from PyPI (`requiremen
 
 ## Simulation cost
 
-The whole core has about 1 100 MOS devices. The whole-core benches run gear at reltol 1e-3 with a
-1 ns print step, and each conversion starts from a 20 ns supply ramp and five reset cycles, so a
-P = 16 conversion simulates 23 cycles and a P = 32 conversion 39.
+The whole core has about 1 300 MOS devices with the first integrator extracted (1 000 with its
+schematic). The whole-core benches run gear with a 1 ns print step, at reltol 1e-4 through the
+power-up and at 1e-3 from one cycle after the 20 ns supply ramp. Each conversion starts from that
+ramp and five reset cycles, so a P = 16 conversion simulates 23 cycles and a P = 32 conversion 39.
+`startup` runs gear at 1e-3 with a 1 ns print step, and `settle` takes steps of up to 0.2 ns.
 
-The clean-clone CI run (`.ci/run` with an empty HOME, on eight cores), made after the last change
-to a circuit, bench or configuration, took
-74.5 minutes and 498 CPU minutes (user time of the whole run), against the plan's 35 minutes and
-200 CPU minutes. `signoff run signoff/wavstep.toml` took 67 minutes of that, and
-`signoff run signoff/wavstep_int1.toml` 7 minutes. On a machine with two cores the run would take
-about four hours and would not land, so this budget is an open item in `signoff/pending`. That run
-ended SIGNOFF FAIL on `signoff/wavstep.toml`, because the pending list still held the first cut's
-rows. Every failure it reported, and nothing else, is now on the list, which is the only
-configuration file changed since. After that change, `signoff run signoff/wavstep_int1.toml` on a
-clean clone ended SIGNOFF OPEN (9.1 minutes, 34 CPU minutes). `signoff/wavstep.toml` was not run
-again.
+No whole `.ci/run` has passed on the last commit. The clean-clone run on commit dfee7eb, which
+loosened the whole-core decks from the start of the ramp and shunted every node by 1 TOhm, lost
+input 3 of `convert16` at slow_hot to "timestep too small" at 12.3 ns, and we stopped it before the
+offset samples had finished. The working-tree run of signoff/wavstep.toml on commit f6ef2eb, without
+the shunt, took 64 minutes and 409 CPU minutes (user time) on eight cores and lost offset sample 16
+the same way (doc/failures.rst, "Power-up stops of the whole core at reltol 1e-3"). The last commit
+runs the power-up at 1e-4. Every whole-core deck of the CI run, five inputs at four corners for
+P = 16, five at tt for P = 32 and the 16 offset samples, ran through to 150 ns with it, and two
+whole conversions (input 3 at slow_hot and offset sample 16) ran to the end. A whole CI run on it
+is the first thing to do next. The plan's budget is 200 CPU minutes and 35 minutes on eight cores,
+so CI still misses it by about a factor of two, and on a machine with two cores it would not land
+within 120 minutes. The budget is an open item in `signoff/pending`.
 
-CPU time of each bench in that run, read from the ngspice processes while they ran. These are
-readings to a minute or two, and they add up to about 515 CPU minutes against the 498 measured:
+CPU time of each bench, from the ngspice processes of the clean-clone CI run on dfee7eb (to a few
+seconds) and, where marked, from other runs of the same decks:
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| `convert16` | 4 corners x 5 conversions | 7 to 9 min a conversion, about 150 min |
-| `convert32` | 5 conversions at tt | about 10 min a conversion, about 50 min |
-| `offset` | 16 samples at tt | about 10 min a sample, about 160 min |
-| `startup` | 4 corners | about 20 min a corner, 80 min |
-| `settle` | 4 corners in each configuration | 6 to 8 min a corner, about 55 min |
-| `clkgen` | 4 corners | about 4 min a corner |
-| `stability`, `ota_offset` (30 samples) | | under 2 min each |
+| `convert16` | 4 corners x 5 conversions | 162 min, 8.1 min a conversion |
+| `convert32` | 5 conversions at tt | 70 min, 14 min a conversion |
+| `offset` | 16 samples at tt | 8.5 min a sample from the 6 that finished, so about 136 min |
+| `settle` | 4 corners in each configuration | 5.9 min a corner, 47 min for both |
+| `startup` | 4 corners | 6 to 8 min a corner (make solver-check-blocks), about 28 min |
+| `clkgen`, `stability`, `ota_offset`, faults, DRC, LVS | | about 20 min together in the CI run before |
 
-A whole-core cycle costs about 25 to 34 CPU seconds at tt, three times the 11 s that the first cut
-cost at trap 1e-3 (doc/failures.rst, "Whole-core cost after the start-up and layout changes").
-`make solver-check` compares the looser setting with gear at 1e-4, but it has not been run on the
-present circuits; the one recorded comparison is listed in doc/failures.rst.
+A whole-core cycle costs about 21 CPU seconds, twice the plan's 10 s. doc/failures.rst, "Whole-core
+cost after the start-up and layout changes", shows where the time goes (each CLK edge starts about
+4 ns of 50 ps steps) and the settings tried. None of them halves the cost.
+
+`make solver-check-blocks` ran `settle` and `startup` at both settings at every corner, on the
+circuits just before the first integrator's CMFB wiring changed (the second OTA's resize was in).
+`settle` now takes steps of up to 0.2 ns and reads its waveform interpolated to 50 ps, against
+steps held to 50 ps. `startup` now runs gear at reltol 1e-3 against 1e-4, both with a 1 ns print
+step (the CI run before used 1e-4 with 0.5 ns). Each cell gives the loose figure, then the tight.
+
+| Bench | Figure | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| `settle` | settle_ns | 10.34, 10.29 | 15.50, 15.55 | 18.555, 18.558 | 10.36, 10.26 |
+| `settle` | cm1_error_mv | -28.62, -28.59 | -9.87, -9.83 | -17.06, -17.04 | -30.65, -30.68 |
+| `startup` | cm1_error_mv | 4.07, 4.17 | 8.38, 8.56 | 3.12, 3.25 | 9.59, 9.86 |
+| `startup` | cm2_error_mv | 11.61, 11.63 | 13.35, 13.47 | 5.35, 5.29 | 13.77, 13.80 |
+
+Settling agrees within 0.10 ns, inside the 0.2 ns that a looser setting may move it, and the common
+modes within 0.27 mV, inside the 0.5 mV (a tenth of the plan's 5 mV budget) that we allow them. A
+`settle` run took about 5 minutes against 7, and a `startup` run about 7 against 15 to 17 (wall time
+of single-threaded runs on a loaded machine).
+
+The whole-core part of `make solver-check` has not been run on the present circuits.
