@@ -35,7 +35,7 @@ build/xschem/%.spice: xschem/%.sch
 # Magic draws the first integrator in batch. A KLayout pass adds the layer that Magic leaves out of rppd.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/wavstep_int1.gds
+layout: build/layout/wavstep_int1.gds build/layout/wavstep_int1.spice
 
 build/layout/wavstep_int1.gds: layout/wavstep_int1.tcl layout/extblock.py
 	@mkdir -p $(@D)
@@ -43,6 +43,12 @@ build/layout/wavstep_int1.gds: layout/wavstep_int1.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wavstep_int1.tcl > build/layout/magic.log 2>&1
 	klayout -zz -r layout/extblock.py -rd gds=$@
 	@test -s $@
+
+# The benches simulate this extraction of the drawn first integrator (extracted in signoff/).
+build/layout/wavstep_int1.spice: build/layout/wavstep_int1.gds layout/extract.tcl layout/merge_fingers.py netlist/wavstep_int1.spice
+	@rm -f $@ build/layout/*.ext
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > extract.log 2>&1
+	python3 layout/merge_fingers.py build/layout/wavstep_int1_flat.spice netlist/wavstep_int1.spice $@
 
 picture: doc/wavstep_int1_layout.png
 

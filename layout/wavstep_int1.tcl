@@ -82,6 +82,11 @@ proc draw_tracks {} {
             set a [expr {max($x1, [lindex $xs 0] - 0.4)}]
             set b [expr {min($x2, [lindex $xs end] + 0.4)}]
             rect metal3 $a [expr {$y-0.25}] $b [expr {$y+0.25}]
+            if {![info exists named($net)]} {
+                set named($net) 1
+                box values [expr {$a+0.2}] $y [expr {$a+0.2}] $y
+                label $net c metal3
+            }
         }
     }
 }

@@ -28,12 +28,21 @@ def test_parameters_are_replaced_once_and_missing_ones_fail():
 def test_a_missing_or_stale_layout_fails(tmp_path):
     script = tmp_path / "block.tcl"
     layout = tmp_path / "block.gds"
+    extracted = tmp_path / "block.spice"
     script.write_text("# script\n")
     with pytest.raises(SystemExit):
-        bench.check_layout(script, layout)
+        bench.check_layout(script, layout, extracted)
     layout.write_text("layout")
-    os.utime(script, (layout.stat().st_mtime + 10, layout.stat().st_mtime + 10))
+    extracted.write_text("netlist")
+    now = script.stat().st_mtime
+    os.utime(script, (now + 10, now + 10))
     with pytest.raises(SystemExit):
-        bench.check_layout(script, layout)
-    os.utime(layout, (script.stat().st_mtime + 10, script.stat().st_mtime + 10))
-    bench.check_layout(script, layout)
+        bench.check_layout(script, layout, extracted)
+    os.utime(layout, (now + 20, now + 20))
+    with pytest.raises(SystemExit):
+        bench.check_layout(script, layout, extracted)
+    os.utime(extracted, (now + 30, now + 30))
+    bench.check_layout(script, layout, extracted)
+    extracted.unlink()
+    with pytest.raises(SystemExit):
+        bench.check_layout(script, layout, extracted)

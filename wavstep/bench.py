@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # The core and the benches use kit cells that no listed cell holds.
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 INPUTS = (-0.4908, -0.243, 0.0095, 0.263, 0.4908)
-LOOSE = "option reltol=1e-3"
+LOOSE = "option reltol=2e-3"
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|Unable to open|no such vector", re.M)
 COLUMNS = ["clk", "valid", "reset", *(f"d{k}" for k in range(1, 8)), *(f"data{k}" for k in range(15, -1, -1)),
            "x1p", "x1n", "x2p", "x2n", "vcm", "vrefp", "vrefn"]
@@ -26,12 +26,14 @@ def environment():
         sys.exit(f"wavstep.bench: {missing.args[0]} is not set; run this through signoff")
 
 
-def check_layout(script=ROOT / "layout/wavstep_int1.tcl", layout=ROOT / "build/layout/wavstep_int1.gds"):
-    """The drawn first integrator must exist and be newer than its script, or its extraction is stale."""
-    if not layout.is_file():
-        sys.exit(f"wavstep.bench: {layout} is missing; run make layout")
-    if layout.stat().st_mtime < script.stat().st_mtime:
-        sys.exit(f"wavstep.bench: {layout} is older than {script}; run make layout")
+def check_layout(script=ROOT / "layout/wavstep_int1.tcl", layout=ROOT / "build/layout/wavstep_int1.gds",
+                 extracted=ROOT / "build/layout/wavstep_int1.spice"):
+    """The drawn first integrator and its extraction must exist, each newer than what it is made from."""
+    for made, source in ((layout, script), (extracted, layout)):
+        if not made.is_file():
+            sys.exit(f"wavstep.bench: {made} is missing; run make layout")
+        if made.stat().st_mtime < source.stat().st_mtime:
+            sys.exit(f"wavstep.bench: {made} is older than {source}; run make layout")
 
 
 def write_deck(deck_name, body, folder):

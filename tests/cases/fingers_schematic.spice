@@ -1,0 +1,2 @@
+.subckt block VSS A OUT
+.ends
