@@ -168,5 +168,6 @@ Cases from the second reading of the plan
      - signoff/wavstep_int1.toml of kind analog, and the layout key of ``wavstep_int1`` in
        signoff/wavstep.toml, so every whole-core bench simulates the extracted block.
      - The whole-core bench command stops when build/layout/wavstep_int1.gds is missing or older
-       than layout/wavstep_int1.tcl (``test_a_missing_or_stale_layout_fails``), and signoff fails
-       a bench whose extraction cannot be made.
+       than layout/wavstep_int1.tcl, or its extraction build/layout/wavstep_int1.spice is missing or
+       older than the drawing (``test_a_missing_or_stale_layout_fails``). signoff fails a bench
+       whose extraction is missing, and checks that the extraction matches the schematic.

@@ -730,3 +730,65 @@ Power-up stops of the whole core at reltol 1e-3
   measure moved into the control block, because a ``.meas`` line is evaluated at the stop. Every
   whole-core deck of that CI run (five inputs at four corners for P = 16, five at tt for P = 32,
   and the 16 offset samples) then ran through to 150 ns.
+
+First integrator common mode under mismatch
+-------------------------------------------
+
+* The whole-core ``offset`` bench missed the project's offset_cm1 row in 3 of its 16 mismatch
+  samples at tt, with 30.7, -21.9 and -28.5 mV at the final decision against 20 mV. OTA1 alone in
+  unity feedback (``ota_offset``, 30 samples at tt) shows the same spread in DC: its output common
+  mode ranges from -28.0 to +14.6 mV with a sigma of 10.1 mV, against 4.2 mV for OTA2.
+* We split it with ``ota1_cm_split`` (``benches/ota1_cm_split.sp``, in
+  ``corners/offset_breakdown.toml``), a copy of ``ota_offset`` in which every MOS device of OTA1
+  sits in a wrapper that can quiet its mismatch. With every group on it gives the figures of
+  ``ota_offset`` sample for sample. Each run below leaves one group on:
+  ``signoff sim --samples 30 corners/offset_breakdown.toml ota1_cm_split --corner tt --at tail_mm=0 ...``.
+
+  =======================================  ========================  ============
+  Group                                    Devices                   Sigma, mV
+  =======================================  ========================  ============
+  Tail's copy for the fixed load (4/1 um)  MNR                       9.00
+  Tail                                     M0                        3.46
+  CMFB pair                                MCA, MCB                  3.41
+  CMFB tail                                MCT                       2.27
+  Replica diode and its pair copy          MPD, MR1                  1.46
+  Bias                                     MPB, MPN, MNB, MPC, MNC   1.01
+  CMFB diode loads                         MQD, MQE                  1.00
+  Controlled load                          M3B, M4B                  0.94
+  Fixed load                               M3A, M4A                  0.53
+  Input pair, cascodes, output, detector   and the CMFB switches     0.08 or less
+  All (``ota_offset``)                                               10.1
+  =======================================  ========================  ============
+
+  The nominal common mode is -3.5 mV, and the groups add in quadrature to 10.6 mV.
+* Cause: every current that the fixed load and the tail disagree on must come from the controlled
+  load, and the CMFB amplifier, a pair into diodes, needs 6 to 7 mV at VC for each uA of it.
+  MNR is a single 4/1 um unit, so its 2 % current spread moves the fixed load of both sides
+  together by about 1.6 uA. The CMFB pair and tails add their own offsets and current errors
+  through the same low gain.
+* Fix: MNR as four units of the tail (16/1 um, four fingers), MR1 (128/1 um) and MPD (32/2 um)
+  scaled with it to keep the replica's current density, and M3A and M4A now one-to-one copies of
+  MPD, so the fixed load keeps its 40 uA. The replica draws 30 uA more from VDDA. In
+  ``ota_offset`` at tt OTA1's common mode now ranges from -10.2 to +8.1 mV with a sigma of
+  5.08 mV. Without mismatch it moved by at most 0.011 mV at any corner (-3.51, +1.89, -3.11 and
+  -2.72 mV at tt, slow_hot, slow_cold and fast_cold). The bias corner of the drawing moved left
+  to make room, and DRC and LVS pass.
+* Still open: the CMFB pair and both tails give 3.4, 3.5 and 2.3 mV. A CMFB with more
+  transconductance into the load would shrink every term, at a cost in common-mode phase margin
+  (entry "CMFB controlling the whole load").
+
+Settling figure at tt moves with the netlist's numerics
+-------------------------------------------------------
+
+* ``settle`` at tt read 7.54 ns on signoff's extraction of the drawn first integrator, 9.71 ns on
+  our own Magic extraction of the same drawing with every finger a device, and 6.98 ns with the
+  fingers merged (``signoff sim`` with each netlist as the block's ``extracted``). The step and the
+  final value agree within 0.01 mV, and the common mode within 1.9 mV.
+* The waveforms (x1 written out from copies of the run decks) differ by up to 10 mV during the slew
+  at 328 to 331 ns and by less than 0.3 mV from 333 ns on. After settling, x1 moves by about
+  0.5 mV as the common mode recovers from the step: it overshoots to 0.3 mV beyond its final value
+  at 336 ns and rises to 0.2 mV inside the band's other edge at 340 to 345 ns. The figure is the
+  last exit from a band of +-0.3 mV, so a change of 0.1 mV in that recovery moves it by several ns.
+* Not a solver setting. Every version meets the 20 ns row with margin at tt. The solver comparison
+  of ``settle`` is made on the same netlist at both settings, but its 0.2 ns tolerance is finer
+  than this recovery allows where the recovery comes close to the band.

@@ -7,7 +7,7 @@ array set ota {
     M3A {8 2 4}    M4A {8 2 4}    M3B {4 1 2}    M4B {4 1 2}
     M5 {10 0.2 20} M6 {10 0.2 20} M7 {4 1 30}    M8 {4 1 30}
     MCA {4 0.5 2}  MCB {4 0.5 2}  MCT {4.375 1 4} MQD {4 1 2}   MQE {4 1 2}
-    MNR {4 1 1}    MR1 {8 1 4}    MPD {8 2 1}
+    MNR {4 1 4}    MR1 {8 1 16}   MPD {8 2 4}
     MKP {1 2 1}    MKA {4 0.5 1}  MKB {4 0.5 1}  MDP {2 1 1}    MDQ {2 1 1}
     SN {1 0.3 1}   SP {1 0.3 1}
 }
@@ -390,7 +390,7 @@ proc ota_mos {name type gate nets} {
 
 use ota_n
 # load replica and low-output detector in the bias corner, far from the summing nodes
-set cursor 50.0
+set cursor 29.0
 ota_mos MNR n VBN {RT VSS}
 ota_mos MR1 n VCM {VBP RT}
 ota_mos MKA n OUTP {K VSS}
@@ -442,7 +442,7 @@ foreach {name gate a b} {S2AN PHI2 OUTP RAP S1AN PHI1 RAP VCM S1BN PHI1 VCM RBP 
 set end(ota_n) $cursor
 
 use ota_p
-set cursor 61.0
+set cursor 54.0
 ota_mos MPD p VBP {VBP VDDA}
 ota_mos MKP p IBIAS {K VDDA}
 set cursor 70.0

@@ -83,7 +83,7 @@ C {lab_pin.sym} 1620 -130 0 1 {name=l41 lab=VDDA}
 C {lab_pin.sym} 1620 -70 0 1 {name=l42 lab=O1P}
 C {lab_pin.sym} 1580 -100 0 0 {name=l43 lab=VBP}
 C {lab_pin.sym} 1620 -100 0 1 {name=l44 lab=VDDA}
-T {fixed 40 uA of the load, four times MPD, L = 2u for gain at 100 C} 1640 -60 0 0 0.2 0.2 {}
+T {fixed 40 uA of the load, a copy of MPD, L = 2u for gain at 100 C} 1640 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 100 0 0 {name=M4A l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -480 70 0 1 {name=l45 lab=VDDA}
 C {lab_pin.sym} -480 130 0 1 {name=l46 lab=O1N}
@@ -289,24 +289,24 @@ T {matches the drain voltage of MCB to MCA, else DIBL offsets the output common 
 T {START-UP AND LOAD REPLICA} -540 1990 0 0 0.4 0.4 {}
 T {The fixed loads copy a replica of one side of the input stage rather than IBIAS, so that the current left to
 the CMFB tracks the tail over corners.} -540 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 2100 0 0 {name=MNR l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 2100 0 0 {name=MNR l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 2070 0 1 {name=l201 lab=RT}
 C {lab_pin.sym} -480 2130 0 1 {name=l202 lab=VSS}
 C {lab_pin.sym} -520 2100 0 0 {name=l203 lab=VBN}
 C {lab_pin.sym} -480 2100 0 1 {name=l204 lab=VSS}
-T {replica tail, a copy of MNB that sinks 10 uA} -460 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 2100 0 0 {name=MR1 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica tail, four units of the tail for 40 uA, since one unit's spread moved the common mode by 9 mV sigma} -460 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 2100 0 0 {name=MR1 l=1u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -60 2070 0 1 {name=l205 lab=VBP}
 C {lab_pin.sym} -60 2130 0 1 {name=l206 lab=RT}
 C {lab_pin.sym} -100 2100 0 0 {name=l207 lab=VCM}
 C {lab_pin.sym} -60 2100 0 1 {name=l208 lab=VSS}
 T {replica input device near the pair's current density, holds RT at the voltage of TAIL} -40 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 2100 0 0 {name=MPD l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 2100 0 0 {name=MPD l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 2070 0 1 {name=l209 lab=VDDA}
 C {lab_pin.sym} 360 2130 0 1 {name=l210 lab=VBP}
 C {lab_pin.sym} 320 2100 0 0 {name=l211 lab=VBP}
 C {lab_pin.sym} 360 2100 0 1 {name=l212 lab=VDDA}
-T {diode for the replica current, sized as MPB} 380 2140 0 0 0.2 0.2 {}
+T {diode for the replica current, a copy of M3A} 380 2140 0 0 0.2 0.2 {}
 T {Low-output detector. K stays at ground while either output is above about 0.3 V. When both sit low,
 K rises and MDP and MDQ pull stage 1 down whatever the pair and the CMFB do.} -540 2230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 2350 0 0 {name=MKP l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
