@@ -537,6 +537,30 @@ Whole-core cost after the start-up and layout changes
 * Not mended. The budget needs fewer device evaluations a cycle, for instance fewer devices switching
   at each edge, or fewer simulated cycles. The README records the CPU time of every bench from the
   CI run, against the plan's budget.
+* Third attempt. Magic writes one device for each finger, so the extracted first integrator had
+  433 MOS devices where its schematic has 199 with ``ng`` fingers. ``make layout`` now extracts the
+  drawing itself (``layout/extract.tcl``, capacitance only, as signoff does) and
+  ``layout/merge_fingers.py`` joins the fingers of each device again, with the summed width, ``ng``
+  and the summed junction areas. The 451 fingers of the present drawing become 136 devices. signoff takes it
+  as the block's ``extracted`` netlist, and its LVS and capacitance checks pass on it. The whole
+  core then has about 1 010 MOS devices.
+* The same deck as above, input 3 of ``convert16`` at tt run by hand to 470 ns on one thread, on
+  commit 2586458's circuits, CPU s:
+
+  ==============================================================  =======
+  Netlist and setting after the power-up                          CPU s
+  ==============================================================  =======
+  signoff's extraction, gear at 1e-3 (the setting before)          250
+  fingers merged, gear at 1e-3                                     203
+  fingers merged, gear at 2e-3                                     154
+  fingers merged, trap at 1e-3                                     165
+  fingers merged, trap at 2e-3                                     151
+  ==============================================================  =======
+
+* The whole-core decks now loosen to gear at 2e-3 one cycle after the ramp, as fast as trap and
+  without trap's ringing. Both changes together save 38 % on this deck. The recorded comparison
+  with the tight setting is in the README (``make solver-check``). The merged netlist moves
+  ``settle`` at tt, see "Settling figure at tt moves with the netlist's numerics".
 
 Offset of the second OTA
 ------------------------

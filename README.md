@@ -126,12 +126,12 @@ Runs too long for CI are make targets. Their results are recorded, failures too.
 
 | Target | Run |
 |---|---|
-| `make layout`, `make picture` | draws the first integrator into build/layout, and its picture into doc/ |
+| `make layout`, `make picture` | draws the first integrator into build/layout and extracts it (Magic, capacitance only, its fingers merged into devices), and writes its picture into doc/ |
 | `make crossed` | each block's shortest bench at the four crossings of the specification's ranges, into doc/crossed_corners.rst |
 | `make startup-forced` | start-up from outputs and summing nodes forced to either rail, at slow_cold and fast_cold |
 | `make solver-check` | the whole-core benches with and without the looser solver setting at every corner that they run, and `settle` and `startup` at both settings at every corner (`make solver-check-blocks`) |
 | `make transfer-top` | transistor and ideal codes from 0.49 to 0.54 V at tt, both modes |
-| `make offset-breakdown` | both integrators' own offsets over 16 mismatch samples |
+| `make offset-breakdown` | both integrators' own offsets over 16 mismatch samples; `corners/offset_breakdown.toml` also holds the OTA splits by mismatch group |
 
 The Python measurement code needs numpy, scipy and pytest from PyPI (`requirements.txt`).
 
@@ -141,7 +141,7 @@ The Python measurement code needs numpy, scipy and pytest from PyPI (`requiremen
 |---|---|
 | `xschem/` | leaf schematics: sampling networks, DACs, DAC drivers, OTAs, comparator, ladder, clock generator, bias |
 | `netlist/` | SPICE above the leaves: both integrators, the flash and the core |
-| `layout/` | the Magic script that draws the first integrator, and its KLayout helpers |
+| `layout/` | the Magic scripts that draw and extract the first integrator, the finger merge of its extraction, and KLayout helpers |
 | `rtl/` | the conversion control and decimator in SystemVerilog, co-simulated in ngspice through d_cosim |
 | `benches/` | ngspice decks of the benches |
 | `wavstep/` | Python reference loop, integer filter, measurements, the whole-core bench commands and the crossed-corner report |
