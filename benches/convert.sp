@@ -84,12 +84,12 @@ xloadvalid loadvalid valid vddd 0 sg13g2_inv_1
 + v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n) v(vcm) v(vrefp) v(vrefn)
 .tran 1n {stop} uic
 * SOLVER
-* The power-up runs at the header's reltol of 1e-4, and the control block loosens it to 2e-3 one
+* The power-up runs at the header's reltol of 1e-4, and the control block loosens it to 1e-3 one
 * cycle after the ramp. At 1e-3 from the start, one run in about 40 stopped with "timestep too
-* small" in the ramp, and a 1 TOhm shunt on every node only moved the stop to another run. Gear at
-* 2e-3 with a 1 ns print step costs about a quarter less than at 1e-3 and a third of 1e-4. The
-* setting stands on the recorded comparison of make solver-check, which runs the same decks
-* without the line that loosens it.
+* small" in the ramp, and a 1 TOhm shunt on every node only moved the stop to another run. At 2e-3
+* after the ramp one conversion stopped the same way at slow_cold, 1.0 us into the run. Gear at
+* 1e-3 with a 1 ns print step costs about a third of 1e-4. The setting stands on the recorded
+* comparison of make solver-check, which runs the same decks without the line that loosens it.
 * ngspice cuts trtol to 1 for any XSPICE device, which made the whole core four times slower for
 * no accuracy that the conversion needs: xtrtol restores the analog default of 7, and Newton still
 * converges to reltol. The control block ends with quit, because in batch mode ngspice would
@@ -103,7 +103,7 @@ xloadvalid loadvalid valid vddd 0 sg13g2_inv_1
 set xtrtol=7
 stop when time = $&loosen
 run
-option reltol=2e-3
+option reltol=1e-3
 resume
 * MEASUREMENTS
 * Taken here, because a .meas line is evaluated at the stop before resume.

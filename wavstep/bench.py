@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # The core and the benches use kit cells that no listed cell holds.
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 INPUTS = (-0.4908, -0.243, 0.0095, 0.263, 0.4908)
-LOOSE = "option reltol=2e-3"
+LOOSE = "option reltol=1e-3"
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|Unable to open|no such vector", re.M)
 COLUMNS = ["clk", "valid", "reset", *(f"d{k}" for k in range(1, 8)), *(f"data{k}" for k in range(15, -1, -1)),
            "x1p", "x1n", "x2p", "x2n", "vcm", "vrefp", "vrefn"]
