@@ -90,12 +90,12 @@ build/crossed/%.log: all
 	@mkdir -p $(@D)
 	-signoff sim -j 1 --out build/crossed/$* corners/crossed.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) > $@ 2>&1
 
-# Each comparison runs a bench at both solver settings and keeps both outputs. The block benches run
-# at every corner of CI, their tight setting given through a deck parameter.
+# Each comparison runs a bench at both solver settings and keeps both outputs. startup, the one block
+# bench with a looser setting, runs at every corner of CI, its tight setting given through a deck
+# parameter. settle runs at its tight setting in CI.
 CORNERS := tt slow_hot slow_cold fast_cold
 SOLVER_RUNS := $(foreach corner,$(CORNERS),convert16.$(corner) convert16_tight.$(corner)) convert32.tt convert32_tight.tt offset.tt offset_tight.tt
-BLOCK_SOLVER_RUNS := $(foreach bench,settle startup,$(foreach corner,$(CORNERS),$(bench).$(corner).loose $(bench).$(corner).tight))
-TIGHT_settle := step_cap=5e-11
+BLOCK_SOLVER_RUNS := $(foreach corner,$(CORNERS),startup.$(corner).loose startup.$(corner).tight)
 TIGHT_startup := solver_reltol=1e-4
 
 solver-check: solver-check-blocks $(foreach run,$(SOLVER_RUNS),build/recorded/$(run).log)

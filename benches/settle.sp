@@ -58,9 +58,10 @@ xint2 x1p x1n x2p x2n vcm vrefp vrefn
 + phi1 phi1_b phi2 phi2_b topcm topcm_b topsum topsum_b reset2 reset2_b ib2 vdda 0 wavstep_int2
 
 * MEASUREMENTS
-* The step may grow to 0.2 ns between edges, and every measure reads the waveform interpolated to
-* 50 ps. make solver-check runs the same deck with the step held to 50 ps (step_cap=5e-11).
-.param step_cap=2e-10
+* Steps are held to 50 ps, and every measure reads the waveform interpolated to 50 ps. Steps of up
+* to 0.2 ns moved settle_ns at tt by 1.65 ns, because x1 recovers from the step's common-mode kick
+* to within 0.1 mV of the band's edge there (doc/failures.rst).
+.param step_cap=5e-11
 .tran 0.05n 360n 0 {step_cap} uic
 .control
 run

@@ -557,10 +557,15 @@ Whole-core cost after the start-up and layout changes
   fingers merged, trap at 2e-3                                     151
   ==============================================================  =======
 
-* The whole-core decks now loosen to gear at 2e-3 one cycle after the ramp, as fast as trap and
-  without trap's ringing. Both changes together save 38 % on this deck. The recorded comparison
-  with the tight setting is in the README (``make solver-check``). The merged netlist moves
-  ``settle`` at tt, see "Settling figure at tt moves with the netlist's numerics".
+* Gear at 2e-3 after the ramp failed its comparison with the tight setting (``make
+  solver-check``, on commit 2872da6). Input 3 of ``convert16`` at slow_cold stopped with
+  "timestep too small" 1.0 us into the run, and input 1 at tt gave code -26856 against -26822 at
+  reltol 1e-4, 0.53 LSB at 10 bits against the 0.25 LSB allowed. The 19 other conversions
+  compared (slow_cold gave no codes) differed by at most 3 codes, 0.19 LSB at 12 bits for P = 32,
+  and the offset at tt by 0.003 mV. So the decks stay
+  at gear 1e-3 after the ramp, and of this attempt only the merged fingers stand, about a fifth of
+  the cost. The merged netlist moves ``settle`` at tt, see "Settling figure at tt moves with the
+  netlist's numerics".
 
 Offset of the second OTA
 ------------------------

@@ -129,7 +129,7 @@ Runs too long for CI are make targets. Their results are recorded, failures too.
 | `make layout`, `make picture` | draws the first integrator into build/layout and extracts it (Magic, capacitance only, its fingers merged into devices), and writes its picture into doc/ |
 | `make crossed` | each block's shortest bench at the four crossings of the specification's ranges, into doc/crossed_corners.rst |
 | `make startup-forced` | start-up from outputs and summing nodes forced to either rail, at slow_cold and fast_cold |
-| `make solver-check` | the whole-core benches with and without the looser solver setting at every corner that they run, and `settle` and `startup` at both settings at every corner (`make solver-check-blocks`) |
+| `make solver-check` | the whole-core benches with and without the looser solver setting at every corner that they run, and `startup` at both settings at every corner (`make solver-check-blocks`) |
 | `make transfer-top` | transistor and ideal codes from 0.49 to 0.54 V at tt, both modes |
 | `make offset-breakdown` | both integrators' own offsets over 16 mismatch samples; `corners/offset_breakdown.toml` also holds the OTA splits by mismatch group |
 
