@@ -105,13 +105,15 @@ that it ran and failed, and "not built" that the test does not exist yet.
      - A whole-core cycle cost 33 CPU s as configured, and a CI run about 10 CPU hours.
      - every row, since a CI run that times out passes nothing
      - Gear at reltol 1e-3 with a 1 ns print step in ``startup`` and in the whole-core benches after
-       their power-up at 1e-4, steps up to 0.2 ns in ``settle``, each with a recorded comparison against the tight setting
-       (``make solver-check``), and counted reset cycles.
-     - The README records each bench's CPU time. signoff/wavstep.toml alone took 409 CPU minutes
-       and 64 minutes on eight cores, against 35 minutes and 200 CPU minutes for the whole CI run
-       (**not met**, listed). ``make solver-check-blocks`` compares ``settle`` and ``startup`` at
-       every corner (**met**: 0.10 ns and 0.27 mV at most). The whole-core comparison has not been
-       run on the present circuits.
+       their power-up at 1e-4, each with a recorded comparison against the tight setting
+       (``make solver-check``), counted reset cycles, and the drawn first integrator's fingers
+       merged into devices in its extraction.
+     - The README records each bench's CPU time and the whole CI run's (**not met**, listed).
+       ``make solver-check`` compares ``startup`` at every corner (**met**, 0.24 mV at most) and
+       the whole-core benches at every corner that they run: every code and offset agrees except
+       input 1 of ``convert16`` at tt, where a decision at a comparator threshold moves the code by
+       0.53 LSB (**not met**, listed). ``settle`` missed its comparison at tt and runs at the tight
+       setting.
    * - R11
      - With sigma 1.2 mV and a 1 mV mean, mean plus 3s of 16 samples exceeded 5 mV in a quarter of
        seed sets, and the first cut's spread was 1.75 mV.

@@ -559,13 +559,16 @@ Whole-core cost after the start-up and layout changes
 
 * Gear at 2e-3 after the ramp failed its comparison with the tight setting (``make
   solver-check``, on commit 2872da6). Input 3 of ``convert16`` at slow_cold stopped with
-  "timestep too small" 1.0 us into the run, and input 1 at tt gave code -26856 against -26822 at
-  reltol 1e-4, 0.53 LSB at 10 bits against the 0.25 LSB allowed. The 19 other conversions
-  compared (slow_cold gave no codes) differed by at most 3 codes, 0.19 LSB at 12 bits for P = 32,
-  and the offset at tt by 0.003 mV. So the decks stay
-  at gear 1e-3 after the ramp, and of this attempt only the merged fingers stand, about a fifth of
-  the cost. The merged netlist moves ``settle`` at tt, see "Settling figure at tt moves with the
-  netlist's numerics".
+  "timestep too small" 1.0 us into the run. So the decks stay at gear 1e-3 after the ramp, and of
+  this attempt only the merged fingers stand, about a fifth of the cost. The merged netlist moves
+  ``settle`` at tt, see "Settling figure at tt moves with the netlist's numerics".
+* At both 2e-3 and 1e-3, input 1 of ``convert16`` at tt (-0.4908 V) gave code -26856 where the
+  tight run gave -26822, 0.53 LSB at 10 bits against the 0.25 LSB that a looser setting may move
+  a code. The decisions differ in the last two cycles only (...0101 against ...0110), and the
+  input read from the decisions and the final x2 agrees within 0.0014 mV (-490.8807 against
+  -490.8793 mV). The analog state is the same; x2 sat at a comparator threshold in the last
+  cycles, where any difference in the solution decides the bit. The other conversions at
+  1e-3 gave the same codes as the tight runs (README, Simulation cost).
 
 Offset of the second OTA
 ------------------------
@@ -818,6 +821,9 @@ Settling figure at tt moves with the netlist's numerics
   0.5 mV as the common mode recovers from the step: it overshoots to 0.3 mV beyond its final value
   at 336 ns and rises to 0.2 mV inside the band's other edge at 340 to 345 ns. The figure is the
   last exit from a band of +-0.3 mV, so a change of 0.1 mV in that recovery moves it by several ns.
-* Not a solver setting. Every version meets the 20 ns row with margin at tt. The solver comparison
-  of ``settle`` is made on the same netlist at both settings, but its 0.2 ns tolerance is finer
-  than this recovery allows where the recovery comes close to the band.
+* Every version meets the 20 ns row with margin at tt. The same sensitivity broke the solver
+  comparison of ``settle``: on the present circuits (commit 2872da6) steps of up to 0.2 ns gave
+  8.68 ns at tt against 7.03 ns with steps held to 50 ps, where 0.2 ns is allowed. The other
+  corners agreed within 0.05 ns. ``settle`` now runs with 50 ps steps, which costs about 2 CPU
+  minutes more a run.
+* Not mended: the common-mode recovery that moves x1 by 0.5 mV after settling.
