@@ -805,6 +805,11 @@ First integrator common mode under mismatch
   5.08 mV. Without mismatch it moved by at most 0.011 mV at any corner (-3.51, +1.89, -3.11 and
   -2.72 mV at tt, slow_hot, slow_cold and fast_cold). The bias corner of the drawing moved left
   to make room, and DRC and LVS pass.
+* In the whole-core ``offset`` bench (``signoff sim signoff/wavstep.toml offset --corner tt`` on
+  commit be025b0) the first integrator's common mode at the final decision now lies within 20 mV
+  in 15 of the 16 samples, and sample 3 reads -21.6 mV, against three samples up to 30.7 mV
+  before. Its spread over the samples (sigma 11.7 mV) is more than twice that of OTA1 alone in
+  DC, so the clocked CMFB adds an error of its own under mismatch, which we have not split.
 * Still open: the CMFB pair and both tails give 3.4, 3.5 and 2.3 mV. A CMFB with more
   transconductance into the load would shrink every term, at a cost in common-mode phase margin
   (entry "CMFB controlling the whole load").

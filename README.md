@@ -34,50 +34,47 @@ b1 = a1 = 1/2 and c1 = a2 = 1, and its matched-filter decimation (Section II.B) 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wavstep.toml` and `signoff run
-signoff/wavstep_int1.toml` on the working tree of commit f6ef2eb, where the circuits and benches
-were as committed. That run lost offset sample 16 to a stop in the power-up, and the figures of
-that sample come from a hand run of the same deck with the shunt of commit dfee7eb. The clean-clone
-CI run on dfee7eb, which we stopped once `convert16`, `convert32`, `settle` and 6 offset samples had
-run, gave the same figures wherever both runs gave one, and in it input 3 of `convert16` at
-slow_hot stopped in the power-up. Simulation cost says which deck change came after these runs.
+Every figure below comes from the clean-clone CI run (`.ci/run`) on commit 8e8b82c, which ran
+`signoff run signoff/wavstep.toml` and `signoff run signoff/wavstep_int1.toml` whole.
 
-"extracted" means that the first integrator is simulated from the capacitance extraction of its layout, with every other block
-from its schematic; the whole-core benches and `settle` use it. "schematic" means transistor-level
-simulation of the xschem schematics with estimated wire loads. The offset row is taken on the same
-netlists as the whole-core benches, so its first integrator is extracted too. No model exists yet.
+"extracted" means that the first integrator is simulated from the capacitance extraction of its
+layout, with every other block from its schematic; the whole-core benches and `settle` use it.
+"schematic" means transistor-level simulation of the xschem schematics with estimated wire loads.
+The offset row is taken on the same netlists as the whole-core benches, so its first integrator is
+extracted too. No model exists yet.
 
 | Row | Limit | Result | Worst corner | View | Bench |
 |---|---|---|---|---|---|
-| dc_linearity | at most 2 LSB at 10 bits | 0.21 tt, 0.14 slow_hot, 0.38 slow_cold, 0.33 fast_cold | slow_cold | extracted | `convert16` |
-| conversion_tt | at most 2 LSB at 12 bits, tt | 0.04 LSB | tt | extracted | `convert32` |
-| settling (both configurations) | at most 20 ns to 0.1 % | 7.5 tt, 17.3 slow_hot, 19.1 slow_cold, 13.5 fast_cold (13.3 in the drawn block's configuration) | slow_cold | extracted | `settle` |
-| offset | +-5 mV at mean +- 3 sigma, 16 samples, tt | mean +0.18 mV, sigma 1.26 mV, so +3.96 and -3.61 mV (sample 16 from a hand run, see below) | tt | extracted | `offset` |
-| power | at most 2.4 mW, tt | 1.61 mW (1.33 slow_hot, 1.28 slow_cold, 1.98 fast_cold) | tt | extracted | `convert16` |
+| dc_linearity | at most 2 LSB at 10 bits | 0.33 tt, 0.14 slow_hot, 0.44 slow_cold, 0.33 fast_cold | slow_cold | extracted | `convert16` |
+| conversion_tt | at most 2 LSB at 12 bits, tt | 0.15 LSB | tt | extracted | `convert32` |
+| settling (both configurations) | at most 20 ns to 0.1 % | 7.0 tt, 17.0 slow_hot, 19.0 slow_cold, 13.2 fast_cold | slow_cold | extracted | `settle` |
+| offset | +-5 mV at mean +- 3 sigma, 16 samples, tt | mean +0.05 mV, sigma 1.32 mV, so +4.02 and -3.92 mV | tt | extracted | `offset` |
+| power | at most 2.4 mW, tt | 1.66 mW (1.36 slow_hot, 1.31 slow_cold, 2.03 fast_cold) | tt | extracted | `convert16` |
 | int1_dm_stability | at least 60 deg | 66.1 tt, 69.1 slow_hot, 70.5 slow_cold, 61.5 fast_cold | fast_cold | schematic | `stability` |
 | int2_dm_stability | at least 60 deg | 78.2 tt, 78.4 slow_hot, 81.5 slow_cold, 75.8 fast_cold | fast_cold | schematic | `stability` |
-| int1_cm_stability | at least 45 deg | 55.7 deg | fast_cold | schematic | `stability` |
+| int1_cm_stability | at least 45 deg | 59.4 deg | fast_cold | schematic | `stability` |
 | int2_cm_stability | at least 45 deg | 52.2 deg | fast_cold | schematic | `stability` |
 | int1_reset_stability (project) | at least 45 deg | 59.9 deg | slow_cold | schematic | `stability` |
 | int2_reset_stability (project) | at least 45 deg | 62.4 deg | fast_cold | schematic | `stability` |
-| startup | at most 20 mV | 11.5 tt, 13.4 slow_hot, 5.6 slow_cold, 13.1 fast_cold, all from the second integrator | slow_hot | extracted | `startup` |
+| startup | at most 20 mV | 11.2 tt, 13.3 slow_hot, 5.9 slow_cold, 12.8 fast_cold | slow_hot | extracted | `startup` |
 | clkgen_late_controls, clkgen_force_margin (project) | late controls act as intended, margin at least 1 ns | all four corners, margin 14.1 ns at fast_cold | fast_cold | schematic | `clkgen` |
-| settle_cm1, settle_cm2 (project) | at most 20 mV | first -9.1 tt, 4.1 slow_hot, -1.5 slow_cold, -10.8 fast_cold; second 4.1 mV at most | fast_cold | extracted | `settle` |
-| startup_cm1, startup_cm2 (project) | at most 20 mV | first 7.7 mV, second 13.4 mV at most | tt, slow_hot | extracted | `startup` |
-| convert16_cm1, convert32_cm1 (project) | at most 20 mV | 6.1 tt, 5.4 slow_hot, 16.2 slow_cold, 1.8 fast_cold at P = 16, 6.0 mV at P = 32 | slow_cold | extracted | `convert16`, `convert32` |
-| offset_cm1 (project) | at most 20 mV in every sample | **missed** in 3 of 16 samples: 30.7 mV (sample 2), -21.9 (13) and -28.5 (16) | tt | extracted | `offset` |
-| convert16_cm2, convert32_cm2, offset_cm2 (project) | at most 20 mV | 12.0 mV at most (offset, tt) | | extracted | whole-core benches |
+| settle_cm1, settle_cm2 (project) | at most 20 mV | first -9.7 tt, 1.6 slow_hot, -1.9 slow_cold, -10.6 fast_cold; second 4.0 mV at most | fast_cold | extracted | `settle` |
+| startup_cm1, startup_cm2 (project) | at most 20 mV | first 9.3 mV, second 13.3 mV at most | fast_cold, slow_hot | extracted | `startup` |
+| convert16_cm1, convert32_cm1 (project) | at most 20 mV | -5.3 tt, 5.8 slow_hot, -11.6 slow_cold, -3.8 fast_cold at P = 16, -5.2 mV at P = 32 | slow_cold | extracted | `convert16`, `convert32` |
+| offset_cm1 (project) | at most 20 mV in every sample | **missed** in 1 of 16 samples: -21.6 mV (sample 3); the others 19.3 mV at most | tt | extracted | `offset` |
+| convert16_cm2, convert32_cm2, offset_cm2 (project) | at most 20 mV | 11.6 mV at most (offset, tt) | | extracted | whole-core benches |
 | ota1_offset_sigma (project) | at most 0.35 mV, tt | **0.487 mV (missed)**, 30 samples | tt | schematic | `ota_offset` |
 | ota2_offset_sigma (project) | at most 0.6 mV, tt | 0.515 mV, 30 samples | tt | schematic | `ota_offset` |
 | sndr_coarse, sndr_fine, sfdr_fine, model_agreement | | not built | | model | |
 | logic rows | | not built | | | |
 
-The five P = 16 codes at tt were -26822, -13290, 512, 14386 and 26822, against -26815, -13277, 512,
+The five P = 16 codes at tt were -26856, -13290, 512, 14386 and 26822, against -26815, -13277, 512,
 14368 and 26815 from the ideal floating-point loop. The RTL decimator's DATA words equalled the
 Python filter's codes in every conversion (data_mismatches = 0).
 
 The first integrator as drawn passes DRC and LVS (199 devices, 48 ports). Its notes are in
-doc/int1_layout.rst, and its picture is doc/wavstep_int1_layout.png. The CMFB's sense network is
+doc/int1_layout.rst, and its picture is doc/wavstep_int1_layout.png. The benches simulate the
+extraction that `make layout` makes, with the fingers of each device merged (Simulation cost). The CMFB's sense network is
 drawn as a mirrored group and its bias nets run between quiet neighbours, because the first drawing
 weighted OUTN 8 % more than OUTP in the CMFB's sense and read x1 as common mode (doc/failures.rst,
 "First integrator common mode from the drawn CMFB wiring"). That change brought the first
@@ -85,22 +82,25 @@ integrator's common mode within the project's 20 mV rows in `settle`, `startup`,
 `convert32`, and slowed settling at fast_cold from 10.3 to 13.5 ns and at slow_cold from 18.6 to
 19.1 ns.
 
-Every row that is not met stands in `signoff/pending` with its figure. The first integrator's common mode at the final decision still leaves
-the 20 mV row in three of the 16 offset samples, where the input sits at VCM and x1 is small, so
-mismatch and not the signal moves it. We have not yet found which devices do.
+Every row that is not met stands in `signoff/pending` with its figure. The first integrator's
+common mode at the final decision still leaves the 20 mV row in one of the 16 offset samples
+(21.6 mV), where the input sits at VCM and x1 is small, so mismatch and not the signal moves it. A
+split by mismatch group found OTA1's single-unit copy of the tail for its fixed load to give most of
+that spread in DC. The copy is now four units, which brought the misses from three samples (up to
+30.7 mV) to one (doc/failures.rst, "First integrator common mode under mismatch").
 
 The plan's block budgets that the design misses, none of them a row of the specification:
 
-- First integrator settling 17.3 ns at slow_hot and 19.1 ns at slow_cold against 15 ns (extracted,
+- First integrator settling 17.0 ns at slow_hot and 19.0 ns at slow_cold against 15 ns (extracted,
   `settle`).
 - OTA1 crossover 77.9 MHz at slow_hot against 81 MHz (`stability`).
-- Static common-mode error above 5 mV: the first integrator up to 10.8 mV in `settle` and the
-  second up to 13.4 mV in `startup`, whose common mode moves with the phase (doc/failures.rst).
+- Static common-mode error above 5 mV: the first integrator up to 10.6 mV in `settle` and the
+  second up to 13.3 mV in `startup`, whose common mode moves with the phase (doc/failures.rst).
 - Common mode within 5 mV within 10 cycles: neither integrator stays within 5 mV in `startup` or
   `settle` at any corner. The whole-core benches give five reset cycles, the cycles that OTA1's
   common mode needed to come within 5 mV on the schematic.
-- Offset sigma at most 1.0 mV: sigma 1.26 mV over the 16 offset samples, up from 0.93 mV before the CMFB
-  wiring change and the second OTA's resize. The new spread is not split yet.
+- Offset sigma at most 1.0 mV: sigma 1.32 mV over the 16 offset samples, up from 0.93 mV before the
+  CMFB wiring change and the second OTA's resize. The new spread is not split yet.
 - OTA2's own settling to 1 % in 20 ns is not measured alone. Its crossover at slow_hot fell from
   35.3 to 31.9 MHz with the offset resize.
 
@@ -152,57 +152,62 @@ The Python measurement code needs numpy, scipy and pytest from PyPI (`requiremen
 
 ## Simulation cost
 
-The whole core has about 1 300 MOS devices with the first integrator extracted (1 000 with its
-schematic). The whole-core benches run gear with a 1 ns print step, at reltol 1e-4 through the
-power-up and at 1e-3 from one cycle after the 20 ns supply ramp. Each conversion starts from that
-ramp and five reset cycles, so a P = 16 conversion simulates 23 cycles and a P = 32 conversion 39.
-`startup` runs gear at 1e-3 with a 1 ns print step, and `settle` takes steps of up to 0.2 ns.
+The whole core has about 1 010 MOS devices: `make layout` extracts the drawn first integrator with
+Magic (capacitance only) and merges the fingers of each device again, which cut the extraction from
+433 devices to 136 (doc/failures.rst, "Whole-core cost after the start-up and layout changes"). The
+whole-core benches run gear with a 1 ns print step, at reltol 1e-4 through the power-up and at 1e-3
+from one cycle after the 20 ns supply ramp. Each conversion starts from that ramp and five reset
+cycles, so a P = 16 conversion simulates 23 cycles and a P = 32 conversion 39. `startup` runs gear
+at 1e-3 with a 1 ns print step, and `settle` holds its steps to 50 ps.
 
-No whole `.ci/run` has passed on the last commit. The clean-clone run on commit dfee7eb, which
-loosened the whole-core decks from the start of the ramp and shunted every node by 1 TOhm, lost
-input 3 of `convert16` at slow_hot to "timestep too small" at 12.3 ns, and we stopped it before the
-offset samples had finished. The working-tree run of signoff/wavstep.toml on commit f6ef2eb, without
-the shunt, took 64 minutes and 409 CPU minutes (user time) on eight cores and lost offset sample 16
-the same way (doc/failures.rst, "Power-up stops of the whole core at reltol 1e-3"). The last commit
-runs the power-up at 1e-4. Every whole-core deck of the CI run, five inputs at four corners for
-P = 16, five at tt for P = 32 and the 16 offset samples, ran through to 150 ns with it, and two
-whole conversions (input 3 at slow_hot and offset sample 16) ran to the end. A whole CI run on it
-is the first thing to do next. The plan's budget is 200 CPU minutes and 35 minutes on eight cores,
-so CI still misses it by about a factor of two, and on a machine with two cores it would not land
-within 120 minutes. The budget is an open item in `signoff/pending`.
-
-CPU time of each bench, from the ngspice processes of the clean-clone CI run on dfee7eb (to a few
-seconds) and, where marked, from other runs of the same decks:
+The clean-clone CI run on commit 8e8b82c passed (`.ci/run` exit 0, both configurations SIGNOFF
+OPEN) in 62 minutes on eight cores and took 419 CPU minutes (user and system time of the whole run,
+from `/usr/bin/time`). The plan's budget is 200 CPU minutes and 35 minutes, so CI misses it by a
+factor of two, and on a machine with two cores it would not land within 120 minutes. The budget is
+an open item in `signoff/pending`. The CPU time of each bench, summed over its ngspice processes in
+that run:
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| `convert16` | 4 corners x 5 conversions | 162 min, 8.1 min a conversion |
-| `convert32` | 5 conversions at tt | 70 min, 14 min a conversion |
-| `offset` | 16 samples at tt | 8.5 min a sample from the 6 that finished, so about 136 min |
-| `settle` | 4 corners in each configuration | 5.9 min a corner, 47 min for both |
-| `startup` | 4 corners | 6 to 8 min a corner (make solver-check-blocks), about 28 min |
-| `clkgen`, `stability`, `ota_offset`, faults, DRC, LVS | | about 20 min together in the CI run before |
+| `convert16` | 4 corners x 5 conversions | 149 min, 7.4 min a conversion |
+| `offset` | 16 samples at tt | 115 min, 7.2 min a sample |
+| `convert32` | 5 conversions at tt | 60 min, 12 min a conversion |
+| `settle` | 4 corners in each configuration, 50 ps steps | 25 and 23 min, about 6 min a corner |
+| `startup` | 4 corners | 24 min |
+| `clkgen` | 4 corners | 17 min |
+| `stability`, `ota_offset`, faults, DRC, LVS, netlisting, tests | | about 4 min |
 
-A whole-core cycle costs about 21 CPU seconds, twice the plan's 10 s. doc/failures.rst, "Whole-core
-cost after the start-up and layout changes", shows where the time goes (each CLK edge starts about
-4 ns of 50 ps steps) and the settings tried. None of them halves the cost.
+A whole-core cycle still costs about 18 CPU seconds, twice the plan's 10 s, and the merged fingers
+saved about a tenth of a whole conversion, against a fifth on the first 470 ns of one. Gear at 2e-3
+after the ramp would have saved a quarter more, but it stopped one conversion at slow_cold. The
+budget needs fewer simulated cycles or fewer devices switching at each edge. doc/failures.rst shows
+where the time goes (each CLK edge starts about 4 ns of 50 ps steps) and every setting tried.
 
-`make solver-check-blocks` ran `settle` and `startup` at both settings at every corner, on the
-circuits just before the first integrator's CMFB wiring changed (the second OTA's resize was in).
-`settle` now takes steps of up to 0.2 ns and reads its waveform interpolated to 50 ps, against
-steps held to 50 ps. `startup` now runs gear at reltol 1e-3 against 1e-4, both with a 1 ns print
-step (the CI run before used 1e-4 with 0.5 ns). Each cell gives the loose figure, then the tight.
+`make solver-check` ran every whole-core bench at every corner that CI runs it, and `startup` at
+every corner, at both settings on the present circuits (the tight runs on commit 2872da6, the loose
+ones on be025b0, which differ only in the line that loosens the solver). The offset comparison runs
+the nominal circuit without mismatch. Each cell gives the loose figure, then the tight.
 
 | Bench | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| `settle` | settle_ns | 10.34, 10.29 | 15.50, 15.55 | 18.555, 18.558 | 10.36, 10.26 |
-| `settle` | cm1_error_mv | -28.62, -28.59 | -9.87, -9.83 | -17.06, -17.04 | -30.65, -30.68 |
-| `startup` | cm1_error_mv | 4.07, 4.17 | 8.38, 8.56 | 3.12, 3.25 | 9.59, 9.86 |
-| `startup` | cm2_error_mv | 11.61, 11.63 | 13.35, 13.47 | 5.35, 5.29 | 13.77, 13.80 |
+| `convert16` | codes of the five inputs | input 1 -26856, -26822; the others equal | all equal | all equal | all equal |
+| `convert16` | dc_error_lsb | 0.3286, 0.2056 | 0.1396, 0.1396 | 0.4448, 0.4448 | 0.3286, 0.3286 |
+| `convert16` | cm1_error_mv | -5.26, -5.16 | 5.82, 5.88 | -11.56, -11.40 | -3.83, -3.56 |
+| `convert32` | codes of the five inputs | input 1 -26879, -26876; the others equal | | | |
+| `convert32` | dc_error_lsb | 0.1454, 0.0537 | | | |
+| `offset` | offset_mv, nominal | -0.0739, -0.0750 | | | |
+| `startup` | cm1_error_mv | -8.37, -8.35 | 2.98, 3.10 | -5.90, -5.82 | -9.26, -9.03 |
+| `startup` | cm2_error_mv | 11.24, 11.13 | 13.33, 13.43 | 5.22, 5.10 | 12.81, 12.76 |
+| `settle` | settle_ns, steps of 0.2 ns and 50 ps | 8.68, 7.03 | 17.05, 17.04 | 19.00, 19.00 | 13.25, 13.20 |
 
-Settling agrees within 0.10 ns, inside the 0.2 ns that a looser setting may move it, and the common
-modes within 0.27 mV, inside the 0.5 mV (a tenth of the plan's 5 mV budget) that we allow them. A
-`settle` run took about 5 minutes against 7, and a `startup` run about 7 against 15 to 17 (wall time
-of single-threaded runs on a loaded machine).
-
-The whole-core part of `make solver-check` has not been run on the present circuits.
+- Every code agrees within 0.25 LSB but one. Input 1 of `convert16` at tt moves by 34 codes, 0.53 LSB
+  at 10 bits. Its decisions differ in the last two cycles only, where x2 sat on a comparator
+  threshold, and the input read from the decisions and the final x2 agrees within 0.0014 mV. The
+  P = 32 code of input 1 moves by 3 codes, 0.19 LSB at 12 bits. The comparison is a listed miss in
+  `signoff/pending`.
+- The offset agrees within 0.002 mV and the start-up common modes within 0.24 mV.
+- `settle` misses at tt by 1.65 ns, because x1's recovery from the step's common-mode kick comes
+  within 0.1 mV of the band's edge there (doc/failures.rst). It now runs at its tight setting, steps
+  held to 50 ps.
+- Gear at reltol 2e-3 after the ramp, tried first, stopped input 3 of `convert16` at slow_cold with
+  "timestep too small" 1.0 us into the run.
