@@ -48,7 +48,7 @@ build/layout/wavstep_int1.gds: layout/wavstep_int1.tcl layout/extblock.py
 build/layout/wavstep_int1.spice: build/layout/wavstep_int1.gds layout/extract.tcl layout/merge_fingers.py netlist/wavstep_int1.spice
 	@rm -f $@ build/layout/*.ext
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > extract.log 2>&1
-	python3 layout/merge_fingers.py build/layout/wavstep_int1_flat.spice netlist/wavstep_int1.spice $@
+	$(PYTHON) layout/merge_fingers.py build/layout/wavstep_int1_flat.spice netlist/wavstep_int1.spice $@
 
 picture: doc/wavstep_int1_layout.png
 
