@@ -35,10 +35,7 @@ b1 = a1 = 1/2 and c1 = a2 = 1, and its matched-filter decimation (Section II.B) 
 ## Results
 
 Every figure below comes from the clean-clone CI run (`.ci/run`) on commit 8e8b82c, which ran
-`signoff run signoff/wavstep.toml` and `signoff run signoff/wavstep_int1.toml` whole. Its
-extraction of the first integrator listed the capacitors in Magic's order, which changes from run to
-run. The extraction is now sorted; `settle` at tt on it gave 7.03 ns again (`signoff sim`, commit
-db60363).
+`signoff run signoff/wavstep.toml` and `signoff run signoff/wavstep_int1.toml` whole.
 
 "extracted" means that the first integrator is simulated from the capacitance extraction of its
 layout, with every other block from its schematic; the whole-core benches and `settle` use it.
