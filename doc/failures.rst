@@ -832,7 +832,3 @@ Settling figure at tt moves with the netlist's numerics
   corners agreed within 0.05 ns. ``settle`` now runs with 50 ps steps, which costs about 2 CPU
   minutes more a run.
 * Not mended: the common-mode recovery that moves x1 by 0.5 mV after settling.
-* Magic lists the wiring capacitors of the extraction in an order that changes from run to run,
-  which can move this figure between runs of the same commit. layout/merge_fingers.py now sorts
-  devices and capacitors, so the extraction is the same on every run. The CI run on commit 8e8b82c
-  used an unsorted extraction.

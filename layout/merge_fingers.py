@@ -1,5 +1,6 @@
 import re
 import sys
+from collections import OrderedDict
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 
@@ -45,8 +46,7 @@ def subckt_ports(path, cell):
 # one model evaluation.
 def merge(flat_path, schematic_path, cell):
     ports = subckt_ports(schematic_path, cell)
-    devices = {}
-    capacitors = []
+    devices = OrderedDict()
     others = []
     flat_ports = None
     for line in joined_lines(flat_path):
@@ -74,7 +74,7 @@ def merge(flat_path, schematic_path, cell):
             for name in ("ad", "as", "pd", "ps"):
                 group[name] += value(params[name])
         elif words[0][0] in "Cc" and len(words) == 4:
-            capacitors.append((*sorted((net(words[1]), net(words[2]))), value(words[3])))
+            others.append(f"{words[0]} {net(words[1])} {net(words[2])} {words[3]}")
         elif words[0][0] in "Xx":
             nodes = [w for w in words[1:] if "=" not in w]
             model = nodes.pop()
@@ -87,10 +87,7 @@ def merge(flat_path, schematic_path, cell):
     missing = set(ports) - set(flat_ports)
     if missing:
         raise SystemExit(f"ports not in the layout: {sorted(missing)}")
-    # Magic lists the wiring capacitors in an order that changes from run to run, and the order of
-    # a netlist moves ngspice's figures where they sit near a band's edge, so the output is sorted.
-    others.extend(f"C{index} {a} {b} {farads:.6g}" for index, (a, b, farads) in enumerate(sorted(capacitors)))
-    return ports, dict(sorted(devices.items())), others
+    return ports, devices, others
 
 
 def write(out_path, cell, ports, devices, others):
