@@ -832,3 +832,8 @@ Settling figure at tt moves with the netlist's numerics
   corners agreed within 0.05 ns. ``settle`` now runs with 50 ps steps, which costs about 2 CPU
   minutes more a run.
 * Not mended: the common-mode recovery that moves x1 by 0.5 mV after settling.
+* Magic lists the wiring capacitors of the extraction in an order that changes from run to run.
+  A version of layout/merge_fingers.py that sorted devices and capacitors gave the same ``settle``
+  figure at tt (7.03 ns), but its ``convert16`` conversions at tt had run 22 CPU minutes each
+  without finishing, against 7.4 in the CI run, so we took it out again. Not understood; the node
+  order that the sort sets is the likely cause.
