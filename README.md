@@ -47,7 +47,7 @@ extracted too. No model exists yet.
 |---|---|---|---|---|---|
 | dc_linearity | at most 2 LSB at 10 bits | 0.33 tt, 0.14 slow_hot, 0.44 slow_cold, 0.33 fast_cold | slow_cold | extracted | `convert16` |
 | conversion_tt | at most 2 LSB at 12 bits, tt | 0.15 LSB | tt | extracted | `convert32` |
-| settling (both configurations) | at most 20 ns to 0.1 % | 7.0 tt, 17.0 slow_hot, 19.0 slow_cold, 13.2 fast_cold | slow_cold | extracted | `settle` |
+| settling (both configurations) | at most 20 ns to 0.1 % | 7.0 tt, 17.0 slow_hot, 19.0 slow_cold, 13.2 fast_cold (7.0, 17.1, 19.0 and 13.1 in the drawn block's configuration) | slow_cold | extracted | `settle` |
 | offset | +-5 mV at mean +- 3 sigma, 16 samples, tt | mean +0.05 mV, sigma 1.32 mV, so +4.02 and -3.92 mV | tt | extracted | `offset` |
 | power | at most 2.4 mW, tt | 1.66 mW (1.36 slow_hot, 1.31 slow_cold, 2.03 fast_cold) | tt | extracted | `convert16` |
 | int1_dm_stability | at least 60 deg | 66.1 tt, 69.1 slow_hot, 70.5 slow_cold, 61.5 fast_cold | fast_cold | schematic | `stability` |
