@@ -48,10 +48,10 @@ xota sp sn oap oan vcm ibias phi1 phi1b phi2 phi2b vdda 0 wavstep_ota
 xcip obp sn cap_cmim w=51.6u l=51.6u m=1
 xcin obn sp cap_cmim w=51.6u l=51.6u m=1
 * feedback and clear switches as in wavstep_int1
-xrnp obp vdda sn 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=1
-xrpp obp 0 sn vdda sg13_lv_pmos w=8u l=0.3u ng=1 m=1
-xrnn obn vdda sp 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=1
-xrpn obn 0 sp vdda sg13_lv_pmos w=8u l=0.3u ng=1 m=1
+xrnp obp vdda sn 0 sg13_lv_nmos w=20u l=0.3u ng=1 m=1
+xrpp obp 0 sn vdda sg13_lv_pmos w=40u l=0.3u ng=1 m=1
+xrnn obn vdda sp 0 sg13_lv_nmos w=20u l=0.3u ng=1 m=1
+xrpn obn 0 sp vdda sg13_lv_pmos w=40u l=0.3u ng=1 m=1
 xclearnp sn vdda vcm 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=1
 xclearpp sn 0 vcm vdda sg13_lv_pmos w=8u l=0.3u ng=1 m=1
 xclearnn sp vdda vcm 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=1

@@ -209,7 +209,7 @@ set sampler(n) {
     MSNS {5 0.3 4 TOPSUM {SUM TOPS}}
     MTND {5 0.3 4 TOPCM  {VCM TOPD}}
     MSND {5 0.3 4 TOPSUM {SUM TOPD}}
-    MRN  {4 0.3 1 RESET2 {SUM OUT}}
+    MRN  {5 0.3 4 RESET2 {SUM OUT}}
     MCN  {4 0.3 1 RESET2 {SUM VCM}}
 }
 set sampler(p) {
@@ -219,7 +219,7 @@ set sampler(p) {
     MSPS {5 0.3 8 TOPSUM_B {SUM TOPS}}
     MTPD {5 0.3 8 TOPCM_B  {VCM TOPD}}
     MSPD {5 0.3 8 TOPSUM_B {SUM TOPD}}
-    MRP  {4 0.3 2 RESET2_B {SUM OUT}}
+    MRP  {5 0.3 8 RESET2_B {SUM OUT}}
     MCP  {4 0.3 2 RESET2_B {SUM VCM}}
 }
 foreach side {P N} {

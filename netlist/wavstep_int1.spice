@@ -45,17 +45,21 @@ XCIN13 SUMN OUTN cap_cmim w=13.76u l=13.76u m=1
 XCIN14 SUMN OUTN cap_cmim w=13.76u l=13.76u m=1
 
 * RESET SWITCHES
-* Mid-rail TG, L = 0.3u as in the sampler; 4u/8u shorts 4 pF well inside half a cycle.
-XMRNP SUMP RESET2 OUTP VSS sg13_lv_nmos w=4u l=0.3u ng=1 m=1
-XMRPP SUMP RESET2_B OUTP VDDA sg13_lv_pmos w=8u l=0.3u ng=1 m=1
-XMRNN SUMN RESET2 OUTN VSS sg13_lv_nmos w=4u l=0.3u ng=1 m=1
-XMRPN SUMN RESET2_B OUTN VDDA sg13_lv_pmos w=8u l=0.3u ng=1 m=1
+* The OTA holds the summing node in reset, so Ci1 discharges through this switch alone with
+* tau = R Ci1. The sampler's 20u/40u TG, 336 Ohm mid-rail at slow_cold, gives tau = 1.5 ns on
+* 4.4 pF, against 23 ns of reset phase. settle reads at most 0.001 % of x1 left at the four
+* corners, where 4u/8u left 9.8 % at slow_cold.
+XMRNP SUMP RESET2 OUTP VSS sg13_lv_nmos w=20u l=0.3u ng=1 m=1
+XMRPP SUMP RESET2_B OUTP VDDA sg13_lv_pmos w=40u l=0.3u ng=1 m=1
+XMRNN SUMN RESET2 OUTN VSS sg13_lv_nmos w=20u l=0.3u ng=1 m=1
+XMRPN SUMN RESET2_B OUTN VDDA sg13_lv_pmos w=40u l=0.3u ng=1 m=1
 
 * START-UP CLEAR
-* Clear of the summing nodes to VCM in the reset phase, as strong as the reset switch (4/8 um).
-* Each OTA then ends its reset in a divider of two, which keeps the reset-phase margin above 45
-* degrees, and leaves x[0] at twice its OTA's offset. The strong clear of the first cut left six
-* times the offset, which the conversion carries into every cycle.
+* Clear of the summing nodes to VCM in the reset phase, a fifth as strong as the reset switch.
+* By their on-resistances OTA1 ends its reset in a divider of about 0.85, which leaves x[0] at
+* about 1.2 times its offset. The strong clear of the first cut left six times the offset, which
+* the conversion carries into every cycle. The reset-phase margin with both switches is 56 degrees
+* at slow_cold.
 XMCNP SUMP RESET2 VCM VSS sg13_lv_nmos w=4u l=0.3u ng=1 m=1
 XMCPP SUMP RESET2_B VCM VDDA sg13_lv_pmos w=8u l=0.3u ng=1 m=1
 XMCNN SUMN RESET2 VCM VSS sg13_lv_nmos w=4u l=0.3u ng=1 m=1
