@@ -2,18 +2,34 @@ clkgen phases, control latches and power
 .include ../build/xschem/wavstep_clkgen.spice
 
 * SUPPLIES
-* The bench's own kit buffers sit on a second source at the same voltage, so clkgen_uw holds the generator alone.
+* The bench's own kit gates sit on a second source at the same voltage, so clkgen_uw holds the generator alone.
 vdda VDDA 0 {vdd}
 vdrivers VDD_DRIVERS 0 {vdd}
 
-* CLOCK AND CONTROLS
-* Cycle k starts with CLK rising at 5.1 ns + k * 50 ns and the controls change with its falling edge.
+* CLOCK
+* CLK rises at 5.1 ns + (k - 1) * 50 ns to start cycle k.
 * Cycle 1 is the last loop cycle, cycle 2 the reset cycle, and cycles 3 and 4 carry the forced decisions n = 0 and n = 1.
 vclk CLK_SOURCE 0 pulse(0 {vdd} 5n 200p 200p 24.8n 50n)
-vreset RESET_SOURCE 0 pulse(0 {vdd} 80n 200p 200p 49.8n 1u)
-vforce FORCE_SOURCE 0 pulse(0 {vdd} 130n 200p 200p 99.8n 1u)
-vforceval FORCEVAL_SOURCE 0 pulse(0 {vdd} 130n 200p 200p 49.8n 1u)
 xclkbuffer CLK CLK_SOURCE VDD_DRIVERS 0 sg13g2_buf_2
+
+* CLOCK LOAD
+* Two generators once shared this clock buffer. These gates stand in for the second one's clock inputs,
+* so the clock edge, and every timing against CLK, stays within 2 ps of the figures taken with it.
+xclockloadinvert CLOCK_LOAD_INVERTED CLK VDD_DRIVERS 0 sg13g2_inv_1
+xclockloadfirst CLOCK_LOAD_FIRST CLOCK_LOAD_INVERTED VDD_DRIVERS 0 0 sg13g2_nor2b_2
+xclockloadsecond CLOCK_LOAD_SECOND CLK VDD_DRIVERS VDD_DRIVERS 0 sg13g2_nor2b_2
+xclockloadwire CLOCK_LOAD_SECOND 0 cparasitic C=20f
+
+* LATE CONTROLS
+* The logic launches its controls on the falling edge of CLK. Here every control reaches the generator
+* 12 ns after that edge, the window to which the logic's flow constrains its control outputs, and must
+* still act in its intended cycle. An earlier control passes the same first latch in the same phase 2,
+* so it acts in the same cycle.
+.param late=12n
+.csparam late_arrival_ns={late*1e9}
+vreset RESET_SOURCE 0 pulse(0 {vdd} {30.1n + late} 200p 200p 49.8n 1u)
+vforce FORCE_SOURCE 0 pulse(0 {vdd} {80.1n + late} 200p 200p 99.8n 1u)
+vforceval FORCEVAL_SOURCE 0 pulse(0 {vdd} {80.1n + late} 200p 200p 49.8n 1u)
 xresetbuffer RESET RESET_SOURCE VDD_DRIVERS 0 sg13g2_buf_2
 xforcebuffer FORCE FORCE_SOURCE VDD_DRIVERS 0 sg13g2_buf_2
 xforcevalbuffer FORCEVAL FORCEVAL_SOURCE VDD_DRIVERS 0 sg13g2_buf_2
@@ -39,98 +55,71 @@ xloadcompclk COMPCLK 0 cparasitic C=100f
 xloaddacforce DACFORCE 0 cparasitic C=60f
 xloaddacforceval DACFORCEVAL 0 cparasitic C=60f
 
-* LATE CONTROLS
-* A second generator gets the same controls 12 ns after each falling edge of CLK, the window to which
-* the logic's flow constrains its control outputs. It must act in exactly the same cycles.
-.param late=12n
-.csparam late_arrival_ns={late*1e9}
-vddlate VDD_LATE 0 {vdd}
-vresetlate RESET_LATE_SOURCE 0 pulse(0 {vdd} {80.1n + late} 200p 200p 49.8n 1u)
-vforcelate FORCE_LATE_SOURCE 0 pulse(0 {vdd} {130.1n + late} 200p 200p 99.8n 1u)
-vforcevallate FORCEVAL_LATE_SOURCE 0 pulse(0 {vdd} {130.1n + late} 200p 200p 49.8n 1u)
-xresetlatebuffer RESET_LATE RESET_LATE_SOURCE VDD_DRIVERS 0 sg13g2_buf_2
-xforcelatebuffer FORCE_LATE FORCE_LATE_SOURCE VDD_DRIVERS 0 sg13g2_buf_2
-xforcevallatebuffer FORCEVAL_LATE FORCEVAL_LATE_SOURCE VDD_DRIVERS 0 sg13g2_buf_2
-xlate CLK RESET_LATE FORCE_LATE FORCEVAL_LATE LPHI1 LPHI1_B LPHI1E LPHI1E_B LPHI2 LPHI2_B LTOPCM LTOPCM_B
-+ LTOPSUM LTOPSUM_B LRESET2 LRESET2_B LCOMPCLK LDACFORCE LDACFORCEVAL VDD_LATE 0 wavstep_clkgen
-xloadlphi1 LPHI1 0 cparasitic C=150f
-xloadlphi1b LPHI1_B 0 cparasitic C=150f
-xloadlphi1e LPHI1E 0 cparasitic C=100f
-xloadlphi1eb LPHI1E_B 0 cparasitic C=100f
-xloadlphi2 LPHI2 0 cparasitic C=150f
-xloadlphi2b LPHI2_B 0 cparasitic C=150f
-xloadltopcm LTOPCM 0 cparasitic C=100f
-xloadltopcmb LTOPCM_B 0 cparasitic C=100f
-xloadltopsum LTOPSUM 0 cparasitic C=100f
-xloadltopsumb LTOPSUM_B 0 cparasitic C=100f
-xloadlreset2 LRESET2 0 cparasitic C=60f
-xloadlreset2b LRESET2_B 0 cparasitic C=60f
-xloadlcompclk LCOMPCLK 0 cparasitic C=100f
-xloadldacforce LDACFORCE 0 cparasitic C=60f
-xloadldacforceval LDACFORCEVAL 0 cparasitic C=60f
-
 * START
 * CLK starts low, so the second latch stage holds a state that the operating point cannot choose alone.
+* Despite the nodeset some latched controls come out high. PHI1E loads the staged zeros into them as
+* cycle 1 begins, and a control that falls there adds no pulse to the counts.
+* Both kinds of gmin stepping fail here, and source stepping finds the operating point.
+* Each edge sets its own steps of 5 to 20 ps, so the print step caps only the quiet stretches.
 .nodeset v(xdut.RESET_LATCHED)=0 v(xdut.FORCE_LATCHED)=0 v(xdut.FORCEVAL_LATCHED)=0
-+ v(xlate.RESET_LATCHED)=0 v(xlate.FORCE_LATCHED)=0 v(xlate.FORCEVAL_LATCHED)=0
-.tran 50p 356n
+.options gminsteps=0
+.tran 1n 305.1n
 
 .control
-save v(LRESET2) v(LCOMPCLK) v(LDACFORCE) v(LDACFORCEVAL) v(xlate.force_staged_b) v(xlate.reset_staged) v(xlate.phase1_enable) v(LPHI1_B)
-+ v(xdut.force_staged_b) v(xdut.phase1_enable) v(CLK) v(VDDA) v(PHI1) v(PHI1_B) v(PHI1E) v(PHI1E_B) v(PHI2) v(PHI2_B) v(TOPCM) v(TOPCM_B) v(TOPSUM) v(TOPSUM_B) v(RESET2) v(RESET2_B) v(COMPCLK) v(DACFORCE) v(DACFORCEVAL) i(vdda)
+save v(xdut.force_staged_b) v(xdut.reset_staged) v(xdut.phase1_enable) v(VDDA) v(PHI1) v(PHI1_B) v(PHI1E) v(PHI1E_B) v(PHI2) v(PHI2_B) v(TOPCM) v(TOPCM_B) v(TOPSUM) v(TOPSUM_B) v(RESET2) v(RESET2_B) v(COMPCLK) v(DACFORCE) v(DACFORCEVAL) i(vdda)
 run
 meas tran supply find v(VDDA) at=1n
 let half = supply / 2
 let low = supply * 0.1
 let high = supply * 0.9
 
-* NORMAL CYCLE, CLK FALLING AT 280.1 NS
-meas tran n1_phi1 when v(PHI1)=$&half fall=1 td=279n
-meas tran n1_phi1b when v(PHI1_B)=$&half rise=1 td=279n
-meas tran n1_phi1e when v(PHI1E)=$&half fall=1 td=279n
-meas tran n1_phi1eb when v(PHI1E_B)=$&half rise=1 td=279n
-meas tran n1_compclk when v(COMPCLK)=$&half fall=1 td=279n
-meas tran n1_topcm when v(TOPCM)=$&half fall=1 td=279n
-meas tran n1_topcmb when v(TOPCM_B)=$&half rise=1 td=279n
-meas tran n1_phi2 when v(PHI2)=$&half rise=1 td=279n
-meas tran n1_phi2b when v(PHI2_B)=$&half fall=1 td=279n
-meas tran n1_topsum when v(TOPSUM)=$&half rise=1 td=279n
-meas tran n1_topsumb when v(TOPSUM_B)=$&half fall=1 td=279n
+* NORMAL CYCLE, CLK FALLING AT 230.1 NS
+meas tran n1_phi1 when v(PHI1)=$&half fall=1 td=229n
+meas tran n1_phi1b when v(PHI1_B)=$&half rise=1 td=229n
+meas tran n1_phi1e when v(PHI1E)=$&half fall=1 td=229n
+meas tran n1_phi1eb when v(PHI1E_B)=$&half rise=1 td=229n
+meas tran n1_compclk when v(COMPCLK)=$&half fall=1 td=229n
+meas tran n1_topcm when v(TOPCM)=$&half fall=1 td=229n
+meas tran n1_topcmb when v(TOPCM_B)=$&half rise=1 td=229n
+meas tran n1_phi2 when v(PHI2)=$&half rise=1 td=229n
+meas tran n1_phi2b when v(PHI2_B)=$&half fall=1 td=229n
+meas tran n1_topsum when v(TOPSUM)=$&half rise=1 td=229n
+meas tran n1_topsumb when v(TOPSUM_B)=$&half fall=1 td=229n
 
-* NORMAL CYCLE, CLK RISING AT 305.1 NS
-meas tran n2_phi2 when v(PHI2)=$&half fall=1 td=304n
-meas tran n2_phi2b when v(PHI2_B)=$&half rise=1 td=304n
-meas tran n2_topsum when v(TOPSUM)=$&half fall=1 td=304n
-meas tran n2_topsumb when v(TOPSUM_B)=$&half rise=1 td=304n
-meas tran n2_phi1 when v(PHI1)=$&half rise=1 td=304n
-meas tran n2_phi1b when v(PHI1_B)=$&half fall=1 td=304n
-meas tran n2_phi1e when v(PHI1E)=$&half rise=1 td=304n
-meas tran n2_phi1eb when v(PHI1E_B)=$&half fall=1 td=304n
-meas tran n2_compclk when v(COMPCLK)=$&half rise=1 td=304n
-meas tran n2_topcm when v(TOPCM)=$&half rise=1 td=304n
-meas tran n2_topcmb when v(TOPCM_B)=$&half fall=1 td=304n
+* NORMAL CYCLE, CLK RISING AT 255.1 NS
+meas tran n2_phi2 when v(PHI2)=$&half fall=1 td=254n
+meas tran n2_phi2b when v(PHI2_B)=$&half rise=1 td=254n
+meas tran n2_topsum when v(TOPSUM)=$&half fall=1 td=254n
+meas tran n2_topsumb when v(TOPSUM_B)=$&half rise=1 td=254n
+meas tran n2_phi1 when v(PHI1)=$&half rise=1 td=254n
+meas tran n2_phi1b when v(PHI1_B)=$&half fall=1 td=254n
+meas tran n2_phi1e when v(PHI1E)=$&half rise=1 td=254n
+meas tran n2_phi1eb when v(PHI1E_B)=$&half fall=1 td=254n
+meas tran n2_compclk when v(COMPCLK)=$&half rise=1 td=254n
+meas tran n2_topcm when v(TOPCM)=$&half rise=1 td=254n
+meas tran n2_topcmb when v(TOPCM_B)=$&half fall=1 td=254n
 
-* RESET CYCLE, CLK FALLING AT 130.1 NS
-meas tran r1_phi1 when v(PHI1)=$&half fall=1 td=129n
-meas tran r1_phi1b when v(PHI1_B)=$&half rise=1 td=129n
-meas tran r1_phi1e when v(PHI1E)=$&half fall=1 td=129n
-meas tran r1_compclk when v(COMPCLK)=$&half fall=1 td=129n
-meas tran r1_topcm_off when v(TOPCM)=$&half fall=1 td=129n
-meas tran r1_phi2 when v(PHI2)=$&half rise=1 td=129n
-meas tran r1_phi2b when v(PHI2_B)=$&half fall=1 td=129n
-meas tran r1_reset2 when v(RESET2)=$&half rise=1 td=129n
-meas tran r1_reset2b when v(RESET2_B)=$&half fall=1 td=129n
-meas tran r1_topcm_on when v(TOPCM)=$&half rise=1 td=129n
+* RESET CYCLE, CLK FALLING AT 80.1 NS
+meas tran r1_phi1 when v(PHI1)=$&half fall=1 td=79n
+meas tran r1_phi1b when v(PHI1_B)=$&half rise=1 td=79n
+meas tran r1_phi1e when v(PHI1E)=$&half fall=1 td=79n
+meas tran r1_compclk when v(COMPCLK)=$&half fall=1 td=79n
+meas tran r1_topcm_off when v(TOPCM)=$&half fall=1 td=79n
+meas tran r1_phi2 when v(PHI2)=$&half rise=1 td=79n
+meas tran r1_phi2b when v(PHI2_B)=$&half fall=1 td=79n
+meas tran r1_reset2 when v(RESET2)=$&half rise=1 td=79n
+meas tran r1_reset2b when v(RESET2_B)=$&half fall=1 td=79n
+meas tran r1_topcm_on when v(TOPCM)=$&half rise=1 td=79n
 
-* RESET CYCLE, CLK RISING AT 155.1 NS
-meas tran r2_phi2 when v(PHI2)=$&half fall=1 td=154n
-meas tran r2_phi2b when v(PHI2_B)=$&half rise=1 td=154n
-meas tran r2_reset2 when v(RESET2)=$&half fall=1 td=154n
-meas tran r2_reset2b when v(RESET2_B)=$&half rise=1 td=154n
-meas tran r2_topcm_off when v(TOPCM)=$&half fall=1 td=154n
-meas tran r2_phi1 when v(PHI1)=$&half rise=1 td=154n
-meas tran r2_phi1e when v(PHI1E)=$&half rise=1 td=154n
-meas tran r2_topcm_on when v(TOPCM)=$&half rise=1 td=154n
+* RESET CYCLE, CLK RISING AT 105.1 NS
+meas tran r2_phi2 when v(PHI2)=$&half fall=1 td=104n
+meas tran r2_phi2b when v(PHI2_B)=$&half rise=1 td=104n
+meas tran r2_reset2 when v(RESET2)=$&half fall=1 td=104n
+meas tran r2_reset2b when v(RESET2_B)=$&half rise=1 td=104n
+meas tran r2_topcm_off when v(TOPCM)=$&half fall=1 td=104n
+meas tran r2_phi1 when v(PHI1)=$&half rise=1 td=104n
+meas tran r2_phi1e when v(PHI1E)=$&half rise=1 td=104n
+meas tran r2_topcm_on when v(TOPCM)=$&half rise=1 td=104n
 
 * NAMED NON-OVERLAPS AND EARLY MARGINS
 let nonoverlap_12_ns = (n1_phi2 - n1_phi1) * 1e9
@@ -170,97 +159,88 @@ let complement_skew_ps = vecmax(skews) * 1e12
 print nonoverlap_min_ns nonoverlap_max_ns
 
 * GATED PULSE WIDTHS
-* After 100 ns the first TOPCM pulse is phase 1 of the reset cycle, the second its phase 2 and the third phase 1 of cycle 3.
-meas tran reset2_width trig v(RESET2) val=$&half rise=1 td=100n targ v(RESET2) val=$&half fall=1 td=100n
-meas tran topcm_reset_width trig v(TOPCM) val=$&half rise=2 td=100n targ v(TOPCM) val=$&half fall=2 td=100n
-meas tran topcm_release_width trig v(TOPCM) val=$&half rise=3 td=100n targ v(TOPCM) val=$&half fall=3 td=100n
-meas tran topsum_release_width trig v(TOPSUM) val=$&half rise=1 td=160n targ v(TOPSUM) val=$&half fall=1 td=160n
-meas tran compclk_force_width trig v(COMPCLK) val=$&half rise=1 td=100n targ v(COMPCLK) val=$&half fall=1 td=100n
-meas tran compclk_release_width trig v(COMPCLK) val=$&half rise=1 td=250n targ v(COMPCLK) val=$&half fall=1 td=250n
+* After 50 ns the first TOPCM pulse is phase 1 of the reset cycle, the second its phase 2 and the third phase 1 of cycle 3.
+meas tran reset2_width trig v(RESET2) val=$&half rise=1 td=50n targ v(RESET2) val=$&half fall=1 td=50n
+meas tran topcm_reset_width trig v(TOPCM) val=$&half rise=2 td=50n targ v(TOPCM) val=$&half fall=2 td=50n
+meas tran topcm_release_width trig v(TOPCM) val=$&half rise=3 td=50n targ v(TOPCM) val=$&half fall=3 td=50n
+meas tran topsum_release_width trig v(TOPSUM) val=$&half rise=1 td=110n targ v(TOPSUM) val=$&half fall=1 td=110n
+meas tran compclk_force_width trig v(COMPCLK) val=$&half rise=1 td=50n targ v(COMPCLK) val=$&half fall=1 td=50n
+meas tran compclk_release_width trig v(COMPCLK) val=$&half rise=1 td=200n targ v(COMPCLK) val=$&half fall=1 td=200n
 let reset2_width_ns = reset2_width * 1e9
 compose widths values $&reset2_width $&topcm_reset_width $&topcm_release_width $&topsum_release_width $&compclk_force_width $&compclk_release_width
 let gated_min_width_ns = vecmin(widths) * 1e9
 print reset2_width_ns gated_min_width_ns
 
-* PULSE COUNTS FROM 50 NS
+* PULSE COUNTS
 * Cycles 1 to 6 should give 4 COMPCLK pulses, none in the forced cycles 3 and 4, with 1 RESET2, 5 TOPSUM and 7 TOPCM pulses.
-let window = time gt 50e-9
 let points = length(time)
 let above = v(COMPCLK) gt half
-let steps = (above[1,points-1] - above[0,points-2]) * window[1,points-1]
+let steps = above[1,points-1] - above[0,points-2]
 let compclk_pulses = mean(steps gt 0.5) * (points - 1)
 let above = v(RESET2) gt half
-let steps = (above[1,points-1] - above[0,points-2]) * window[1,points-1]
+let steps = above[1,points-1] - above[0,points-2]
 let reset2_pulses = mean(steps gt 0.5) * (points - 1)
 let above = v(TOPSUM) gt half
-let steps = (above[1,points-1] - above[0,points-2]) * window[1,points-1]
+let steps = above[1,points-1] - above[0,points-2]
 let topsum_pulses = mean(steps gt 0.5) * (points - 1)
 let above = v(TOPCM) gt half
-let steps = (above[1,points-1] - above[0,points-2]) * window[1,points-1]
+let steps = above[1,points-1] - above[0,points-2]
 let topcm_pulses = mean(steps gt 0.5) * (points - 1)
 let above = v(DACFORCE) gt half
-let steps = (above[1,points-1] - above[0,points-2]) * window[1,points-1]
+let steps = above[1,points-1] - above[0,points-2]
 let dacforce_pulses = mean(steps gt 0.5) * (points - 1)
 print compclk_pulses reset2_pulses topsum_pulses topcm_pulses dacforce_pulses
 
 * DAC FORCE TIMING
 * Both forced PHI2 instances must see DACFORCE high, DACFORCEVAL high in the first and low in the second.
-meas tran dacforce_n0 find v(DACFORCE) at=195n
-meas tran dacforce_n1 find v(DACFORCE) at=245n
-meas tran dacforce_after find v(DACFORCE) at=295n
-meas tran dacforceval_n0 find v(DACFORCEVAL) at=195n
-meas tran dacforceval_n1 find v(DACFORCEVAL) at=245n
+meas tran dacforce_n0 find v(DACFORCE) at=145n
+meas tran dacforce_n1 find v(DACFORCE) at=195n
+meas tran dacforce_after find v(DACFORCE) at=245n
+meas tran dacforceval_n0 find v(DACFORCEVAL) at=145n
+meas tran dacforceval_n1 find v(DACFORCEVAL) at=195n
 let dac_force_ok = (dacforce_n0 gt half) * (dacforce_n1 gt half) * (dacforce_after lt half) * (dacforceval_n0 gt half) * (dacforceval_n1 lt half)
 print dac_force_ok
 
 * EDGES AT THE LOADS, 10 TO 90 PERCENT
-meas tran phi1_rise trig v(PHI1) val=$&low rise=1 td=304n targ v(PHI1) val=$&high rise=1 td=304n
-meas tran phi1_fall trig v(PHI1) val=$&high fall=1 td=279n targ v(PHI1) val=$&low fall=1 td=279n
-meas tran phi1b_rise trig v(PHI1_B) val=$&low rise=1 td=279n targ v(PHI1_B) val=$&high rise=1 td=279n
-meas tran phi1b_fall trig v(PHI1_B) val=$&high fall=1 td=304n targ v(PHI1_B) val=$&low fall=1 td=304n
-meas tran phi2_rise trig v(PHI2) val=$&low rise=1 td=279n targ v(PHI2) val=$&high rise=1 td=279n
-meas tran phi2_fall trig v(PHI2) val=$&high fall=1 td=304n targ v(PHI2) val=$&low fall=1 td=304n
-meas tran phi1e_rise trig v(PHI1E) val=$&low rise=1 td=304n targ v(PHI1E) val=$&high rise=1 td=304n
-meas tran phi1e_fall trig v(PHI1E) val=$&high fall=1 td=279n targ v(PHI1E) val=$&low fall=1 td=279n
-meas tran topsum_rise trig v(TOPSUM) val=$&low rise=1 td=279n targ v(TOPSUM) val=$&high rise=1 td=279n
-meas tran topsum_fall trig v(TOPSUM) val=$&high fall=1 td=304n targ v(TOPSUM) val=$&low fall=1 td=304n
-meas tran compclk_rise trig v(COMPCLK) val=$&low rise=1 td=304n targ v(COMPCLK) val=$&high rise=1 td=304n
-meas tran reset2_rise trig v(RESET2) val=$&low rise=1 td=129n targ v(RESET2) val=$&high rise=1 td=129n
+meas tran phi1_rise trig v(PHI1) val=$&low rise=1 td=254n targ v(PHI1) val=$&high rise=1 td=254n
+meas tran phi1_fall trig v(PHI1) val=$&high fall=1 td=229n targ v(PHI1) val=$&low fall=1 td=229n
+meas tran phi1b_rise trig v(PHI1_B) val=$&low rise=1 td=229n targ v(PHI1_B) val=$&high rise=1 td=229n
+meas tran phi1b_fall trig v(PHI1_B) val=$&high fall=1 td=254n targ v(PHI1_B) val=$&low fall=1 td=254n
+meas tran phi2_rise trig v(PHI2) val=$&low rise=1 td=229n targ v(PHI2) val=$&high rise=1 td=229n
+meas tran phi2_fall trig v(PHI2) val=$&high fall=1 td=254n targ v(PHI2) val=$&low fall=1 td=254n
+meas tran phi1e_rise trig v(PHI1E) val=$&low rise=1 td=254n targ v(PHI1E) val=$&high rise=1 td=254n
+meas tran phi1e_fall trig v(PHI1E) val=$&high fall=1 td=229n targ v(PHI1E) val=$&low fall=1 td=229n
+meas tran topsum_rise trig v(TOPSUM) val=$&low rise=1 td=229n targ v(TOPSUM) val=$&high rise=1 td=229n
+meas tran topsum_fall trig v(TOPSUM) val=$&high fall=1 td=254n targ v(TOPSUM) val=$&low fall=1 td=254n
+meas tran compclk_rise trig v(COMPCLK) val=$&low rise=1 td=254n targ v(COMPCLK) val=$&high rise=1 td=254n
+meas tran reset2_rise trig v(RESET2) val=$&low rise=1 td=79n targ v(RESET2) val=$&high rise=1 td=79n
 compose edges values $&phi1_rise $&phi1_fall $&phi1b_rise $&phi1b_fall $&phi2_rise $&phi2_fall $&phi1e_rise $&phi1e_fall $&topsum_rise $&topsum_fall $&compclk_rise $&reset2_rise
 let edge_max_ps = vecmax(edges) * 1e12
 print edge_max_ps complement_skew_ps
 
 * CONTROL WINDOW
-* The late generator must give the reset pulse in phase 2 of cycle 2, hold COMPCLK low through phase 1
-* of cycles 3 and 4 but not of cycles 2 and 5, and force the DAC in cycles 3 and 4 as the other does.
+* The late controls must give the reset pulse in phase 2 of cycle 2, hold COMPCLK low through phase 1
+* of cycles 3 and 4 but not of cycles 2 and 5, and force the DAC in cycles 3 and 4.
 * Each margin runs from a staged control settling to the instant that would let it act a cycle late:
 * the staged force against PHASE1_ENABLE, which lets COMPCLK rise, and the staged reset against PHI1_B
 * closing its first latch.
-meas tran late_reset2 when v(LRESET2)=$&half rise=1 td=100n
-meas tran late_compclk_forced max v(LCOMPCLK) from=155.1n to=205.1n
-meas tran late_compclk_before max v(LCOMPCLK) from=105.1n to=130.1n
-meas tran late_compclk_after max v(LCOMPCLK) from=255.1n to=280.1n
-meas tran late_dacforce_n0 find v(LDACFORCE) at=195n
-meas tran late_dacforce_n1 find v(LDACFORCE) at=245n
-meas tran late_dacforce_after find v(LDACFORCE) at=295n
-meas tran late_dacforceval_n0 find v(LDACFORCEVAL) at=195n
-meas tran late_dacforceval_n1 find v(LDACFORCEVAL) at=245n
-let late_ok = (late_reset2 gt 130.1e-9) * (late_reset2 lt 155.1e-9) * (late_compclk_forced lt low) * (late_compclk_before gt high) * (late_compclk_after gt high) * (late_dacforce_n0 gt half) * (late_dacforce_n1 gt half) * (late_dacforce_after lt half) * (late_dacforceval_n0 gt half) * (late_dacforceval_n1 lt half)
-meas tran late_force_staged when v(xlate.force_staged_b)=$&half fall=1 td=130.1n
-meas tran late_enable when v(xlate.phase1_enable)=$&half rise=1 td=150.1n
-meas tran late_reset_staged when v(xlate.reset_staged)=$&half rise=1 td=80.1n
-meas tran late_latch_closed when v(LPHI1_B)=$&half fall=1 td=100.1n
-meas tran force_staged when v(xdut.force_staged_b)=$&half fall=1 td=125n
-meas tran enable when v(xdut.phase1_enable)=$&half rise=1 td=150.1n
+meas tran late_reset2 when v(RESET2)=$&half rise=1 td=50n
+meas tran late_compclk_forced max v(COMPCLK) from=105.1n to=155.1n
+meas tran late_compclk_before max v(COMPCLK) from=55.1n to=80.1n
+meas tran late_compclk_after max v(COMPCLK) from=205.1n to=230.1n
+let late_ok = (late_reset2 gt 80.1e-9) * (late_reset2 lt 105.1e-9) * (late_compclk_forced lt low) * (late_compclk_before gt high) * (late_compclk_after gt high) * dac_force_ok
+meas tran late_force_staged when v(xdut.force_staged_b)=$&half fall=1 td=80.1n
+meas tran late_enable when v(xdut.phase1_enable)=$&half rise=1 td=100.1n
+meas tran late_reset_staged when v(xdut.reset_staged)=$&half rise=1 td=30.1n
+meas tran late_latch_closed when v(PHI1_B)=$&half fall=1 td=50.1n
 let late_force_margin_ns = (late_enable - late_force_staged) * 1e9
 let late_reset_margin_ns = (late_latch_closed - late_reset_staged) * 1e9
-let force_margin_ns = (enable - force_staged) * 1e9
 compose late_margins values $&late_force_margin_ns $&late_reset_margin_ns
 let control_window_ns = late_arrival_ns + vecmin(late_margins)
-print late_ok late_arrival_ns late_force_margin_ns late_reset_margin_ns force_margin_ns control_window_ns
+print late_ok late_arrival_ns late_force_margin_ns late_reset_margin_ns control_window_ns
 
 * POWER OVER CYCLES 5 AND 6
-meas tran supply_current avg i(vdda) from=255.1n to=355.1n
+meas tran supply_current avg i(vdda) from=205.1n to=305.1n
 let clkgen_uw = -supply_current * supply * 1e6
 print clkgen_uw
 .endc

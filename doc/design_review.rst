@@ -159,8 +159,8 @@ Cases from the second reading of the plan
    * - 2
      - A control launched on the falling edge of CLK can reach the clock generator's latches too late
        in the routed logic, and act one phase 2 late.
-     - The ``clkgen`` bench drives a second generator with every control 12 ns after the falling
-       edge, and the logic's flow will constrain its control outputs to that window.
+     - The ``clkgen`` bench drives its generator with every control 12 ns after the falling edge,
+       and the logic's flow will constrain its control outputs to that window.
      - Project rows clkgen_late_controls and clkgen_force_margin at every corner. At slow_cold the
        late controls act in their intended cycles and the staged force settles 15.3 ns before the
        comparator clock could rise. The flow's constraint is **not built**, with the flow.
