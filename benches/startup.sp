@@ -58,9 +58,13 @@ xflash flash_x2p x2n vrefp vrefn compclk dacforce dacforceval phi2 phi2_b d1 d2 
 * MEASUREMENTS
 * Read 1 us after the ramp, in the middle of phase 1. The lock count takes a sample in the middle of
 * every phase after the ramp and counts the cycles until both common modes stay within 5 mV of VCM.
-.tran 1n 1.22u
+* It needs the 1 ns print step, which keeps a time point in each sample's 1.5 ns window.
+* Supplies, references, bias and clock all start at 0 V, so the run starts from 0 V on every node
+* instead of an operating point. It ends with the last sample window, 0.75 ns after the reading.
+.tran 1n 1.2135u uic
 .control
 option reltol=$&solver_reltol
+save v(x1p) v(x1n) v(x2p) v(x2n) v(vcm)
 run
 let cm1 = (v(x1p) + v(x1n))/2 - v(vcm)
 let cm2 = (v(x2p) + v(x2n))/2 - v(vcm)
