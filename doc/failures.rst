@@ -837,3 +837,104 @@ Settling figure at tt moves with the netlist's numerics
   figure at tt (7.03 ns), but its ``convert16`` conversions at tt had run 22 CPU minutes each
   without finishing, against 7.4 in the CI run, so we took it out again. Not understood; the node
   order that the sort sets is the likely cause.
+
+Cost of the clkgen and startup benches
+--------------------------------------
+
+* In the CI run on commit 8e8b82c ``clkgen`` took 17 CPU minutes over the four corners and
+  ``startup`` 24. The machine we measured on was shared and loaded, and the same deck took 281 and
+  185 CPU s in two runs, so we judged each change by ngspice's own counts (``rusage`` in a copy of
+  the run deck) as well as by CPU seconds.
+* ``clkgen`` at tt took 36 424 Newton iterations for 9 985 accepted and 1 742 rejected time points,
+  with 2 021 equations. Device loading was 90 % of the time. Three things set the cost.
+
+  - The 50 ps print step capped the time step between edges. Each edge takes its own steps of 5 to
+    20 ps, so a 0.5 ns cap alone cut the accepted points to 4 474 and moved no timing by more than
+    2 ps.
+  - A second generator took the controls 12 ns late, beside the one that took them on the edge. The
+    late one yields every figure that a row or the plan uses, and the other only its own force
+    margin (force_margin_ns, 25.6 ns at tt), which no row reads.
+  - Dynamic and true gmin stepping both failed before source stepping found the operating point,
+    which cost 24 of the 301 s.
+
+* The bench now runs the one generator with the late controls, a 1 ns print step and source
+  stepping from the start. Its schedule begins with the last loop cycle, with no cycle before it,
+  and ends with the power window at 305.1 ns. At tt it takes 18 434 iterations for 3 508 accepted
+  and 1 480 rejected points, with 1 069 equations, and 44 CPU s against 185 s for the old deck run
+  in the same hour.
+* Without the second generator the clock buffer drove half its load. The clock edge came earlier,
+  every timing against CLK moved by 15 to 25 ps and late_force_margin_ns by 0.023 ns, more than the
+  0.02 ns that we allow. Two kit gates now stand in for the second generator's clock inputs (an
+  inverter into a NOR, and a NOR into 20 fF), which brings every timing back within 2 ps.
+* The operating point leaves some second-stage latches high or half way despite the nodeset, in
+  the old deck as in the new. The first rise of PHI1E loads the staged zeros into them, so the old
+  deck's warm-up cycle carried no figure.
+* Tried on the new deck at tt and not kept:
+
+  ==========================================  ==========  =====================================
+  Setting                                     Iterations  Worst timing change from the old deck
+  ==========================================  ==========  =====================================
+  1 ns print step (kept)                      21 332      0.004 ns
+  largest step 5 ns                           20 761      0.005 ns
+  reltol 3e-4                                 15 115      0.016 ns
+  reltol 1e-3                                 9 719       0.050 ns (gated_min_width_ns)
+  ==========================================  ==========  =====================================
+
+  The larger step saves too little to matter. Reltol 3e-4 meets the 0.02 ns comparison at tt, but
+  with too little room to rely on at the other corners, and 1e-3 misses it.
+* ``startup`` at tt took 26 892 iterations for 4 891 accepted and 1 432 rejected points, with
+  3 580 equations. About 107 points fall in each half period after the ramp, of which 18 run at the
+  1 ns cap and the rest follow the edges. The row's microsecond after the 200 ns ramp, at the steps
+  that the edges set, is the cost, and the bench holds no copy or stimulus that it can spare.
+* The deck now saves only the five vectors that it reads, where it kept every node, starts from
+  0 V without an operating point (278 iterations), and stops 0.75 ns after the reading, at the end
+  of the last lock-count sample. That saves 1.1 % of the Newton iterations (26 892 against 26 586
+  at tt, 26 031 against 25 729 at slow_cold). Run side by side, the old and new decks took 288 and
+  246 CPU s at tt but 245 and 277 s at slow_cold, so any saving from the stored vectors lies within
+  the machine's scatter.
+* We kept the 1 ns print step of ``startup``, because the lock count needs a point in each of its
+  1.5 ns sample windows. We kept its solver setting too, because it already sits 0.24 mV from the
+  tight one (README, Simulation cost) against the 0.3 mV that we allow a change.
+
+Before and after, ``signoff sim signoff/wavstep.toml BENCH --corner C`` on the same machine. A cell
+gives the old deck's figure, then the new one's. Timings in ns.
+
+==========================  ==============  ==============  ==============  ==============
+``clkgen``                  tt              slow_hot        slow_cold       fast_cold
+==========================  ==============  ==============  ==============  ==============
+nonoverlap_min_ns           1.007, 1.008    1.598, 1.598    1.475, 1.476    0.706, 0.706
+nonoverlap_max_ns           1.900, 1.898    2.982, 2.982    2.786, 2.786    1.335, 1.335
+reset2_width_ns             23.832, 23.830  23.147, 23.146  23.279, 23.276  24.181, 24.180
+gated_min_width_ns          23.092, 23.091  22.000, 21.998  22.198, 22.199  23.661, 23.660
+late_ok                     1, 1            1, 1            1, 1            1, 1
+late_force_margin_ns        14.549, 14.549  15.479, 15.478  15.272, 15.272  14.069, 14.069
+control_window_ns           26.549, 26.549  27.479, 27.478  27.272, 27.272  26.069, 26.069
+clkgen_uw                   61.54, 61.53    52.26, 52.23    52.13, 52.11    71.51, 71.50
+worst change of any timing  0.004           0.003           0.005           0.002
+accepted time points        9 985, 3 508    9 302, 3 405    9 523, 3 517    10 240, 3 526
+CPU s                       289, 76         228, 72         274, 74         290, 73
+==========================  ==============  ==============  ==============  ==============
+
+============================  ==================  ==================  ==================  ==================
+``startup``                   tt                  slow_hot            slow_cold           fast_cold
+============================  ==================  ==================  ==================  ==================
+cm1_error_mv                  -8.3661, -8.3666    2.9760, 2.9756      -5.9005, -5.9009    -9.2632, -9.2638
+cm2_error_mv                  11.2365, 11.2354    13.3333, 13.3324    5.2238, 5.2229      12.8137, 12.8125
+cm_lock_cycles                20.76, 20.76        20.76, 20.76        20.76, 20.76        20.76, 20.76
+accepted time points          4 891, 4 886        4 558, 4 555        4 727, 4 723        5 092, 5 087
+CPU s                         394, 377            377, 384            390, 365            373, 360
+============================  ==================  ==================  ==================  ==================
+
+* Every other figure that ``clkgen`` prints moved by less than 6 ps, and the pulse counts and
+  dac_force_ok are unchanged. The new deck no longer prints force_margin_ns and the intermediate
+  late_dacforce measures, whose nodes dac_force_ok reads.
+* The waveforms of the new ``clkgen`` deck at tt show clean, monotonic phases with 1.1 ns between
+  PHI1 and PHI2 each way and the early phases 0.65 ns ahead. RESET2 is high for 23.8 ns in phase 2
+  of the reset cycle, TOPCM holds through it with only the non-overlap gap, TOPSUM stays off with
+  coupling blips of 0.3 mV, and COMPCLK stays low through the two forced cycles.
+* The new ``startup`` deck at tt starts smoothly from 0 V. VCM reaches 0.600 V at 210 ns. The first
+  integrator's common mode overshoots to +330 mV late in the ramp and comes within 10 mV by 310 ns,
+  and both integrators hold their final common modes within 0.01 mV from 800 ns on. The second
+  reads +11.2 mV in phase 1 and -8.3 mV in phase 2, the phase dependence of the entry "Second
+  integrator common mode moves with the phase", which is why the lock count ends at the last
+  sample.

@@ -183,6 +183,13 @@ after the ramp would have saved a quarter more, but it stopped one conversion at
 budget needs fewer simulated cycles or fewer devices switching at each edge. doc/failures.rst shows
 where the time goes (each CLK edge starts about 4 ns of 50 ps steps) and every setting tried.
 
+Since that run `clkgen` drives one generator with the late controls, with a 1 ns print step. Run
+before and after on one machine, it took 295 CPU s over the four corners against 1 080 s, with every
+timing within 6 ps. `startup` keeps only the vectors that it reads and starts without an operating
+point, which saves 1 % of its Newton iterations with the common modes within 0.002 mV. Its cost is
+the row's microsecond after the ramp at the steps that the edges set (doc/failures.rst, "Cost of the
+clkgen and startup benches").
+
 `make solver-check` ran every whole-core bench at every corner that CI runs it, and `startup` at
 every corner, at both settings on the present circuits (the tight runs on commit 2872da6, the loose
 ones on be025b0, which differ only in the line that loosens the solver). The offset comparison runs
