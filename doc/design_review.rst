@@ -173,3 +173,64 @@ Cases from the second reading of the plan
        than layout/wavstep_int1.tcl, or its extraction build/layout/wavstep_int1.spice is missing or
        older than the drawing (``test_a_missing_or_stale_layout_fails``). signoff fails a bench
        whose extraction is missing, and checks that the extraction matches the schematic.
+
+Findings on the drawn first integrator
+--------------------------------------
+
+The plan was read again once the first integrator was drawn, with the model and the logic still
+to come. R14 was simulated on the block and on the whole core, the others were found by reading and
+arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and state
+   * - R14
+     - In reset the OTA holds its summing node, so Ci1 discharges through the reset switch alone.
+       The 4/8 um switch left 9.8 % of x1 after the reset at slow_cold (``settle``), and a
+       conversion carried that into the next one.
+     - blocks dc_linearity and every SNDR row in back-to-back use
+     - The first integrator's reset switch is the sampler's 20/40 um TG. ``settle`` resets after its
+       step and prints both residues, and the whole-core benches convert back to back.
+     - Project rows reset_residue1 and reset_residue2 (0.1 %) in both configurations,
+       **met** (MEMORY_ROW). ``make memory`` records the whole core (doc/failures.rst, "Reset
+       memory of the first integrator").
+   * - R15
+     - Model parameters from clocked transients of the whole integrator would cost minutes a run, and
+       CI runs the model dozens of times.
+     - every row, through the CI time limit
+     - The model's fixtures are built for cost, each OTA alone in DC sweeps and the switch networks
+       in short transients, with one model run timed first.
+     - **Not built**, with the model.
+   * - R16
+     - The second integrator's settling was neither measured nor modelled, and a per-cycle error
+       in x2 reaches the input as 4 times itself over P.
+     - loses margin on sndr_coarse and sfdr_fine
+     - ``settle`` prints the second integrator's settling time to 1 % of its step, its error at
+       the end of the phase against the ideal step, and the step across the opening.
+     - Project row int2_settling (20 ns) in both configurations, **not met** at slow_hot
+       (INT2_ROW), listed. The model's use of the error is **not built**.
+   * - R17
+     - DATA passed through a combinational 48-bit divide in half a clock cycle, on a path that no
+       constraint timed.
+     - blocks the logic rows in silicon
+     - A sequential divide or weights folded with the reciprocal, and an input delay on the code.
+     - **Not built**, with the logic's flow.
+   * - R18
+     - Quantized codes cannot tell a right model from a wrong one, because the transistor codes at
+       tt already lie within 0.64 LSB of the ideal loop.
+     - the model rows rest on an unchecked model
+     - Both convert benches print the input read from the decisions and the final x2 for the
+       transistors and the model, held by a project row.
+     - **Not built**, with the model.
+
+Two notes of the same reading were not faults. The drawn block's configuration listed its load
+blocks as cells without layout, which held its settling row open. It now lists the drawn block
+alone, and the ``settle`` deck includes its load blocks' netlists. ``settle`` read its final value
+at the middle of TOPSUM's falling edge, where the switch has begun to open. It now reads it where
+TOPSUM starts to fall and prints the step across the opening on its own.

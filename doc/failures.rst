@@ -938,3 +938,94 @@ CPU s                         394, 377            377, 384            390, 365  
   reads +11.2 mV in phase 1 and -8.3 mV in phase 2, the phase dependence of the entry "Second
   integrator common mode moves with the phase", which is why the lock count ends at the last
   sample.
+
+Reset memory of the first integrator
+------------------------------------
+
+* In the reset phase OTA1 holds its summing node, so Ci1 discharges through the reset switch alone,
+  with tau = R Ci1, and the clear switch to VCM does not help. The 4/8 um TG at L = 0.3 um has
+  about 2.7 kOhm mid-rail at slow_cold, so tau is about 11 ns against the 23 ns of the reset phase.
+  Its comment claimed a short well inside half a cycle, which held at tt only.
+* ``settle`` now resets both integrators once more after its step and prints the part of each
+  output that the reset leaves, measured from each integrator's own reset state. On the old switch
+  (``signoff sim signoff/wavstep.toml settle --corner C`` with the new deck) the first integrator
+  kept 9.78 % at slow_cold and 0.314 % at tt. The second integrator (0.5 pF, 2/4 um) kept 0.021 %
+  at slow_cold.
+* Fix: the reset switch is now the sampler's 20/40 um TG, four fingers and eight fingers at
+  L = 0.3 um, drawn in the sampler's row at the same pitch. The residue fell to the figures below
+  (``settle``, extracted first integrator, runs in build/wave with a copy of the deck that writes
+  the waveform). The drawing passes DRC and LVS, and the reset-phase margin of OTA1 fell from 59.9
+  to 56.1 degrees at slow_cold, against the 45 of its row.
+
+  ====================  ==============  ==============
+  Corner                residue1_pct    residue2_pct
+  ====================  ==============  ==============
+  tt                    0.00065         0.00004
+  slow_hot              0.00032         0.0132
+  slow_cold             0.00006         0.0226
+  fast_cold             0.00104         0.0000006
+  ss_fast_passives      0.00001         0.0042
+  ====================  ==============  ==============
+
+* The waveforms at slow_cold show x1 at -293.5 mV before the reset, -0.84 mV in the middle of the
+  reset phase and back to its reset state (0.014 mV) in the next phase 1. Opening the reset switch
+  kicks x1 by about 1 mV at slow_cold and 4 mV at tt for a few ns, and the kick is gone by the
+  middle of phase 1, where the second integrator samples.
+* MEMORY_WHOLE_CORE
+
+Settling read before the switch opens
+-------------------------------------
+
+* ``settle`` read its final value at the middle of TOPSUM's falling edge, where the top-plate
+  switches have begun to open and their charge reaches the summing node. It now reads it where
+  TOPSUM falls through 90 % of the supply, and prints the step across the opening on its own
+  (opening_step_mv, x1 in the middle of the next phase 1 less the final value).
+* Both readings from the same waveforms (the runs in build/wave of the entry above, new reset
+  switch, extracted first integrator):
+
+  ====================  ==========  =========  ==================  ===============
+  Corner                90 %        middle     final value moves   opening_step_mv
+  ====================  ==========  =========  ==================  ===============
+  tt                    9.18 ns     8.98 ns    0.044 mV            +0.10
+  slow_hot              16.69 ns    16.99 ns   0.032 mV            -0.04
+  slow_cold             18.55 ns    19.00 ns   0.050 mV            -0.51
+  fast_cold             12.05 ns    13.45 ns   0.043 mV            +0.12
+  ss_fast_passives      15.19 ns    15.64 ns   0.043 mV            +0.25
+  ====================  ==========  =========  ==================  ===============
+
+* The half edge lasts 0.09 to 0.18 ns and moves the final value by 0.03 to 0.05 mV, a sixth of the
+  0.3 mV band, which is enough to move the last exit from the band by 0.2 to 1.4 ns either way.
+  The figure at tt is the one most sensitive to it, as the entry "Settling figure at tt moves with
+  the netlist's numerics" found.
+
+Second integrator settling
+--------------------------
+
+* ``settle`` now prints the second integrator's settling time to 1 % of its step (settle2_ns), its
+  error at the end of the phase against the ideal step c1 x1 - a2 VREF with VREF at the pins
+  (error2_pct), and the step across the opening (opening_step2_mv). The step is -0.6 V.
+* At slow_hot it read 20.09 ns, -3.08 % and -6.9 mV, at slow_cold 19.95 ns and -1.94 % (old bias,
+  runs in build/wave). x2 was still moving when TOPSUM opened: -574.7 mV 1.5 ns before the opening,
+  -587.3 mV in the next phase 1. OTA2's loop crossover at slow_hot, 31.9 MHz, gives a time constant
+  of 5 ns, four of them in the phase. The offset resize of the second OTA, whose 196 um2 pair loads
+  the summing node, had lowered it from 35.3 MHz.
+* Three compensation changes failed their margin rows in ``stability`` (worst of the four corners):
+
+  =====================================  ==================  ========  ========  ========
+  OTA2 compensation                      crossover slow_hot  dm2       cm2       reset
+  =====================================  ==================  ========  ========  ========
+  Cc 14x14 um, Rz 1x16 um (as before)    31.9 MHz            75.8      52.2      62.4
+  Cc 11x11 um                            47.1 MHz            58.2      31.8      40.6
+  Cc 12x12 um, Rz 1x22 um                42.9 MHz            69.3      42.0      51.0
+  Cc 12x12 um, Rz 1x28 um                45.2 MHz            72.6      44.6      43.0
+  =====================================  ==================  ========  ========  ========
+
+* Fix: OTA2's NMOS reference and cascode bias take 1.5 times the 10 uA from the bias block (MPN and
+  MPC 6/1 um), so the tail, the output sinks, the CMFB tail and the load replica all carry 1.5 times
+  their current. The crossover at slow_hot rose to 42.6 MHz with every margin above its row (dm2
+  77.4, cm2 53.1, reset 55.7 degrees at fast_cold). At slow_hot ``settle`` then reads 18.89 ns,
+  -1.96 % and -2.7 mV, and the residue 0.0046 %. ``ota_offset`` gives OTA2 0.508 mV sigma at tt.
+* The DC gain of OTA2 at slow_hot fell from 62.0 to 57.0 dB with the current. No row holds it. The
+  model will take the second integrator's error at the end of the phase from ``settle``.
+* ``startup`` reads 16.4 mV for OTA2's common mode at slow_hot against 13.3 mV before, inside the
+  row's 20 mV.

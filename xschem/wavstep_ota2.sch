@@ -23,24 +23,24 @@ C {lab_pin.sym} -480 -270 0 1 {name=l2 lab=IBIAS}
 C {lab_pin.sym} -520 -300 0 0 {name=l3 lab=IBIAS}
 C {lab_pin.sym} -480 -300 0 1 {name=l4 lab=VDDA}
 T {diode for the 10 uA from the bias block, sets VBP at 2.5 uA/um} -460 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -80 -300 0 0 {name=MPN l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 -300 0 0 {name=MPN l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -60 -330 0 1 {name=l5 lab=VDDA}
 C {lab_pin.sym} -60 -270 0 1 {name=l6 lab=VBN}
 C {lab_pin.sym} -100 -300 0 0 {name=l7 lab=IBIAS}
 C {lab_pin.sym} -60 -300 0 1 {name=l8 lab=VDDA}
-T {copies VBP into the NMOS diode} -40 -260 0 0 0.2 0.2 {}
+T {copies VBP into the NMOS diode at 1.5 times the input, for 1 % settling in 20 ns} -40 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 -300 0 0 {name=MNB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -330 0 1 {name=l9 lab=VBN}
 C {lab_pin.sym} 360 -270 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 320 -300 0 0 {name=l11 lab=VBN}
 C {lab_pin.sym} 360 -300 0 1 {name=l12 lab=VSS}
-T {NMOS reference at 2.5 uA/um, L as the tail and sinks} 380 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -300 0 0 {name=MPC l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NMOS reference at 3.75 uA/um, L as the tail and sinks} 380 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -300 0 0 {name=MPC l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -330 0 1 {name=l13 lab=VDDA}
 C {lab_pin.sym} 780 -270 0 1 {name=l14 lab=VCASC}
 C {lab_pin.sym} 740 -300 0 0 {name=l15 lab=IBIAS}
 C {lab_pin.sym} 780 -300 0 1 {name=l16 lab=VDDA}
-T {cascode bias current} 800 -260 0 0 0.2 0.2 {}
+T {cascode bias current, scaled with MPN} 800 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -300 0 0 {name=MNC l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 -330 0 1 {name=l17 lab=VCASC}
 C {lab_pin.sym} 1200 -270 0 1 {name=l18 lab=TAIL}
