@@ -10,7 +10,7 @@ PYTHON ?= python3
 CONFIG := signoff/wavstep.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists rtl layout picture convert test signoff crossed startup-forced solver-check solver-check-blocks transfer-top offset-breakdown clean
+.PHONY: all deps netlists rtl layout picture convert test signoff crossed startup-forced solver-check solver-check-blocks transfer-top offset-breakdown memory lock clean
 
 all: deps netlists rtl layout
 
@@ -111,6 +111,13 @@ build/recorded/solver/%.tight.log: all
 	-signoff sim -j 1 --out build/recorded/solver/$*.tight --at $(TIGHT_$(word 1,$(subst ., ,$*))) $(CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) > $@ 2>&1
 
 transfer-top: build/recorded/transfer_top16.tt.log build/recorded/transfer_top32.tt.log
+
+# Memory between conversions (design review R4 and R14), both modes at slow_cold and tt, the longer
+# P = 32 runs first.
+memory: $(foreach mode,memory32 memory16,build/recorded/$(mode).slow_cold.log build/recorded/$(mode).tt.log)
+
+# Reset cycles alone after the power-up at every corner, for the reset cycles of the whole-core decks.
+lock: $(foreach corner,$(CORNERS),build/recorded/lock.$(corner).log)
 
 # Both rails at the two cold corners, the rail set through the deck's parameter.
 FORCED_RUNS := $(foreach corner,slow_cold fast_cold,$(foreach rail,0 1,build/recorded/startup_forced.$(corner).rail$(rail).log))

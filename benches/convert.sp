@@ -1,15 +1,23 @@
-WAVSTEP whole core, one DC conversion from power-up
-* Run by wavstep.bench, which puts the models, the cells and the core ahead of this deck and sets
-* fine (0 for P = 16, 1 for P = 32) and the input u in volts differential.
+WAVSTEP whole core, DC conversions back to back after one power-up
+* Run by wavstep.bench, which puts the models, the cells and the core ahead of this deck. As written
+* the deck runs one conversion of u (volts differential) with FINE at fine. For a record of several
+* conversions the bench writes one input level and one FINE level a conversion into the input and
+* FINE sources, and sets cycles to the sum of their P + 2.
 
 .param fine=0
 .param u=0.263
 .param vddd=vdd
 .param period=50n
-.param conversion={(18 + 16*fine)*period}
-* Reset cycles after power-up let both CMFB loops settle before the conversion. The first
-* integrator's common mode reaches VCM +- 5 mV 4.9 cycles after the 20 ns ramp at worst (settle).
-.param resets=5
+.param cycles={18+16*fine}
+.param conversion={cycles*period}
+* Reset cycles after power-up and before the first conversion's own reset cycle, in which both CMFB
+* loops settle. RST_N and START rise early in that reset cycle and START stays high, so the
+* conversions follow one another as in the product. Neither common mode comes within 5 mV of VCM at
+* tt, slow_hot, slow_cold or fast_cold, because both CMFB loops leave 5 to 13 mV of static error
+* (make lock). Both come within 5 mV of their own settled values 5.35 cycles after the ramp at worst
+* (tt and slow_hot), 5.75 cycles into the run, so six reset cycles put the first loop cycle, at 7.0
+* cycles, a cycle and a quarter after that.
+.param resets=6
 .param first={resets*period}
 .param stop={first + conversion + 0.8*period}
 
@@ -36,6 +44,8 @@ rcm cm_source vcm 100
 ibias 0 ibias pwl(0 0 {ramp} 10u)
 
 * INPUT
+* Each level is held for one conversion and moves 1 ns into the conversion's reset cycle, which
+* starts with the rising edge of CLK. FINE moves with it and is taken at that cycle's falling edge.
 vinp inp_source 0 pwl(0 0 {ramp} {vdd/2 + u/2})
 vinn inn_source 0 pwl(0 0 {ramp} {vdd/2 - u/2})
 rinp inp_source inp 50
@@ -76,12 +86,12 @@ xload0 load0 data0 vddd 0 sg13g2_inv_1
 xloadvalid loadvalid valid vddd 0 sg13g2_inv_1
 
 * MEASUREMENTS
-* The final x2, the integrators' common modes and VREF at the pins are recorded for the offset
-* read from the residue and for the state of each integrator at the final decision.
+* The record holds x1 and x2 for the offset read from the residue, each conversion's reset residue
+* and the common modes at each final decision, VREF at the pins, and the input at the pins.
 .save v(clk) v(valid) v(xcore.reset) v(xcore.d1) v(xcore.d2) v(xcore.d3) v(xcore.d4) v(xcore.d5)
 + v(xcore.d6) v(xcore.d7) v(data15) v(data14) v(data13) v(data12) v(data11) v(data10) v(data9) v(data8)
 + v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) i(vvdda)
-+ v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n) v(vcm) v(vrefp) v(vrefn)
++ v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n) v(vcm) v(vrefp) v(vrefn) v(inp) v(inn)
 .tran 1n {stop} uic
 * SOLVER
 * The power-up runs at the header's reltol of 1e-4, and the control block loosens it to 1e-3 one
@@ -97,7 +107,8 @@ xloadvalid loadvalid valid vddd 0 sg13g2_inv_1
 .option klu
 .csparam loosen={ramp + period}
 .csparam power_from={first}
-.csparam power_to={first + conversion}
+* A record without conversions reads the power over half a reset cycle.
+.csparam power_to={first + max(conversion, period/2)}
 .csparam supply={vdd}
 .control
 set xtrtol=7
@@ -111,6 +122,6 @@ meas tran vdda_current avg i(vvdda) from=$&power_from to=$&power_to
 let vdda_mw = -1000*vdda_current*supply
 echo "vdda_mw = $&vdda_mw"
 linearize
-wrdata conversions.txt v(clk) v(valid) v(xcore.reset) v(xcore.d1) v(xcore.d2) v(xcore.d3) v(xcore.d4) v(xcore.d5) v(xcore.d6) v(xcore.d7) v(data15) v(data14) v(data13) v(data12) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n) v(vcm) v(vrefp) v(vrefn)
+wrdata conversions.txt v(clk) v(valid) v(xcore.reset) v(xcore.d1) v(xcore.d2) v(xcore.d3) v(xcore.d4) v(xcore.d5) v(xcore.d6) v(xcore.d7) v(data15) v(data14) v(data13) v(data12) v(data11) v(data10) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n) v(vcm) v(vrefp) v(vrefn) v(inp) v(inn)
 quit
 .endc
