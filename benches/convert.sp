@@ -12,11 +12,11 @@ WAVSTEP whole core, DC conversions back to back after one power-up
 .param conversion={cycles*period}
 * Reset cycles after power-up and before the first conversion's own reset cycle, in which both CMFB
 * loops settle. RST_N and START rise early in that reset cycle and START stays high, so the
-* conversions follow one another as in the product. Neither common mode comes within 5 mV of VCM at
-* tt, slow_hot, slow_cold or fast_cold, because both CMFB loops leave 5 to 13 mV of static error
-* (make lock). Both come within 5 mV of their own settled values 5.35 cycles after the ramp at worst
-* (tt and slow_hot), 5.75 cycles into the run, so six reset cycles put the first loop cycle, at 7.0
-* cycles, a cycle and a quarter after that.
+* conversions follow one another as in the product. The two common modes are never both within 5 mV
+* of VCM, at any corner, because the CMFB loops leave static errors of up to 13 mV (make lock). Both
+* come within 5 mV of their own settled values 5.35 cycles after the ramp at worst (tt and
+* slow_hot), 5.75 cycles into the run, so six reset cycles put the first loop cycle, at 7.0 cycles,
+* a cycle and a quarter after that.
 .param resets=6
 .param first={resets*period}
 .param stop={first + conversion + 0.8*period}

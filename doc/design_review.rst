@@ -57,8 +57,10 @@ that it ran and failed, and "not built" that the test does not exist yet.
        45 degrees is a budget line.
      - ``stability`` prints dm1_reset_pm_deg and dm2_reset_pm_deg with the real reset and clear
        switches, held at 45 degrees by the project's rows int1_reset_stability and
-       int2_reset_stability at every corner. The slow_cold conversion of +0.66 V then +0.011 V is
-       **not built**.
+       int2_reset_stability at every corner. ``make memory`` converts +0.0095 V after +0.4908 V,
+       after -0.4908 V and after itself, back to back at slow_cold and tt in both modes: **not met**
+       on the 4/8 um reset switch, with 11 LSB at P = 16 and 22 LSB at P = 32 at slow_cold
+       (doc/failures.rst, "Memory between conversions").
    * - R5
      - OTA1 offset refers to the input by 2.16 and OTA2's by 0.32 at P = 32, and with the first
        budgets mean plus 3 sigma exceeded 5 mV in about 40 % of seed sets.

@@ -837,3 +837,79 @@ Settling figure at tt moves with the netlist's numerics
   figure at tt (7.03 ns), but its ``convert16`` conversions at tt had run 22 CPU minutes each
   without finishing, against 7.4 in the CI run, so we took it out again. Not understood; the node
   order that the sort sets is the likely cause.
+
+Common-mode lock in the reset cycles
+------------------------------------
+
+* The whole-core decks should give the first conversion only the reset cycles in which both output
+  common modes come within 5 mV of VCM after the 20 ns ramp. The decks print that count as
+  ``cm_lock_cycles``, read as ``settle`` reads it, in the middle of every phase up to the first
+  loop cycle, with ``cm_locked`` = 0 when the window ends outside.
+* ``make lock`` runs the same deck with reset cycles alone for 10.8 cycles at every corner and
+  prints each common mode in both phases of every cycle. Neither settles within 5 mV of VCM, except
+  OTA1 at slow_hot. Both CMFB loops leave a static error that moves with the phase, and OTA2's
+  stays 5.2 to 13.4 mV high in phase 1 at every corner:
+
+  ==========  ===================  ===================  ==============  =================
+  Corner      cm1 in phase 1, 2    cm2 in phase 1, 2    cm_lock_cycles  cm_settle_cycles
+  ==========  ===================  ===================  ==============  =================
+  tt          -8.19, -8.06 mV      +11.24, -8.28 mV     not locked      5.35
+  slow_hot    +3.09, +2.82 mV      +13.39, -2.63 mV     not locked      5.35
+  slow_cold   -5.82, -6.78 mV      +5.23, -8.79 mV      not locked      4.85
+  fast_cold   -9.21, -10.27 mV     +12.78, -8.45 mV     not locked      4.35
+  ==========  ===================  ===================  ==============  =================
+
+  The common modes are those of cycle 10. ``cm_settle_cycles`` counts the cycles after the ramp
+  until both common modes stay within 5 mV of their cycle-10 values in the same phase. OTA1 alone
+  locks to VCM at slow_hot after 6.35 cycles.
+* So the count that the plan asks for does not exist on this circuit, and we set the reset cycles
+  from ``cm_settle_cycles``. At worst (tt and slow_hot) both common modes have settled 5.35 cycles
+  after the ramp, 5.75 cycles into the run. Six reset cycles put the first loop cycle at 7.0 cycles,
+  a cycle and a quarter later. Five, as before, left a quarter of a cycle at tt and slow_hot.
+* In the tail the common modes still move by 0.1 to 0.2 mV a cycle, so a reference taken at cycle
+  10 lies within about 0.5 mV of the final value.
+* One earlier run of the probe at tt, with 14 reset cycles, stopped with "timestep too small" at
+  553 ns, 3 ns after the rising CLK edge of cycle 11. In those reset cycles x2 sat within 6 uV of
+  zero and comparator 4 flipped every cycle, on the nominal circuit with no mismatch to tip it, which
+  is the likely cause. The probe now stops after 10.8 cycles. Not mended: a converter held in reset
+  clocks its comparators on an input of zero.
+* Not mended: the static common-mode errors above 5 mV (entries "Second integrator common mode
+  moves with the phase" and "First integrator common mode from the drawn CMFB wiring").
+
+Memory between conversions
+--------------------------
+
+* The power manager reads rails back to back, so every conversion starts from what the reset left
+  of the one before. ``make memory`` converts +0.4908, +0.0095, -0.4908, +0.0095 and +0.0095 V back
+  to back after one power-up, at slow_cold and tt in both modes, with the first integrator's 4/8 um
+  reset switch as it stands. It prints every code, how far +0.0095 V after +0.4908 V
+  (``after_high_lsb``) and after -0.4908 V (``after_low_lsb``) lies from +0.0095 V after itself, in
+  LSB at 10 bits for P = 16 and at 12 bits for P = 32, and x1 at the start of each conversion as a
+  share of x1 at the final decision of the one before (``x1_left2_pct`` to ``x1_left5_pct``).
+
+  ===========  ================================  ==============  =============  ==============================
+  Run          Codes in order                    after_high_lsb  after_low_lsb  x1 left, conversions 2 to 5
+  ===========  ================================  ==============  =============  ==============================
+  P = 16, ss   27075, 1208, -27093, -226, 512    +10.875         -11.531        7.57, 7.20, 7.90, 10.13 %
+  P = 16, tt   26822, 523, -26822, 512, 512      +0.172          0.000          0.28, 0.75, 0.27, 0.44 %
+  P = 32, ss   27200, 874, -27213, 162, 517      +22.312         -22.188        7.81, 9.56, 8.13, 10.26 %
+  P = 32, tt   26868, 523, -26876, 504, 517      +0.375          -0.812         0.28, 0.91, 0.28, 0.50 %
+  ===========  ================================  ==============  =============  ==============================
+
+  "ss" is slow_cold. DATA equalled the filter's code in every conversion, and the common modes at
+  the final decisions stayed within 12.0 mV (OTA1, slow_cold) and 4.8 mV (OTA2).
+* Design review R14 allows at most 0.1 % of x1 after the reset, so that a full-scale x1 moves a
+  P = 32 code by less than 0.2 LSB at 12 bits. Every run misses it. At slow_cold the reset leaves
+  7.6 to 7.8 % of an x1 of 480 to 510 mV and moves +0.0095 V by 11 LSB at P = 16 and 22 LSB at
+  P = 32, up after +0.4908 V and down after -0.4908 V. At tt it leaves 0.28 % and moves the code by
+  0.17 LSB at P = 16 and up to 0.81 LSB at P = 32.
+* After +0.0095 V, whose x1 ends near 30 mV, the shares are larger: 7.2 to 10.3 % at slow_cold,
+  where the reset switch stays near mid-rail, its weakest point, and 0.44 to 0.91 % at tt, where
+  the 0.16 to 0.29 mV left is close to the level of x1 that the reset leaves after the power-up
+  (-0.06 to +0.12 mV at tt).
+* At P = 32 and tt, +0.0095 V after -0.4908 V (1.25 mV of x1 left) follows the decisions of
+  +0.0095 V after itself for 22 cycles and then departs, and ends 13 codes lower.
+* The waveforms show each input moving 1 ns into its conversion's reset cycle with the reset control
+  high, P + 1 loop cycles in every conversion, and x1 falling in the reset phase from 510 mV to
+  54 mV 24 ns after the falling edge of CLK at slow_cold, and from 452 to 2.4 mV at tt.
+* These are the figures before any change of the reset switch. Not mended here.

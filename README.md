@@ -72,6 +72,32 @@ The five P = 16 codes at tt were -26856, -13290, 512, 14386 and 26822, against -
 14368 and 26815 from the ideal floating-point loop. The RTL decimator's DATA words equalled the
 Python filter's codes in every conversion (data_mismatches = 0).
 
+Since that run the whole-core decks convert back to back after one power-up (Simulation cost). At
+tt, in the order -0.243, +0.4908, +0.0095, -0.4908, +0.263 V, they give:
+
+| Bench | Codes from -0.4908 to +0.4908 V | dc_error_lsb | vdda_mw | cm1, cm2 error |
+|---|---|---|---|---|
+| `convert16` | -26822, -13290, 523, 14354, 26822 | 0.29 at 10 bits | 1.655 | -5.46, +4.76 mV |
+| `convert32` | -26871, -13309, 523, 14380, 26858 | 0.59 at 12 bits | 1.657 | -5.28, +4.74 mV |
+
+DATA equalled the filter's code in every conversion. The +0.0095 V conversion follows +0.4908 V and
+reads 523 in both modes. After +0.0095 V it reads 512 at P = 16 and 517 at P = 32 (`make memory`),
+so the memory of the reset moves it by 0.17 LSB at 10 bits and 0.38 LSB at 12 bits. Each reset
+left 0.28 to 0.31 % of x1 after the conversions that ended above 200 mV.
+
+`make memory` on the present 4/8 um reset switch, in LSB at 10 bits for P = 16 and 12 bits for
+P = 32, and the share of x1 that the reset leaves after a full-scale conversion:
+
+| Run | +0.0095 V after +0.4908 V, from after itself | after -0.4908 V | x1 left |
+|---|---|---|---|
+| P = 16, slow_cold | +10.875 LSB (1208 against 512) | -11.531 LSB | 7.57 and 7.90 % |
+| P = 16, tt | +0.172 LSB | 0 | 0.28 and 0.27 % |
+| P = 32, slow_cold | +22.312 LSB (874 against 517) | -22.188 LSB | 7.81 and 8.13 % |
+| P = 32, tt | +0.375 LSB | -0.812 LSB | 0.28 and 0.28 % |
+
+Design review R14 allows 0.1 % and 0.2 LSB at 12 bits, so every run misses it (doc/failures.rst,
+"Memory between conversions").
+
 The first integrator as drawn passes DRC and LVS (199 devices, 48 ports). Its notes are in
 doc/int1_layout.rst, and its picture is doc/wavstep_int1_layout.png. The benches simulate the
 extraction that `make layout` makes, with the fingers of each device merged (Simulation cost). The CMFB's sense network is
@@ -97,8 +123,10 @@ The plan's block budgets that the design misses, none of them a row of the speci
 - Static common-mode error above 5 mV: the first integrator up to 10.6 mV in `settle` and the
   second up to 13.3 mV in `startup`, whose common mode moves with the phase (doc/failures.rst).
 - Common mode within 5 mV within 10 cycles: neither integrator stays within 5 mV in `startup` or
-  `settle` at any corner. The whole-core benches give five reset cycles, the cycles that OTA1's
-  common mode needed to come within 5 mV on the schematic.
+  `settle` at any corner, nor in the whole core's reset cycles (`make lock`), where OTA1 locks at
+  slow_hot alone and OTA2 stays 5.2 to 13.4 mV high in phase 1 at every corner. Both settle within
+  5 mV of their own static errors 5.35 cycles after the ramp at worst, and the whole-core decks give
+  six reset cycles from that count (doc/failures.rst, "Common-mode lock in the reset cycles").
 - Offset sigma at most 1.0 mV: sigma 1.32 mV over the 16 offset samples, up from 0.93 mV before the
   CMFB wiring change and the second OTA's resize. The new spread is not split yet.
 - OTA2's own settling to 1 % in 20 ns is not measured alone. Its crossover at slow_hot fell from
@@ -132,6 +160,8 @@ Runs too long for CI are make targets. Their results are recorded, failures too.
 | `make solver-check` | the whole-core benches with and without the looser solver setting at every corner that they run, and `startup` at both settings at every corner (`make solver-check-blocks`) |
 | `make transfer-top` | transistor and ideal codes from 0.49 to 0.54 V at tt, both modes |
 | `make offset-breakdown` | both integrators' own offsets over 16 mismatch samples; `corners/offset_breakdown.toml` also holds the OTA splits by mismatch group |
+| `make memory` | the whole core converts +0.4908, +0.0095, -0.4908, +0.0095 and +0.0095 V back to back at slow_cold and tt in both modes, and prints every code, how far +0.0095 V after either end lies from +0.0095 V after itself, and the share of x1 that each reset leaves |
+| `make lock` | the whole core's reset cycles alone for 10.8 cycles after the power-up at every corner, with both common modes in every phase and the cycles until they settle |
 
 The Python measurement code needs numpy, scipy and pytest from PyPI (`requirements.txt`).
 
@@ -156,9 +186,37 @@ The whole core has about 1 010 MOS devices: `make layout` extracts the drawn fir
 Magic (capacitance only) and merges the fingers of each device again, which cut the extraction from
 433 devices to 136 (doc/failures.rst, "Whole-core cost after the start-up and layout changes"). The
 whole-core benches run gear with a 1 ns print step, at reltol 1e-4 through the power-up and at 1e-3
-from one cycle after the 20 ns supply ramp. Each conversion starts from that ramp and five reset
-cycles, so a P = 16 conversion simulates 23 cycles and a P = 32 conversion 39. `startup` runs gear
-at 1e-3 with a 1 ns print step, and `settle` holds its steps to 50 ps.
+from one cycle after the 20 ns supply ramp. `startup` runs gear at 1e-3 with a 1 ns print step, and
+`settle` holds its steps to 50 ps.
+
+The whole-core decks convert back to back after one power-up, as the product does with START held
+high. Each deck has the ramp, six reset cycles and then the P + 2 cycles of each conversion, whose
+input moves 1 ns into its reset cycle, and it ends 0.8 cycles into the last reset cycle.
+
+| Bench | Decks | Cycles a deck |
+|---|---|---|
+| `convert16` | one a corner: -0.243, +0.4908, +0.0095, -0.4908, +0.263 V | 6 + 5 x 18 + 0.8 = 96.8 |
+| `convert32` | two side by side at tt: -0.243, +0.4908, +0.0095 V | 6 + 3 x 34 + 0.8 = 108.8 |
+| | +0.0095 V at P = 16, not judged, then -0.4908, +0.263 V | 6 + 18 + 2 x 34 + 0.8 = 92.8 |
+| `offset` | one a sample, the input at VCM | 6 + 18 + 0.8 = 24.8 |
+
+The P = 16 conversion of `convert32` gives -0.4908 V the predecessor that it has in `convert16`,
++0.0095 V, for a cost of 18 cycles. A CI run thus simulates 986 whole-core cycles, against 1 056 when each
+conversion started from its own power-up with five reset cycles. Measured on the present circuits
+at tt on a shared machine under a load of about 37 on eight cores:
+
+| Bench at tt | Deck | Wall | CPU | CPU a cycle |
+|---|---|---|---|---|
+| `convert16` | one | 38.9 min | 27.8 min | 17.2 s |
+| `convert32` | one | 42.2 min | 30.9 min | 17.1 s |
+| `convert32` | two | 37.3 min | 26.6 min | 17.2 s |
+
+The bench's wall time is that of its longest deck, against time-outs of 110 minutes for `convert16`
+and 115 for `convert32`. A deck is one ngspice process, so convert32's first deck, about 31 CPU
+minutes, is also the shortest that a CI run can take however many cores it has. The CPU time of a
+cycle moves with the machine's load: the `make memory` runs that followed, as the load fell from
+about 40 to about 11, took 12.6 to 13.1 CPU s a cycle, 37 and 38 CPU minutes for the P = 32 decks
+of 176.8 cycles (46 and 47 minutes' wall) and 20 and 21 for the P = 16 decks.
 
 The clean-clone CI run on commit 8e8b82c passed (`.ci/run` exit 0, both configurations SIGNOFF
 OPEN) in 62 minutes on eight cores and took 419 CPU minutes (user and system time of the whole run,
