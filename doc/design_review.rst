@@ -199,9 +199,10 @@ arithmetic.
      - blocks dc_linearity and every SNDR row in back-to-back use
      - The first integrator's reset switch is the sampler's 20/40 um TG. ``settle`` resets after its
        step and prints both residues, and the whole-core benches convert back to back.
-     - Project rows reset_residue1 and reset_residue2 (0.1 %) in both configurations,
-       **met** (MEMORY_ROW). ``make memory`` records the whole core (doc/failures.rst, "Reset
-       memory of the first integrator").
+     - Project rows reset_residue1 and reset_residue2 (0.1 %) in both configurations, **met**:
+       at most 0.0009 % of x1 (fast_cold) and 0.012 % of x2 (slow_cold) in the clean-clone CI run.
+       ``make memory`` records the whole core (doc/failures.rst, "Reset memory of the first
+       integrator").
    * - R15
      - Model parameters from clocked transients of the whole integrator would cost minutes a run, and
        CI runs the model dozens of times.
@@ -215,8 +216,11 @@ arithmetic.
      - loses margin on sndr_coarse and sfdr_fine
      - ``settle`` prints the second integrator's settling time to 1 % of its step, its error at
        the end of the phase against the ideal step, and the step across the opening.
-     - Project row int2_settling (20 ns) in both configurations, **not met** at slow_hot
-       (INT2_ROW), listed. The model's use of the error is **not built**.
+     - Project row int2_settling (20 ns) in both configurations. It missed at slow_hot with
+       20.09 ns, and is **met** since OTA2 takes 1.5 times its bias current: 15.4 ns at tt, 18.9 at
+       slow_hot, 18.5 at slow_cold and 11.9 at fast_cold in the clean-clone CI run, with an error
+       at the end of the phase of -1.96 % at slow_hot. The model's use of the error is **not
+       built**.
    * - R17
      - DATA passed through a combinational 48-bit divide in half a clock cycle, on a path that no
        constraint timed.

@@ -386,7 +386,8 @@ OTAs quiet (samples 1 to 8), the change of e1 against the main run is 2.22 Vos1 
   --at ota1_mm=0 --at ota2_mm=0``
 * the same with ``--samples 4`` and every group of the deck at 0
 * ``signoff sim signoff/wavstep.toml ota_offset --corner tt --samples 16 -j 1``
- Input-referred at P = 16:
+
+Input-referred at P = 16:
 
 =============================================  ===============  ============  ==========  ==========
 Contributor                                    At the OTA       Input sigma   Input mean  Samples
@@ -569,6 +570,10 @@ Whole-core cost after the start-up and layout changes
   -490.8793 mV). The analog state is the same; x2 sat at a comparator threshold in the last
   cycles, where any difference in the solution decides the bit. The other conversions at
   1e-3 gave the same codes as the tight runs (README, Simulation cost).
+* A later timing of one stretch at a time (entry "Whole-core cost from the first cut to the
+  present circuits") found that the 34 s a cycle above were read while the decks simulated the
+  first integrator's schematic, and that neither the start-up detector and replica nor the
+  drawing raised the cost of the extraction that the benches simulate.
 
 Offset of the second OTA
 ------------------------
@@ -1105,3 +1110,151 @@ Memory between conversions
   high, P + 1 loop cycles in every conversion, and x1 falling in the reset phase from 510 mV to
   54 mV 24 ns after the falling edge of CLK at slow_cold, and from 452 to 2.4 mV at tt.
 * These are the figures before any change of the reset switch. Not mended here.
+
+Whole-core cost from the first cut to the present circuits
+----------------------------------------------------------
+
+* The notes above give about 11 CPU s a cycle on the first cut's circuits (commit 77629b4), about 34
+  s after the start-up detector, the load replica and the drawing, and 11 to 18 s now (442fbc4). We
+  timed one stretch of the whole core on both, and on copies that change one thing at a time.
+* Every run is the body of ``benches/convert.sp`` at 442fbc4 with input 3 (+0.0095 V) at tt, cut to
+  520 ns, which is the 20 ns ramp and ten cycles. It uses the header and cells that ``signoff sim``
+  writes, gear at reltol 1e-4 to 70 ns and 1e-3 after, a 1 ns print step and one thread. Each change
+  is made in a copy of the cells netlist. ngspice's counts are read at 70, 270 and 520 ns, and the
+  figures a cycle below are over the nine cycles from 70 to 520 ns.
+* The counts do not depend on the machine's load, and CPU seconds do. The same deck took 228, 173
+  and 150 CPU s on one machine at three loads. In the first two tables CPU seconds are scaled from
+  each process's CPU time at the load of its own run, so only the third table, whose rows ran side
+  by side in pairs with the CPU time read at the stops, compares them.
+* x1 and x2 at 473 ns, 2 ns before the last decision of the stretch, show that each copy does the
+  same thing. The decisions before 425 ns are read while x2 sits at 0 V from the reset, which leaves
+  comparator 4 balanced and its output arbitrary. The last two decisions are 3 and 4 in every run.
+
+The extraction that the benches simulate, and the first cut, a cycle (points are accepted time
+points):
+
+============================================  =====  ======  ========  ==========  =====  ============
+Netlist                                       MOS    Points  Rejected  Iterations  CPU s  x1, x2 (mV)
+============================================  =====  ======  ========  ==========  =====  ============
+Present circuits, merged extraction           1 010  218     64        1 201       18.3   56.78, 57.17
+First cut                                     993    218     58        1 378       18.8   57.01, 57.02
+Present, extraction without the finger merge  1 325  219     66        1 207       23.0   56.78, 57.17
+Present, no coupling capacitors               1 010  222     64        1 592       22.3   56.90, 56.98
+Present, coupling capacitors split to ground  1 010  218     60        1 201       18.3   56.94, 57.06
+Present, no detector in either OTA            1 000  218     62        1 196       15.9   56.78, 57.17
+Present, fixed loads from IBIAS, no replica   1 004  219     64        1 199       15.2   56.77, 57.16
+Present, first cut's CMFB switches            1 010  219     65        1 203       16.6   56.79, 57.18
+Present, first cut's clear switches           1 010  218     64        1 199       14.7   56.76, 57.10
+Present, first cut's OTA2                     1 002  218     64        1 194       18.0   56.78, 57.17
+First cut, present first-integrator netlists  993    218     58        1 530       14.1   60.20, 66.85
+First cut, present OTA2                       1 001  215     57        1 272       11.7   57.01, 57.02
+First cut, present OTA1 and OTA2              1 009  263     79        4 357       60.2   57.01, 57.02
+Present, mismatch sample 1                    1 010  217     62        1 173       11.8   56.50, 56.19
+============================================  =====  ======  ========  ==========  =====  ============
+
+The first integrator's schematic (``--schematic``), and changes to it:
+
+=====================================  =====  ======  ========  ==========  =====  ============
+Netlist                                MOS    Points  Rejected  Iterations  CPU s  x1, x2 (mV)
+=====================================  =====  ======  ========  ==========  =====  ============
+Present, first integrator's schematic  1 009  332     105       7 605       107.1  56.93, 57.05
+Mismatch sample 1                      1 009  222     62        2 091       20.4   55.91, 54.96
+No detector in either OTA              999    224     62        2 111       29.1   56.93, 57.05
+No detector in OTA2                    1 004  224     62        2 073       20.5   56.93, 57.05
+No detector in OTA1                    1 004  334     103       7 578       82.5   56.93, 57.05
+OTA1's detector without MDP and MDQ    1 007  331     102       7 559       72.9   56.93, 57.06
+OTA1's detector without its sense      1 006  333     104       7 716       79.9   56.93, 57.06
+OTA1's seven first-cut wire loads      1 009  225     62        2 148       26.2   56.93, 57.06
+No detector, OTA1's wire loads         999    223     62        2 138       20.0   56.93, 57.05
+30 fF on OTA1's OUTP and OUTN          1 009  225     62        2 166       23.5   56.93, 57.05
+5 fF on VC and VQ                      1 009  327     102       7 431       80.5   56.93, 57.05
+10 fF on O1P, O1N and TAIL             1 009  334     103       7 650       84.7   56.93, 57.05
+5 fF on the detector's node K          1 009  336     104       7 730       91.7   56.93, 57.05
+Replica of one tail unit               1 009  313     97        6 537       65.6   56.93, 57.05
+First cut's first-integrator netlists  1 009  273     84        4 875       70.2   57.01, 56.99
+30 fF on X1P and X1N in the core       1 009  222     61        1 958       21.1   56.93, 57.05
+=====================================  =====  ======  ========  ==========  =====  ============
+
+Pairs run side by side, with the CPU time read at the stops. The bench setting is gear at reltol
+1e-4 to 70 ns and 1e-3 after:
+
+====================================  =====  ======  ========  ==========  =====  ============
+Netlist                               MOS    Points  Rejected  Iterations  CPU s  x1, x2 (mV)
+====================================  =====  ======  ========  ==========  =====  ============
+Present, bench setting                1 010  218     64        1 201       11.7   56.78, 57.17
+First cut, the same                   993    218     58        1 378       12.2   57.01, 57.02
+Present, trap at 1e-3 from the start  1 010  153     31        882         8.6    56.77, 57.15
+First cut, the same                   993    154     32        917         9.3    57.01, 57.02
+Present, bench setting                1 010  218     64        1 201       13.4   56.78, 57.17
+ccd8e51, bench setting                1 010  219     64        1 195       13.5   56.54, 57.33
+====================================  =====  ======  ========  ==========  =====  ============
+
+* The "first-integrator netlists" rows swap the sampler, the DAC and ``netlist/wavstep_int1.spice``
+  together, that is the unit capacitors, the clear switches and the wire loads. Their x1 and x2 move
+  with the wire loads on the summing nodes and bottom plates, and those of the mismatch rows with
+  the sample's offsets. A copy of the first cut with the present OTA1 alone had run 46 CPU minutes
+  without reaching 70 ns, and we stopped it.
+* On the extraction that the benches simulate, no change since the first cut raised the cost. The
+  present circuits take 1 201 Newton iterations and 218 accepted points a cycle, the first cut 1 378
+  and 218. Run side by side, they cost 11.7 and 12.2 CPU s a cycle. The detector, the replica, the
+  CMFB and clear switches and the first cut's OTA2 each move the present count by less than 1 %.
+* The project moved on to ccd8e51 while we measured (the first integrator resets through the
+  sampler's switch, OTA2 runs at 1.5 times its bias). Its circuits take 1 195 iterations and 219
+  points a cycle, 13.5 CPU s against 13.4 for 442fbc4 beside it.
+* The extraction's coupling capacitors help Newton. Without them a cycle takes 1 592 iterations, and
+  split to ground at both ends 1 201, as in the full extraction.
+* The finger merge moves no count (1 207 iterations before it). It cut the MOS devices by a quarter,
+  from 1 325 to 1 010, and the CPU time of a cycle by a fifth to a third in our runs.
+* The first integrator's schematic takes 6.3 times the iterations and 1.5 times the points of its
+  extraction, 17 iterations a point. The extra points all fall in phase 1 (PHI1 high, 5 to 25 ns
+  after the rising edge of CLK), 143 a cycle against 23. The nodes that we saved (OTA1's stage-1 and
+  output nodes, its summing nodes, VC, VQ and both detectors' K) move by less than 4 mV over the
+  last 20 ns of that phase. Between 159 and 168 ns the run took 31 iterations a point, and ngspice's
+  ``where`` named no node at five stops there.
+* The trouble needs the nominal, perfectly matched netlist. On mismatch sample 1 (seed 1) the
+  schematic takes 2 091 iterations a cycle and the extraction 1 173, in line with the earlier timing
+  of the offset deck on that sample (17 560 against 11 326 iterations to 470 ns). On the nominal
+  netlist it goes with OTA2's detector. Without it, or without both detectors, a cycle takes 2 073
+  or 2 111 iterations. Without OTA1's detector, or any part of it, it takes 7 559 to 7 716. A 30 fF
+  load on OTA1's outputs, in the OTA or at the core, also clears it (2 166 and 1 958), but the first
+  cut's integrator netlist, which puts 400 fF on the same outputs together with its other passives,
+  leaves 4 875. Loads on OTA1's other nodes, on K, and the replica of one tail unit change nothing.
+  We did not split OTA2's detector into its parts. The remaining gap from about 2 100 to the
+  extraction's 1 201 is the wiring capacitance that the schematic lacks.
+* From 554ccec to 44e4da0, ``signoff/wavstep.toml`` gave the first integrator no layout key, so the
+  whole-core decks simulated this schematic, without wire loads and with both detectors. The 34 s a
+  cycle and the slow wire-load run recorded in "Whole-core cost after the start-up and layout
+  changes" were read in that window. 44e4da0 moved the decks to the extraction, which returned the
+  counts to the first cut's.
+* The first cut's 9.9 to 11 s a cycle were read with trap at 1e-3 from the start. That setting gives
+  882 and 917 iterations a cycle on the present circuits and the first cut, and 1 494 and 1 486 in
+  the first 70 ns. The benches' setting takes 15 106 iterations over the ten cycles where trap takes
+  9 428, 1.6 times as many. At the first cut's 10 ms an iteration that is 15 and 9.4 s a cycle. The
+  rest of the spread between 11 and 18 s is the machine, as in the two CI runs of 251 and 419 CPU
+  minutes on the same circuits.
+
+Cause
+~~~~~
+
+* No change of the circuits raised the benches' cost. Counted in Newton iterations and time points,
+  a whole-core cycle of the present extraction costs what a cycle of the first cut cost.
+* The rise to 34 s a cycle came from simulating the first integrator's schematic in nominal runs, in
+  which Newton takes many iterations in every phase 1 while OTA2 has its detector. The drop from 34
+  s came when the decks took the extraction, and the finger merge took a fifth more off.
+* What remains between the first cut's 11 s and today's 11 to 18 s is the solver setting, which
+  stands on its recorded comparisons, and the machine.
+
+Proposed mend
+~~~~~~~~~~~~~
+
+* Nothing in the benches' circuits needs mending for cost. We propose to record the whole-core cost
+  as iterations and points a cycle at tt (1 201 and 218 on input 3), with CPU seconds only beside a
+  figure from the same run, and to correct the note above, whose cost rise belongs to the schematic.
+* Nominal whole-core runs on the first integrator's schematic (``--schematic``) cost six times the
+  extraction. A 30 fF load on each of X1P and X1N in ``netlist/wavstep_core.spice``, for the route
+  from the first integrator to the second, brought the schematic to 1 958 iterations with the same
+  x1 and x2. The same two capacitors stopped the extracted run 70 ns in, when the solver was
+  loosened, with a singular matrix at OTA1's node XP. So we do not propose that load, and no mend of
+  the schematic path stands yet.
+* Still open: why OTA2's detector slows Newton in phase 1 on the nominal schematic netlist and not
+  on the extraction or a mismatch sample, and why a 30 fF load at the core stops the extracted run.
