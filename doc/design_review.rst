@@ -60,7 +60,10 @@ that it ran and failed, and "not built" that the test does not exist yet.
        int2_reset_stability at every corner. ``make memory`` converts +0.0095 V after +0.4908 V,
        after -0.4908 V and after itself, back to back at slow_cold and tt in both modes: **not met**
        on the 4/8 um reset switch, with 11 LSB at P = 16 and 22 LSB at P = 32 at slow_cold
-       (doc/failures.rst, "Memory between conversions").
+       (doc/failures.rst, "Memory between conversions"). On the 20/40 um switch it moves nothing at
+       tt and up to 1.03 LSB at P = 16 and 1.81 LSB at 12 bits at P = 32 at slow_cold, from the DAC
+       bottom plates (**not met**, listed, doc/failures.rst, "DAC bottom plates that do not reach
+       VCM").
    * - R5
      - OTA1 offset refers to the input by 2.16 and OTA2's by 0.32 at P = 32, and with the first
        budgets mean plus 3 sigma exceeded 5 mV in about 40 % of seed sets.

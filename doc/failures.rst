@@ -972,11 +972,20 @@ Reset memory of the first integrator
   ss_fast_passives      0.00001         0.0042
   ====================  ==============  ==============
 
+  The second integrator's column was read before its bias change (entry "Second integrator
+  settling"). The clean-clone CI run on commit ccd8e51 gives it at most 0.012 % (slow_cold).
+
 * The waveforms at slow_cold show x1 at -293.5 mV before the reset, -0.84 mV in the middle of the
   reset phase and back to its reset state (0.014 mV) in the next phase 1. Opening the reset switch
   kicks x1 by about 1 mV at slow_cold and 4 mV at tt for a few ns, and the kick is gone by the
   middle of phase 1, where the second integrator samples.
-* MEMORY_WHOLE_CORE
+* ``make memory`` on the whole core (commit 3175fc5), in LSB at 10 bits for P = 16 and at 12 bits
+  for P = 32, against the figures of the entry "Memory between conversions" on the old switch:
+  +0.0095 V after +0.4908 V and after -0.4908 V, from +0.0095 V after itself, moved by +1.031 and
+  -0.375 LSB at P = 16 and slow_cold (before +10.875 and -11.531), by +1.312 and -1.812 LSB at P = 32
+  and slow_cold (before +22.312 and -22.188), and by nothing at tt in either mode (before up to
+  0.812). The reset now leaves 0.011 to 0.014 % of a full-scale x1. What still moves the codes at
+  slow_cold is the DAC's, in the entry "DAC bottom plates that do not reach VCM".
 
 Settling read before the switch opens
 -------------------------------------
@@ -1258,3 +1267,31 @@ Proposed mend
   the schematic path stands yet.
 * Still open: why OTA2's detector slows Newton in phase 1 on the nominal schematic netlist and not
   on the extraction or a mismatch sample, and why a 30 fF load at the core stops the extracted run.
+
+DAC bottom plates that do not reach VCM
+---------------------------------------
+
+* On the 20/40 um reset switch ``make memory`` at slow_cold still moved +0.0095 V by +1.03 LSB after
+  +0.4908 V and by -0.38 LSB after -0.4908 V at P = 16 (+1.31 and -1.81 LSB at 12 bits at P = 32),
+  with 0.013 % of x1 left after the reset. At tt it moved nothing. In the clean-clone CI run on
+  commit ccd8e51 the same pair gave ``convert16`` at slow_cold its dc_error_lsb of 1.17 (code 599
+  against 512), where the conversions from their own power-up had given 0.44.
+* The input read from the decisions and the final x2, which quantization does not touch, reads
+  10.31 mV after +0.4908 V, 8.84 mV after -0.4908 V and 9.42 mV after +0.0095 V. So the memory is
+  analog, +0.89 and -0.57 mV at the input.
+* The input that each loop cycle integrates, 2 (x1[n+1] - x1[n]) + v[n] from x1 in the middle of
+  each phase 1, is 15.83, 4.00 and 8.71 mV in the first loop cycle of the three conversions and the
+  same within 0.05 mV in every later cycle. The memory sits in the first loop cycle alone.
+* A copy of the P = 16 deck at slow_cold that saved the first integrator's inner nodes (run by hand
+  in a folder outside the project, two conversions) shows the cause. In the reset cycle's phase 2
+  the DAC bottom plates follow the previous conversion's last decision, here mostly to VREFP on the
+  P side and VREFN on the N side. In the next phase 1 they return to VCM through the 1/2 um
+  transmission gates of the DAC (XMCNP, XMCPP), about 12 kOhm mid-rail at slow_cold, with a time
+  constant of about 5 ns. When TOPCM opens, 24 ns later, unit 1 is still +2.4 mV (P) and -3.0 mV (N)
+  from VCM, and that charge goes into x1 with the next DAC step. Every loop cycle carries the same
+  error from the decision before it, so the DAC has intersymbol interference as well as memory.
+* This breaks the plan's rule that every switch that works at mid-rail settles its capacitor to
+  0.1 % within a phase at slow_cold: these settle to about 1 %.
+* Not mended yet. Two to three times the width of these switches (the row in the layout takes 4 um
+  for the PMOS, as the reference switches beside them) would give about 0.01 %, and the second
+  integrator's DAC switches need the same check.

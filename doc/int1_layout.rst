@@ -115,6 +115,11 @@ The figures below are for the block with the schematic changes of OTA1 (load rep
 detector, 1/1 um CMFB switches at L = 0.3 um, 17.5 um CMFB tail), the 4/8 um clear switches and
 the symmetric CMFB wiring.
 
+They were read before the reset switches grew from 4/8 um to the sampler's 20/40 um, which the
+drawing places in the sampler's row at the same pitch. The present drawing has the same 199
+devices, 48 ports and area, passes DRC and LVS in the clean-clone CI run on commit ccd8e51, and its
+settling figures are in the README's Results.
+
 .. list-table::
    :header-rows: 1
 

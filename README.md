@@ -34,8 +34,9 @@ b1 = a1 = 1/2 and c1 = a2 = 1, and its matched-filter decimation (Section II.B) 
 
 ## Results
 
-Every figure below comes from the clean-clone CI run (`.ci/run`) on commit 8e8b82c, which ran
-`signoff run signoff/wavstep.toml` and `signoff run signoff/wavstep_int1.toml` whole.
+Every figure below comes from the clean-clone CI run (`.ci/run`) on commit ccd8e51, which ran
+`signoff run signoff/wavstep.toml` (SIGNOFF OPEN) and `signoff run signoff/wavstep_int1.toml`
+(SIGNOFF PASS) whole, unless a line names another run.
 
 "extracted" means that the first integrator is simulated from the capacitance extraction of its
 layout, with every other block from its schematic; the whole-core benches and `settle` use it.
@@ -45,92 +46,106 @@ extracted too. No model exists yet.
 
 | Row | Limit | Result | Worst corner | View | Bench |
 |---|---|---|---|---|---|
-| dc_linearity | at most 2 LSB at 10 bits | 0.33 tt, 0.14 slow_hot, 0.44 slow_cold, 0.33 fast_cold | slow_cold | extracted | `convert16` |
-| conversion_tt | at most 2 LSB at 12 bits, tt | 0.15 LSB | tt | extracted | `convert32` |
-| settling (both configurations) | at most 20 ns to 0.1 % | 7.0 tt, 17.0 slow_hot, 19.0 slow_cold, 13.2 fast_cold (7.0, 17.1, 19.0 and 13.1 in the drawn block's configuration) | slow_cold | extracted | `settle` |
-| offset | +-5 mV at mean +- 3 sigma, 16 samples, tt | mean +0.05 mV, sigma 1.32 mV, so +4.02 and -3.92 mV | tt | extracted | `offset` |
-| power | at most 2.4 mW, tt | 1.66 mW (1.36 slow_hot, 1.31 slow_cold, 2.03 fast_cold) | tt | extracted | `convert16` |
+| dc_linearity | at most 2 LSB at 10 bits | 0.33 tt, 0.10 slow_hot, 1.17 slow_cold, 0.33 fast_cold | slow_cold | extracted | `convert16` |
+| conversion_tt | at most 2 LSB at 12 bits, tt | 0.13 LSB | tt | extracted | `convert32` |
+| settling (both configurations) | at most 20 ns to 0.1 % | 9.2 tt, 16.7 slow_hot, 18.5 slow_cold, 12.1 fast_cold | slow_cold | extracted | `settle` |
+| offset | +-5 mV at mean +- 3 sigma, 16 samples, tt | mean -0.19 mV, sigma 0.96 mV, so -3.07 and +2.70 mV | tt | extracted | `offset` |
+| power | at most 2.4 mW, tt | 1.81 mW (1.49 slow_hot, 1.44 slow_cold, 2.21 fast_cold) | tt | extracted | `convert16` |
 | int1_dm_stability | at least 60 deg | 66.1 tt, 69.1 slow_hot, 70.5 slow_cold, 61.5 fast_cold | fast_cold | schematic | `stability` |
-| int2_dm_stability | at least 60 deg | 78.2 tt, 78.4 slow_hot, 81.5 slow_cold, 75.8 fast_cold | fast_cold | schematic | `stability` |
+| int2_dm_stability | at least 60 deg | 80.2 tt, 78.8 slow_hot, 83.7 slow_cold, 77.4 fast_cold | fast_cold | schematic | `stability` |
 | int1_cm_stability | at least 45 deg | 59.4 deg | fast_cold | schematic | `stability` |
-| int2_cm_stability | at least 45 deg | 52.2 deg | fast_cold | schematic | `stability` |
-| int1_reset_stability (project) | at least 45 deg | 59.9 deg | slow_cold | schematic | `stability` |
-| int2_reset_stability (project) | at least 45 deg | 62.4 deg | fast_cold | schematic | `stability` |
-| startup | at most 20 mV | 11.2 tt, 13.3 slow_hot, 5.9 slow_cold, 12.8 fast_cold | slow_hot | extracted | `startup` |
+| int2_cm_stability | at least 45 deg | 53.1 deg | fast_cold | schematic | `stability` |
+| int1_reset_stability (project) | at least 45 deg | 56.1 deg | slow_cold | schematic | `stability` |
+| int2_reset_stability (project) | at least 45 deg | 55.7 deg | fast_cold | schematic | `stability` |
+| startup | at most 20 mV | 10.6 tt, 16.4 slow_hot, 7.1 slow_cold, 11.9 fast_cold | slow_hot | extracted | `startup` |
 | clkgen_late_controls, clkgen_force_margin (project) | late controls act as intended, margin at least 1 ns | all four corners, margin 14.1 ns at fast_cold | fast_cold | schematic | `clkgen` |
-| settle_cm1, settle_cm2 (project) | at most 20 mV | first -9.7 tt, 1.6 slow_hot, -1.9 slow_cold, -10.6 fast_cold; second 4.0 mV at most | fast_cold | extracted | `settle` |
-| startup_cm1, startup_cm2 (project) | at most 20 mV | first 9.3 mV, second 13.3 mV at most | fast_cold, slow_hot | extracted | `startup` |
-| convert16_cm1, convert32_cm1 (project) | at most 20 mV | -5.3 tt, 5.8 slow_hot, -11.6 slow_cold, -3.8 fast_cold at P = 16, -5.2 mV at P = 32 | slow_cold | extracted | `convert16`, `convert32` |
-| offset_cm1 (project) | at most 20 mV in every sample | **missed** in 1 of 16 samples: -21.6 mV (sample 3); the others 19.3 mV at most | tt | extracted | `offset` |
-| convert16_cm2, convert32_cm2, offset_cm2 (project) | at most 20 mV | 11.6 mV at most (offset, tt) | | extracted | whole-core benches |
+| reset_residue1, reset_residue2 (project, both configurations) | at most 0.1 % | first 0.0009 % at most (fast_cold), second 0.012 % at most (slow_cold) | | extracted | `settle` |
+| int2_settling (project, both configurations) | at most 20 ns to 1 % | 15.4 tt, 18.9 slow_hot, 18.5 slow_cold, 11.9 fast_cold | slow_hot | extracted | `settle` |
+| settle_cm1, settle_cm2 (project) | at most 20 mV | first 11.8 mV, second 4.4 mV at most | fast_cold | extracted | `settle` |
+| startup_cm1, startup_cm2 (project) | at most 20 mV | first 11.9 mV, second 16.4 mV at most | fast_cold, slow_hot | extracted | `startup` |
+| convert16_cm1, convert32_cm1 (project) | at most 20 mV | -5.5 tt, 5.9 slow_hot, -12.3 slow_cold, -4.0 fast_cold at P = 16, -5.5 mV at P = 32 | slow_cold | extracted | `convert16`, `convert32` |
+| offset_cm1 (project) | at most 20 mV in every sample | **missed** in 1 of 16 samples: 21.2 mV (sample 3); the others 14.1 mV at most | tt | extracted | `offset` |
+| convert16_cm2, convert32_cm2, offset_cm2 (project) | at most 20 mV | 13.0 mV at most (offset, tt) | | extracted | whole-core benches |
 | ota1_offset_sigma (project) | at most 0.35 mV, tt | **0.487 mV (missed)**, 30 samples | tt | schematic | `ota_offset` |
-| ota2_offset_sigma (project) | at most 0.6 mV, tt | 0.515 mV, 30 samples | tt | schematic | `ota_offset` |
+| ota2_offset_sigma (project) | at most 0.6 mV, tt | 0.508 mV, 30 samples | tt | schematic | `ota_offset` |
 | sndr_coarse, sndr_fine, sfdr_fine, model_agreement | | not built | | model | |
 | logic rows | | not built | | | |
 
-The five P = 16 codes at tt were -26856, -13290, 512, 14386 and 26822, against -26815, -13277, 512,
-14368 and 26815 from the ideal floating-point loop. The RTL decimator's DATA words equalled the
-Python filter's codes in every conversion (data_mismatches = 0).
+The whole-core benches convert back to back after one power-up, in the order -0.243, +0.4908,
++0.0095, -0.4908 and +0.263 V, so that each input follows a distant one (Simulation cost). The five
+P = 16 codes at tt were -26800, -13290, 512, 14368 and 26800, against -26815, -13277, 512, 14368 and
+26815 from the ideal floating-point loop. At slow_cold +0.0095 V after +0.4908 V read 599, which
+gives that corner its 1.17 LSB (below). The RTL decimator's DATA words equalled the Python filter's
+codes in every conversion (data_mismatches = 0).
 
-Since that run the whole-core decks convert back to back after one power-up (Simulation cost). At
-tt, in the order -0.243, +0.4908, +0.0095, -0.4908, +0.263 V, they give:
+### Memory between conversions
 
-| Bench | Codes from -0.4908 to +0.4908 V | dc_error_lsb | vdda_mw | cm1, cm2 error |
-|---|---|---|---|---|
-| `convert16` | -26822, -13290, 523, 14354, 26822 | 0.29 at 10 bits | 1.655 | -5.46, +4.76 mV |
-| `convert32` | -26871, -13309, 523, 14380, 26858 | 0.59 at 12 bits | 1.657 | -5.28, +4.74 mV |
+The first integrator's reset switch left 9.8 % of x1 at slow_cold. It is now the sampler's
+20/40 um transmission gate, and `settle` reads at most 0.001 % left at the four corners and at
+ss_fast_passives (doc/failures.rst, "Reset memory of the first integrator"). `make memory` converts
++0.4908, +0.0095, -0.4908, +0.0095 and +0.0095 V back to back and compares +0.0095 V after either end
+with +0.0095 V after itself, in LSB at 10 bits for P = 16 and at 12 bits for P = 32. Before are the
+runs on the 4/8 um switch (commit 572d175), after are the runs on commit 3175fc5, whose circuits
+are those of the CI run:
 
-DATA equalled the filter's code in every conversion. The +0.0095 V conversion follows +0.4908 V and
-reads 523 in both modes. After +0.0095 V it reads 512 at P = 16 and 517 at P = 32 (`make memory`),
-so the memory of the reset moves it by 0.17 LSB at 10 bits and 0.38 LSB at 12 bits. Each reset
-left 0.28 to 0.31 % of x1 after the conversions that ended above 200 mV.
-
-`make memory` on the present 4/8 um reset switch, in LSB at 10 bits for P = 16 and 12 bits for
-P = 32, and the share of x1 that the reset leaves after a full-scale conversion:
-
-| Run | +0.0095 V after +0.4908 V, from after itself | after -0.4908 V | x1 left |
+| Run | After +0.4908 V, before and after | After -0.4908 V, before and after | x1 left after a full-scale conversion, before and after |
 |---|---|---|---|
-| P = 16, slow_cold | +10.875 LSB (1208 against 512) | -11.531 LSB | 7.57 and 7.90 % |
-| P = 16, tt | +0.172 LSB | 0 | 0.28 and 0.27 % |
-| P = 32, slow_cold | +22.312 LSB (874 against 517) | -22.188 LSB | 7.81 and 8.13 % |
-| P = 32, tt | +0.375 LSB | -0.812 LSB | 0.28 and 0.28 % |
+| P = 16, slow_cold | +10.875, +1.031 | -11.531, -0.375 | 7.6 to 7.9 %, 0.013 % |
+| P = 16, tt | +0.172, 0 | 0, 0 | 0.28 %, 0.011 % |
+| P = 32, slow_cold | +22.312, +1.312 | -22.188, -1.812 | 7.8 to 8.1 %, 0.014 % |
+| P = 32, tt | +0.375, 0 | -0.812, 0 | 0.28 %, 0.011 % |
 
-Design review R14 allows 0.1 % and 0.2 LSB at 12 bits, so every run misses it (doc/failures.rst,
-"Memory between conversions").
+At tt the memory is gone. At slow_cold the input read from the decisions and the final x2 still
+moves with the previous input, +0.89 mV after +0.4908 V and -0.57 mV after -0.4908 V, all of it in
+the first loop cycle. The DAC bottom plates return to VCM through 1/2 um switches with a time
+constant of about 5 ns at slow_cold and are still 2.4 and 3.0 mV away when the top-plate switch
+opens, so each cycle's DAC charge carries the previous decision (doc/failures.rst, "DAC bottom plates that do not reach VCM").
+This breaks the plan's rule that every mid-rail switch settles to 0.1 % within a phase at
+slow_cold. It is open and listed in `signoff/pending`.
 
-The first integrator as drawn passes DRC and LVS (199 devices, 48 ports). Its notes are in
-doc/int1_layout.rst, and its picture is doc/wavstep_int1_layout.png. The benches simulate the
-extraction that `make layout` makes, with the fingers of each device merged (Simulation cost). The CMFB's sense network is
-drawn as a mirrored group and its bias nets run between quiet neighbours, because the first drawing
-weighted OUTN 8 % more than OUTP in the CMFB's sense and read x1 as common mode (doc/failures.rst,
-"First integrator common mode from the drawn CMFB wiring"). That change brought the first
-integrator's common mode within the project's 20 mV rows in `settle`, `startup`, `convert16` and
-`convert32`, and slowed settling at fast_cold from 10.3 to 13.5 ns and at slow_cold from 18.6 to
-19.1 ns.
+### Drawn first integrator
+
+The first integrator as drawn passes DRC and LVS (199 devices, 48 ports), in its own configuration,
+which lists it alone and judges the settling row and the project's `settle` rows on its extraction.
+Its notes are in doc/int1_layout.rst, and its picture is doc/wavstep_int1_layout.png. The reset
+switches are drawn in the sampler's row at the sampler switches' size. The benches simulate the
+extraction that `make layout` makes, with the fingers of each device merged (Simulation cost). The
+CMFB's sense network is drawn as a mirrored group and its bias nets run between quiet neighbours,
+because the first drawing weighted OUTN 8 % more than OUTP in the CMFB's sense and read x1 as
+common mode (doc/failures.rst, "First integrator common mode from the drawn CMFB wiring").
+
+`settle` reads its final value where TOPSUM starts to fall (90 % of the supply), before its switches
+begin to open, and prints the step across the opening on its own (opening_step_mv, -0.52 mV at
+slow_cold). Read at the middle of the edge, as before, the same waveforms give 8.98, 16.99, 19.00,
+13.45 and 15.64 ns at tt, slow_hot, slow_cold, fast_cold and ss_fast_passives, against 9.18, 16.69,
+18.55, 12.05 and 15.19 ns now (doc/failures.rst, "Settling read before the switch opens").
+
+The second integrator settles to 1 % of a -0.6 V step within the row's 20 ns since OTA2 takes 1.5
+times its bias current. Its error at the end of the phase, against the ideal step, is -1.96 % at
+slow_hot and -0.85 % at slow_cold (error2_pct), which the model will take (doc/failures.rst, "Second
+integrator settling").
+
+### Open items
 
 Every row that is not met stands in `signoff/pending` with its figure. The first integrator's
 common mode at the final decision still leaves the 20 mV row in one of the 16 offset samples
-(21.6 mV), where the input sits at VCM and x1 is small, so mismatch and not the signal moves it. A
-split by mismatch group found OTA1's single-unit copy of the tail for its fixed load to give most of
-that spread in DC. The copy is now four units, which brought the misses from three samples (up to
-30.7 mV) to one (doc/failures.rst, "First integrator common mode under mismatch").
+(21.2 mV), where the input sits at VCM and x1 is small, so mismatch and not the signal moves it.
 
 The plan's block budgets that the design misses, none of them a row of the specification:
 
-- First integrator settling 17.0 ns at slow_hot and 19.0 ns at slow_cold against 15 ns (extracted,
+- First integrator settling 16.7 ns at slow_hot and 18.5 ns at slow_cold against 15 ns (extracted,
   `settle`).
 - OTA1 crossover 77.9 MHz at slow_hot against 81 MHz (`stability`).
-- Static common-mode error above 5 mV: the first integrator up to 10.6 mV in `settle` and the
-  second up to 13.3 mV in `startup`, whose common mode moves with the phase (doc/failures.rst).
+- Static common-mode error above 5 mV: the first integrator up to 12.3 mV in `convert16` and the
+  second up to 16.4 mV in `startup`, whose common mode moves with the phase (doc/failures.rst).
 - Common mode within 5 mV within 10 cycles: neither integrator stays within 5 mV in `startup` or
   `settle` at any corner, nor in the whole core's reset cycles (`make lock`), where OTA1 locks at
   slow_hot alone and OTA2 stays 5.2 to 13.4 mV high in phase 1 at every corner. Both settle within
   5 mV of their own static errors 5.35 cycles after the ramp at worst, and the whole-core decks give
   six reset cycles from that count (doc/failures.rst, "Common-mode lock in the reset cycles").
-- Offset sigma at most 1.0 mV: sigma 1.32 mV over the 16 offset samples, up from 0.93 mV before the
-  CMFB wiring change and the second OTA's resize. The new spread is not split yet.
-- OTA2's own settling to 1 % in 20 ns is not measured alone. Its crossover at slow_hot fell from
-  35.3 to 31.9 MHz with the offset resize.
+- Every mid-rail switch settled to 0.1 % within a phase at slow_cold: the DAC bottom-plate switches
+  to VCM settle to about 1 % (above).
+- OTA2's DC gain at slow_hot is 57.0 dB since its bias rose, where the plan sets no figure for it.
 
 ## Set-up and use
 
@@ -191,7 +206,8 @@ from one cycle after the 20 ns supply ramp. `startup` runs gear at 1e-3 with a 1
 
 The whole-core decks convert back to back after one power-up, as the product does with START held
 high. Each deck has the ramp, six reset cycles and then the P + 2 cycles of each conversion, whose
-input moves 1 ns into its reset cycle, and it ends 0.8 cycles into the last reset cycle.
+input moves 1 ns into its reset cycle, and it ends 0.8 cycles into the last reset cycle. The input
+order puts each input after a distant one.
 
 | Bench | Decks | Cycles a deck |
 |---|---|---|
@@ -201,57 +217,57 @@ input moves 1 ns into its reset cycle, and it ends 0.8 cycles into the last rese
 | `offset` | one a sample, the input at VCM | 6 + 18 + 0.8 = 24.8 |
 
 The P = 16 conversion of `convert32` gives -0.4908 V the predecessor that it has in `convert16`,
-+0.0095 V, for a cost of 18 cycles. A CI run thus simulates 986 whole-core cycles, against 1 056 when each
-conversion started from its own power-up with five reset cycles. Measured on the present circuits
-at tt on a shared machine under a load of about 37 on eight cores:
++0.0095 V, for a cost of 18 cycles. A CI run thus simulates 986 whole-core cycles, against 1 056
+when each conversion started from its own power-up with five reset cycles.
 
-| Bench at tt | Deck | Wall | CPU | CPU a cycle |
-|---|---|---|---|---|
-| `convert16` | one | 38.9 min | 27.8 min | 17.2 s |
-| `convert32` | one | 42.2 min | 30.9 min | 17.1 s |
-| `convert32` | two | 37.3 min | 26.6 min | 17.2 s |
+### Clean-clone CI run
 
-The bench's wall time is that of its longest deck, against time-outs of 110 minutes for `convert16`
-and 115 for `convert32`. A deck is one ngspice process, so convert32's first deck, about 31 CPU
-minutes, is also the shortest that a CI run can take however many cores it has. The CPU time of a
-cycle moves with the machine's load: the `make memory` runs that followed, as the load fell from
-about 40 to about 11, took 12.6 to 13.1 CPU s a cycle, 37 and 38 CPU minutes for the P = 32 decks
-of 176.8 cycles (46 and 47 minutes' wall) and 20 and 21 for the P = 16 decks.
-
-The clean-clone CI run on commit 8e8b82c passed (`.ci/run` exit 0, both configurations SIGNOFF
-OPEN) in 62 minutes on eight cores and took 419 CPU minutes (user and system time of the whole run,
-from `/usr/bin/time`). The plan's budget is 200 CPU minutes and 35 minutes, so CI misses it by a
-factor of two, and on a machine with two cores it would not land within 120 minutes. The budget is
-an open item in `signoff/pending`. The CPU time of each bench, summed over its ngspice processes in
-that run:
+The clean-clone run of `.ci/run` on commit ccd8e51, with an empty HOME, passed (exit 0, 50 tests
+passed and one listed miss, `signoff/wavstep.toml` SIGNOFF OPEN, `signoff/wavstep_int1.toml`
+SIGNOFF PASS) in 68 minutes on eight cores and took 285 CPU minutes, user and system time of the
+whole run from `/usr/bin/time`. The machine was shared with recorded runs (`make memory` and a
+timing experiment), at a load of 15 to 25. The CPU time of each bench, from its ngspice processes
+(command benches print each deck's own, the others were read from /proc during the run):
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| `convert16` | 4 corners x 5 conversions | 149 min, 7.4 min a conversion |
-| `offset` | 16 samples at tt | 115 min, 7.2 min a sample |
-| `convert32` | 5 conversions at tt | 60 min, 12 min a conversion |
-| `settle` | 4 corners in each configuration, 50 ps steps | 25 and 23 min, about 6 min a corner |
-| `startup` | 4 corners | 24 min |
-| `clkgen` | 4 corners | 17 min |
-| `stability`, `ota_offset`, faults, DRC, LVS, netlisting, tests | | about 4 min |
+| `convert16` | 4 corners, one deck each | 82 min, 12.0 to 13.2 CPU s a cycle |
+| `offset` | 16 samples at tt | 82 min, 5.1 min a sample |
+| `convert32` | 2 decks at tt | 43 min, 23.0 and 19.8 min a deck |
+| `settle` | 4 corners in each configuration, 50 ps steps, with the reset after the step | 20 min in the drawn block's configuration; the other configuration's runs, the same deck on the same netlists, ended before the reading began |
+| `startup` | 4 corners | 18 min |
+| `clkgen` | 4 corners | 4 min |
+| `stability`, `ota_offset`, the second `settle`, faults, DRC, LVS, netlisting, layout, tests | | about 35 min, the rest of the run |
 
-A whole-core cycle still costs about 18 CPU seconds, twice the plan's 10 s, and the merged fingers
-saved about a tenth of a whole conversion, against a fifth on the first 470 ns of one. Gear at 2e-3
-after the ramp would have saved a quarter more, but it stopped one conversion at slow_cold. The
-budget needs fewer simulated cycles or fewer devices switching at each edge. doc/failures.rst shows
-where the time goes (each CLK edge starts about 4 ns of 50 ps steps) and every setting tried.
+The longest deck, the first of `convert32`, ran 51 minutes' wall. A clean-clone run of commit
+442fbc4 on the same machine, under a heavier load at a lower priority, took 362 CPU minutes, with
+three of its `settle` runs stopped by their 60 minute time-out. So the changes cut the run by about
+a fifth, but it still misses the plan's 200 CPU minutes and 35 minutes, and on a machine with two
+cores it would take about 145 minutes and not land within 120. The budget stays open in
+`signoff/pending`.
 
-Since that run `clkgen` drives one generator with the late controls, with a 1 ns print step. Run
-before and after on one machine, it took 295 CPU s over the four corners against 1 080 s, with every
-timing within 6 ps. `startup` keeps only the vectors that it reads and starts without an operating
-point, which saves 1 % of its Newton iterations with the common modes within 0.002 mV. Its cost is
-the row's microsecond after the ramp at the steps that the edges set (doc/failures.rst, "Cost of the
-clkgen and startup benches").
+A timing of one stretch of the whole core with one change at a time found that no circuit change
+since the first cut raised the cost: a cycle of the present extraction takes 1 201 Newton
+iterations and 218 accepted time points at tt, where the first cut took 1 378 and 218. The 34 CPU s
+a cycle once recorded were read on the first integrator's schematic, and the rest of the spread
+between 11 and 18 s is the solver setting and the machine (doc/failures.rst, "Whole-core cost from
+the first cut to the present circuits").
+
+`clkgen` drives one generator with the late controls, with a 1 ns print step. Run before and after
+on one machine, it took 295 CPU s over the four corners against 1 080 s, with every timing within
+6 ps. `startup` keeps only the vectors that it reads and starts without an operating point, which
+saves 1 % of its Newton iterations with the common modes within 0.002 mV. Its cost is the row's
+microsecond after the ramp at the steps that the edges set (doc/failures.rst, "Cost of the clkgen
+and startup benches").
+
+### Solver comparison
 
 `make solver-check` ran every whole-core bench at every corner that CI runs it, and `startup` at
-every corner, at both settings on the present circuits (the tight runs on commit 2872da6, the loose
-ones on be025b0, which differ only in the line that loosens the solver). The offset comparison runs
-the nominal circuit without mismatch. Each cell gives the loose figure, then the tight.
+every corner, at both settings on the circuits of commit 2872da6 (the tight runs on 2872da6, the
+loose ones on be025b0, which differ only in the line that loosens the solver). The decks then
+converted once from their own power-up. It has not run on the back-to-back decks, the 20/40 um
+reset switch or the second OTA's new bias. The offset comparison runs the nominal circuit without
+mismatch. Each cell gives the loose figure, then the tight.
 
 | Bench | Figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
