@@ -975,6 +975,11 @@ Reset memory of the first integrator
   The second integrator's column was read before its bias change (entry "Second integrator
   settling"). The clean-clone CI run on commit ccd8e51 gives it at most 0.012 % (slow_cold).
 
+* ``settle`` at the four crossings on the circuits of the CI run (commit ccd8e51,
+  ``signoff sim corners/crossed.toml settle --corner C``): the first integrator keeps at most
+  0.0004 % (ff_low_hot), the second at most 0.0009 % (ss_fast_passives), and the second settles to
+  1 % in 17.8 ns at most (ff_low_hot). doc/crossed_corners.rst still holds the runs before this
+  change.
 * The waveforms at slow_cold show x1 at -293.5 mV before the reset, -0.84 mV in the middle of the
   reset phase and back to its reset state (0.014 mV) in the next phase 1. Opening the reset switch
   kicks x1 by about 1 mV at slow_cold and 4 mV at tt for a few ns, and the kick is gone by the

@@ -82,7 +82,7 @@ codes in every conversion (data_mismatches = 0).
 
 The first integrator's reset switch left 9.8 % of x1 at slow_cold. It is now the sampler's
 20/40 um transmission gate, and `settle` reads at most 0.001 % left at the four corners and at
-ss_fast_passives (doc/failures.rst, "Reset memory of the first integrator"). `make memory` converts
+the four crossings (doc/failures.rst, "Reset memory of the first integrator"). `make memory` converts
 +0.4908, +0.0095, -0.4908, +0.0095 and +0.0095 V back to back and compares +0.0095 V after either end
 with +0.0095 V after itself, in LSB at 10 bits for P = 16 and at 12 bits for P = 32. Before are the
 runs on the 4/8 um switch (commit 572d175), after are the runs on commit 3175fc5, whose circuits
