@@ -48,7 +48,7 @@ extracted too. No model exists yet.
 |---|---|---|---|---|---|
 | dc_linearity | at most 2 LSB at 10 bits | 0.33 tt, 0.10 slow_hot, 1.17 slow_cold, 0.33 fast_cold | slow_cold | extracted | `convert16` |
 | conversion_tt | at most 2 LSB at 12 bits, tt | 0.13 LSB | tt | extracted | `convert32` |
-| settling (both configurations) | at most 20 ns to 0.1 % | 9.2 tt, 16.7 slow_hot, 18.5 slow_cold, 12.1 fast_cold | slow_cold | extracted | `settle` |
+| settling (both configurations) | at most 20 ns to 0.1 % | 9.2 tt, 16.7 slow_hot, 18.5 slow_cold, 12.1 fast_cold (9.2 to 18.5 in the drawn block's configuration) | slow_cold | extracted | `settle` |
 | offset | +-5 mV at mean +- 3 sigma, 16 samples, tt | mean -0.19 mV, sigma 0.96 mV, so -3.07 and +2.70 mV | tt | extracted | `offset` |
 | power | at most 2.4 mW, tt | 1.81 mW (1.49 slow_hot, 1.44 slow_cold, 2.21 fast_cold) | tt | extracted | `convert16` |
 | int1_dm_stability | at least 60 deg | 66.1 tt, 69.1 slow_hot, 70.5 slow_cold, 61.5 fast_cold | fast_cold | schematic | `stability` |
@@ -60,7 +60,7 @@ extracted too. No model exists yet.
 | startup | at most 20 mV | 10.6 tt, 16.4 slow_hot, 7.1 slow_cold, 11.9 fast_cold | slow_hot | extracted | `startup` |
 | clkgen_late_controls, clkgen_force_margin (project) | late controls act as intended, margin at least 1 ns | all four corners, margin 14.1 ns at fast_cold | fast_cold | schematic | `clkgen` |
 | reset_residue1, reset_residue2 (project, both configurations) | at most 0.1 % | first 0.0009 % at most (fast_cold), second 0.012 % at most (slow_cold) | | extracted | `settle` |
-| int2_settling (project, both configurations) | at most 20 ns to 1 % | 15.4 tt, 18.9 slow_hot, 18.5 slow_cold, 11.9 fast_cold | slow_hot | extracted | `settle` |
+| int2_settling (project, both configurations) | at most 20 ns to 1 % | 15.4 tt, 18.9 slow_hot, 18.5 slow_cold, 11.9 fast_cold (18.8 at most in the drawn block's configuration) | slow_hot | extracted | `settle` |
 | settle_cm1, settle_cm2 (project) | at most 20 mV | first 11.8 mV, second 4.4 mV at most | fast_cold | extracted | `settle` |
 | startup_cm1, startup_cm2 (project) | at most 20 mV | first 11.9 mV, second 16.4 mV at most | fast_cold, slow_hot | extracted | `startup` |
 | convert16_cm1, convert32_cm1 (project) | at most 20 mV | -5.5 tt, 5.9 slow_hot, -12.3 slow_cold, -4.0 fast_cold at P = 16, -5.5 mV at P = 32 | slow_cold | extracted | `convert16`, `convert32` |
