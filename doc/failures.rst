@@ -1297,6 +1297,12 @@ DAC bottom plates that do not reach VCM
   error from the decision before it, so the DAC has intersymbol interference as well as memory.
 * This breaks the plan's rule that every switch that works at mid-rail settles its capacitor to
   0.1 % within a phase at slow_cold: these settle to about 1 %.
-* Not mended yet. Two to three times the width of these switches (the row in the layout takes 4 um
-  for the PMOS, as the reference switches beside them) would give about 0.01 %, and the second
-  integrator's DAC switches need the same check.
+* A copy of the same two-conversion deck, whose extracted first integrator had these 28 switches
+  three times as wide (6/0.3 um PMOS and 3/0.3 um NMOS, junctions scaled with them, edited in the
+  run's copy of the netlist only), read +0.0095 V after +0.4908 V as 9.445 mV and code 512, where
+  the circuit reads 10.308 mV and code 578, and +0.0095 V after itself 9.417 mV. Its first loop
+  cycle integrates 9.65 mV, against 15.83. The +0.4908 V conversion read 490.51 mV against 495.67,
+  so the same slow return had also raised the gain for large inputs by 1 % at slow_cold.
+* Not mended yet. The switches must grow in the DAC's schematic and in the drawing, where the row
+  holds a 4 um PMOS beside them, and the second integrator's DAC switches need the same check. The
+  whole-core runs and the drawing's checks come with that change.
