@@ -101,7 +101,9 @@ the first loop cycle. The DAC bottom plates return to VCM through 1/2 um switche
 constant of about 5 ns at slow_cold and are still 2.4 and 3.0 mV away when the top-plate switch
 opens, so each cycle's DAC charge carries the previous decision (doc/failures.rst, "DAC bottom plates that do not reach VCM").
 This breaks the plan's rule that every mid-rail switch settles to 0.1 % within a phase at
-slow_cold. It is open and listed in `signoff/pending`.
+slow_cold. A copy of the extracted netlist with these switches three times as wide read +0.0095 V
+after +0.4908 V within 0.03 mV of +0.0095 V after itself. The circuit and drawing are not changed
+yet, and the item is listed in `signoff/pending`.
 
 ### Drawn first integrator
 
