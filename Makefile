@@ -10,9 +10,9 @@ PYTHON ?= python3
 CONFIG := signoff/wavstep.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists rtl layout picture convert test signoff crossed startup-forced solver-check solver-check-blocks transfer-top offset-breakdown memory lock clean
+.PHONY: all deps netlists rtl model layout picture convert test signoff crossed startup-forced solver-check solver-check-blocks transfer-top offset-breakdown memory lock clean
 
-all: deps netlists rtl layout
+all: deps netlists rtl model layout
 
 # PYTHON PACKAGES
 deps: build/deps.stamp
@@ -61,6 +61,15 @@ rtl: build/rtl/wavstep_logic.vvp
 build/rtl/wavstep_logic.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(RTL)
+
+# MODEL
+MODEL := $(wildcard model/*.sv)
+
+model: build/model/wavstep_model.vvp
+
+build/model/wavstep_model.vvp: $(MODEL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(MODEL)
 
 # MAIN JOB
 convert: all
