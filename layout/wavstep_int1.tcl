@@ -252,14 +252,14 @@ foreach k {0 1 2 3 4 5 6} {
         }
         if {$type eq "p"} {
             mos XMRP$u p [expr {$xc-5.4}] $y 4 0.13 1 PUPB {VREF BP}
-            mos XMCPP$u p [expr {$xc-1.8}] $y 2 0.3 1 PHI2 {VCM BP}
+            mos XMCPP$u p [expr {$xc-1.8}] $y 4 0.3 1 PHI2 {VCM BP}
             mos XMRN$u p [expr {$xc+1.8}] $y 4 0.13 1 NUPB {VREF BN}
-            mos XMCPN$u p [expr {$xc+5.4}] $y 2 0.3 1 PHI2 {VCM BN}
+            mos XMCPN$u p [expr {$xc+5.4}] $y 4 0.3 1 PHI2 {VCM BN}
         } else {
             mos XMFP$u n [expr {$xc-5.4}] $y 2 0.13 1 PDN {VREF BP}
-            mos XMCNP$u n [expr {$xc-1.8}] $y 1 0.3 1 PHI2_B {VCM BP}
+            mos XMCNP$u n [expr {$xc-1.8}] $y 2 0.3 1 PHI2_B {VCM BP}
             mos XMFN$u n [expr {$xc+1.8}] $y 2 0.13 1 NDN {VREF BN}
-            mos XMCNN$u n [expr {$xc+5.4}] $y 1 0.3 1 PHI2_B {VCM BN}
+            mos XMCNN$u n [expr {$xc+5.4}] $y 2 0.3 1 PHI2_B {VCM BN}
         }
     }
 }

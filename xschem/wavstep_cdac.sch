@@ -57,13 +57,13 @@ C {lab_pin.sym} 1680 0 0 0 {name=l184 lab=PDN1}
 C {lab_pin.sym} 1720 30 0 1 {name=l185 lab=BP1}
 C {lab_pin.sym} 1720 0 0 1 {name=l186 lab=VSS}
 T {to VREFN} 1750 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MCNP1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MCNP1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l187 lab=VCM}
 C {lab_pin.sym} 1980 0 0 0 {name=l188 lab=PHI2_B}
 C {lab_pin.sym} 2020 30 0 1 {name=l189 lab=BP1}
 C {lab_pin.sym} 2020 0 0 1 {name=l190 lab=VSS}
-T {to VCM outside phase 2, small since it settles in phase 1 with the top plate on VCM} 2050 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=MCPP1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {to VCM outside phase 2, 5.9 kOhm at slow_cold settles 0.1 % in 12 ns of phase 1} 2050 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=MCPP1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 230 0 1 {name=l191 lab=VCM}
 C {lab_pin.sym} 1980 200 0 0 {name=l192 lab=PHI2}
 C {lab_pin.sym} 2020 170 0 1 {name=l193 lab=BP1}
@@ -82,12 +82,12 @@ C {lab_pin.sym} 1720 370 0 1 {name=l203 lab=VREFN}
 C {lab_pin.sym} 1680 400 0 0 {name=l204 lab=NDN1}
 C {lab_pin.sym} 1720 430 0 1 {name=l205 lab=BN1}
 C {lab_pin.sym} 1720 400 0 1 {name=l206 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MCNN1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MCNN1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 1 {name=l207 lab=VCM}
 C {lab_pin.sym} 1980 400 0 0 {name=l208 lab=PHI2_B}
 C {lab_pin.sym} 2020 430 0 1 {name=l209 lab=BN1}
 C {lab_pin.sym} 2020 400 0 1 {name=l210 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MCPN1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MCPN1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 630 0 1 {name=l211 lab=VCM}
 C {lab_pin.sym} 1980 600 0 0 {name=l212 lab=PHI2}
 C {lab_pin.sym} 2020 570 0 1 {name=l213 lab=BN1}
@@ -105,12 +105,12 @@ C {lab_pin.sym} 3120 -30 0 1 {name=l223 lab=VREFN}
 C {lab_pin.sym} 3080 0 0 0 {name=l224 lab=PDN2}
 C {lab_pin.sym} 3120 30 0 1 {name=l225 lab=BP2}
 C {lab_pin.sym} 3120 0 0 1 {name=l226 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 0 0 0 {name=MCNP2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 0 0 0 {name=MCNP2 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 -30 0 1 {name=l227 lab=VCM}
 C {lab_pin.sym} 3380 0 0 0 {name=l228 lab=PHI2_B}
 C {lab_pin.sym} 3420 30 0 1 {name=l229 lab=BP2}
 C {lab_pin.sym} 3420 0 0 1 {name=l230 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 200 0 0 {name=MCPP2 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 200 0 0 {name=MCPP2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 230 0 1 {name=l231 lab=VCM}
 C {lab_pin.sym} 3380 200 0 0 {name=l232 lab=PHI2}
 C {lab_pin.sym} 3420 170 0 1 {name=l233 lab=BP2}
@@ -128,12 +128,12 @@ C {lab_pin.sym} 3120 370 0 1 {name=l243 lab=VREFN}
 C {lab_pin.sym} 3080 400 0 0 {name=l244 lab=NDN2}
 C {lab_pin.sym} 3120 430 0 1 {name=l245 lab=BN2}
 C {lab_pin.sym} 3120 400 0 1 {name=l246 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 400 0 0 {name=MCNN2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 400 0 0 {name=MCNN2 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 370 0 1 {name=l247 lab=VCM}
 C {lab_pin.sym} 3380 400 0 0 {name=l248 lab=PHI2_B}
 C {lab_pin.sym} 3420 430 0 1 {name=l249 lab=BN2}
 C {lab_pin.sym} 3420 400 0 1 {name=l250 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 600 0 0 {name=MCPN2 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 600 0 0 {name=MCPN2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 630 0 1 {name=l251 lab=VCM}
 C {lab_pin.sym} 3380 600 0 0 {name=l252 lab=PHI2}
 C {lab_pin.sym} 3420 570 0 1 {name=l253 lab=BN2}
@@ -151,12 +151,12 @@ C {lab_pin.sym} 4520 -30 0 1 {name=l263 lab=VREFN}
 C {lab_pin.sym} 4480 0 0 0 {name=l264 lab=PDN3}
 C {lab_pin.sym} 4520 30 0 1 {name=l265 lab=BP3}
 C {lab_pin.sym} 4520 0 0 1 {name=l266 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 0 0 0 {name=MCNP3 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 0 0 0 {name=MCNP3 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 -30 0 1 {name=l267 lab=VCM}
 C {lab_pin.sym} 4780 0 0 0 {name=l268 lab=PHI2_B}
 C {lab_pin.sym} 4820 30 0 1 {name=l269 lab=BP3}
 C {lab_pin.sym} 4820 0 0 1 {name=l270 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 200 0 0 {name=MCPP3 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 200 0 0 {name=MCPP3 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4820 230 0 1 {name=l271 lab=VCM}
 C {lab_pin.sym} 4780 200 0 0 {name=l272 lab=PHI2}
 C {lab_pin.sym} 4820 170 0 1 {name=l273 lab=BP3}
@@ -174,12 +174,12 @@ C {lab_pin.sym} 4520 370 0 1 {name=l283 lab=VREFN}
 C {lab_pin.sym} 4480 400 0 0 {name=l284 lab=NDN3}
 C {lab_pin.sym} 4520 430 0 1 {name=l285 lab=BN3}
 C {lab_pin.sym} 4520 400 0 1 {name=l286 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 400 0 0 {name=MCNN3 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 400 0 0 {name=MCNN3 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 370 0 1 {name=l287 lab=VCM}
 C {lab_pin.sym} 4780 400 0 0 {name=l288 lab=PHI2_B}
 C {lab_pin.sym} 4820 430 0 1 {name=l289 lab=BN3}
 C {lab_pin.sym} 4820 400 0 1 {name=l290 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 600 0 0 {name=MCPN3 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 600 0 0 {name=MCPN3 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4820 630 0 1 {name=l291 lab=VCM}
 C {lab_pin.sym} 4780 600 0 0 {name=l292 lab=PHI2}
 C {lab_pin.sym} 4820 570 0 1 {name=l293 lab=BN3}
@@ -197,12 +197,12 @@ C {lab_pin.sym} 5920 -30 0 1 {name=l303 lab=VREFN}
 C {lab_pin.sym} 5880 0 0 0 {name=l304 lab=PDN4}
 C {lab_pin.sym} 5920 30 0 1 {name=l305 lab=BP4}
 C {lab_pin.sym} 5920 0 0 1 {name=l306 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6200 0 0 0 {name=MCNP4 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6200 0 0 0 {name=MCNP4 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6220 -30 0 1 {name=l307 lab=VCM}
 C {lab_pin.sym} 6180 0 0 0 {name=l308 lab=PHI2_B}
 C {lab_pin.sym} 6220 30 0 1 {name=l309 lab=BP4}
 C {lab_pin.sym} 6220 0 0 1 {name=l310 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6200 200 0 0 {name=MCPP4 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6200 200 0 0 {name=MCPP4 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6220 230 0 1 {name=l311 lab=VCM}
 C {lab_pin.sym} 6180 200 0 0 {name=l312 lab=PHI2}
 C {lab_pin.sym} 6220 170 0 1 {name=l313 lab=BP4}
@@ -220,12 +220,12 @@ C {lab_pin.sym} 5920 370 0 1 {name=l323 lab=VREFN}
 C {lab_pin.sym} 5880 400 0 0 {name=l324 lab=NDN4}
 C {lab_pin.sym} 5920 430 0 1 {name=l325 lab=BN4}
 C {lab_pin.sym} 5920 400 0 1 {name=l326 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6200 400 0 0 {name=MCNN4 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6200 400 0 0 {name=MCNN4 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6220 370 0 1 {name=l327 lab=VCM}
 C {lab_pin.sym} 6180 400 0 0 {name=l328 lab=PHI2_B}
 C {lab_pin.sym} 6220 430 0 1 {name=l329 lab=BN4}
 C {lab_pin.sym} 6220 400 0 1 {name=l330 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6200 600 0 0 {name=MCPN4 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6200 600 0 0 {name=MCPN4 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6220 630 0 1 {name=l331 lab=VCM}
 C {lab_pin.sym} 6180 600 0 0 {name=l332 lab=PHI2}
 C {lab_pin.sym} 6220 570 0 1 {name=l333 lab=BN4}
@@ -243,12 +243,12 @@ C {lab_pin.sym} 7320 -30 0 1 {name=l343 lab=VREFN}
 C {lab_pin.sym} 7280 0 0 0 {name=l344 lab=PDN5}
 C {lab_pin.sym} 7320 30 0 1 {name=l345 lab=BP5}
 C {lab_pin.sym} 7320 0 0 1 {name=l346 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7600 0 0 0 {name=MCNP5 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 0 0 0 {name=MCNP5 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7620 -30 0 1 {name=l347 lab=VCM}
 C {lab_pin.sym} 7580 0 0 0 {name=l348 lab=PHI2_B}
 C {lab_pin.sym} 7620 30 0 1 {name=l349 lab=BP5}
 C {lab_pin.sym} 7620 0 0 1 {name=l350 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7600 200 0 0 {name=MCPP5 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7600 200 0 0 {name=MCPP5 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7620 230 0 1 {name=l351 lab=VCM}
 C {lab_pin.sym} 7580 200 0 0 {name=l352 lab=PHI2}
 C {lab_pin.sym} 7620 170 0 1 {name=l353 lab=BP5}
@@ -266,12 +266,12 @@ C {lab_pin.sym} 7320 370 0 1 {name=l363 lab=VREFN}
 C {lab_pin.sym} 7280 400 0 0 {name=l364 lab=NDN5}
 C {lab_pin.sym} 7320 430 0 1 {name=l365 lab=BN5}
 C {lab_pin.sym} 7320 400 0 1 {name=l366 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7600 400 0 0 {name=MCNN5 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 400 0 0 {name=MCNN5 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7620 370 0 1 {name=l367 lab=VCM}
 C {lab_pin.sym} 7580 400 0 0 {name=l368 lab=PHI2_B}
 C {lab_pin.sym} 7620 430 0 1 {name=l369 lab=BN5}
 C {lab_pin.sym} 7620 400 0 1 {name=l370 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7600 600 0 0 {name=MCPN5 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7600 600 0 0 {name=MCPN5 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7620 630 0 1 {name=l371 lab=VCM}
 C {lab_pin.sym} 7580 600 0 0 {name=l372 lab=PHI2}
 C {lab_pin.sym} 7620 570 0 1 {name=l373 lab=BN5}
@@ -289,12 +289,12 @@ C {lab_pin.sym} 8720 -30 0 1 {name=l383 lab=VREFN}
 C {lab_pin.sym} 8680 0 0 0 {name=l384 lab=PDN6}
 C {lab_pin.sym} 8720 30 0 1 {name=l385 lab=BP6}
 C {lab_pin.sym} 8720 0 0 1 {name=l386 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9000 0 0 0 {name=MCNP6 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9000 0 0 0 {name=MCNP6 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 9020 -30 0 1 {name=l387 lab=VCM}
 C {lab_pin.sym} 8980 0 0 0 {name=l388 lab=PHI2_B}
 C {lab_pin.sym} 9020 30 0 1 {name=l389 lab=BP6}
 C {lab_pin.sym} 9020 0 0 1 {name=l390 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9000 200 0 0 {name=MCPP6 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9000 200 0 0 {name=MCPP6 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 9020 230 0 1 {name=l391 lab=VCM}
 C {lab_pin.sym} 8980 200 0 0 {name=l392 lab=PHI2}
 C {lab_pin.sym} 9020 170 0 1 {name=l393 lab=BP6}
@@ -312,12 +312,12 @@ C {lab_pin.sym} 8720 370 0 1 {name=l403 lab=VREFN}
 C {lab_pin.sym} 8680 400 0 0 {name=l404 lab=NDN6}
 C {lab_pin.sym} 8720 430 0 1 {name=l405 lab=BN6}
 C {lab_pin.sym} 8720 400 0 1 {name=l406 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9000 400 0 0 {name=MCNN6 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9000 400 0 0 {name=MCNN6 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 9020 370 0 1 {name=l407 lab=VCM}
 C {lab_pin.sym} 8980 400 0 0 {name=l408 lab=PHI2_B}
 C {lab_pin.sym} 9020 430 0 1 {name=l409 lab=BN6}
 C {lab_pin.sym} 9020 400 0 1 {name=l410 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9000 600 0 0 {name=MCPN6 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9000 600 0 0 {name=MCPN6 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 9020 630 0 1 {name=l411 lab=VCM}
 C {lab_pin.sym} 8980 600 0 0 {name=l412 lab=PHI2}
 C {lab_pin.sym} 9020 570 0 1 {name=l413 lab=BN6}
@@ -335,12 +335,12 @@ C {lab_pin.sym} 10120 -30 0 1 {name=l423 lab=VREFN}
 C {lab_pin.sym} 10080 0 0 0 {name=l424 lab=PDN7}
 C {lab_pin.sym} 10120 30 0 1 {name=l425 lab=BP7}
 C {lab_pin.sym} 10120 0 0 1 {name=l426 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10400 0 0 0 {name=MCNP7 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10400 0 0 0 {name=MCNP7 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 10420 -30 0 1 {name=l427 lab=VCM}
 C {lab_pin.sym} 10380 0 0 0 {name=l428 lab=PHI2_B}
 C {lab_pin.sym} 10420 30 0 1 {name=l429 lab=BP7}
 C {lab_pin.sym} 10420 0 0 1 {name=l430 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 10400 200 0 0 {name=MCPP7 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10400 200 0 0 {name=MCPP7 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 10420 230 0 1 {name=l431 lab=VCM}
 C {lab_pin.sym} 10380 200 0 0 {name=l432 lab=PHI2}
 C {lab_pin.sym} 10420 170 0 1 {name=l433 lab=BP7}
@@ -358,12 +358,12 @@ C {lab_pin.sym} 10120 370 0 1 {name=l443 lab=VREFN}
 C {lab_pin.sym} 10080 400 0 0 {name=l444 lab=NDN7}
 C {lab_pin.sym} 10120 430 0 1 {name=l445 lab=BN7}
 C {lab_pin.sym} 10120 400 0 1 {name=l446 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10400 400 0 0 {name=MCNN7 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10400 400 0 0 {name=MCNN7 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 10420 370 0 1 {name=l447 lab=VCM}
 C {lab_pin.sym} 10380 400 0 0 {name=l448 lab=PHI2_B}
 C {lab_pin.sym} 10420 430 0 1 {name=l449 lab=BN7}
 C {lab_pin.sym} 10420 400 0 1 {name=l450 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 10400 600 0 0 {name=MCPN7 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10400 600 0 0 {name=MCPN7 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 10420 630 0 1 {name=l451 lab=VCM}
 C {lab_pin.sym} 10380 600 0 0 {name=l452 lab=PHI2}
 C {lab_pin.sym} 10420 570 0 1 {name=l453 lab=BN7}
