@@ -64,7 +64,7 @@ module integrator #(parameter string PREFIX = "int1", parameter int POINTS = 41)
     // OTA DC CURVE
     // The differential summing-node voltage that holds output v, offset and finite gain included.
     // Outside the sweep the end segments go on, so a railed output keeps its low gain.
-    function automatic real error_voltage(input real v);
+    function real error_voltage(input real v);
         real position;
         int k;
         position = (v - curve_start) / curve_step;
@@ -74,7 +74,7 @@ module integrator #(parameter string PREFIX = "int1", parameter int POINTS = 41)
         return curve_e[k] + (curve_e[k+1] - curve_e[k]) * (position - k);
     endfunction
 
-    function automatic real gaussian();
+    function real gaussian();
         return $dist_normal(seed, 0, 1000000) / 1.0e6;
     endfunction
 
@@ -83,7 +83,8 @@ module integrator #(parameter string PREFIX = "int1", parameter int POINTS = 41)
     // e_s = c + e/2 or c - e/2 and the output at +x/2 or -x/2 about the common mode that the CMFB holds,
     //   Ct e_s' - Ci x_s' = (Ci + Cp) e_s - Ci x_s - Cs u_s + Q_s,   Ct = Ci + Cp + Cs + Cdac,
     // where e = E(x) is the OTA's curve and the summing nodes' common mode c is free. The two sides
-    // give x' and c'. E moves by a thousandth of its argument, so a few fixed-point passes find x'.
+    // give x' and c'. E moves by a thousandth of its argument, so two fixed-point passes find x'
+    // to a fraction of a microvolt.
     // Settling and the opening of TOPSUM then add their errors, and the thermal noise its sample.
     real common;                   // summing-node common mode, V from its reset value
 
@@ -102,7 +103,7 @@ module integrator #(parameter string PREFIX = "int1", parameter int POINTS = 41)
             total_n = ci_n + cp_n + cs_n + dac_n;
             e = error_voltage(x);
             e_next = e;
-            for (int k = 0; k < 3; k++) begin
+            for (int k = 0; k < 2; k++) begin
                 common_next = ((2.0 / ci_n) * ((ci_n + cp_n) * (common - e / 2.0) + total_n * e_next / 2.0 - cs_n * in_n + charge_n)
                              - (2.0 / ci_p) * (total_p * e_next / 2.0 - (ci_p + cp_p) * (common + e / 2.0) + cs_p * in_p - charge_p))
                             / ((2.0 / ci_p) * total_p + (2.0 / ci_n) * total_n);

@@ -294,6 +294,38 @@ def power(records):
     return sum(record.power_mw * record.converting for record in records) / sum(record.converting for record in records)
 
 
+def against_model(plans, records, bits):
+    """The model on the decks' own inputs, in the same order and back to back from its own start.
+
+    Codes are compared at the bench's resolution, and the inputs read from the decisions and the
+    final x2, which carry no quantization error, in mV. The model runs without noise, as the
+    transistors do in a transient.
+    """
+    from . import model
+    folder = Path(environment()["dir"]) / "model"
+    parameters, fixtures_cpu = model.build(folder / "fixtures")
+    runs = [model.start(parameters, model.levels([(step.u, step.fine) for step in plan]), folder, f"deck{k}", noise=False)
+            for k, plan in enumerate(plans, 1)]
+    outcome = model.finish(runs)
+    lsb = 2 * decimate.FULL_SCALE_CODE / 2 ** bits
+    codes, residues = [], []
+    for k, record in enumerate(records, 1):
+        found, _ = outcome[f"deck{k}"]
+        for number, (conversion, modelled) in enumerate(zip(record.conversions, found), 1):
+            transistor_u = decimate.from_residue(conversion.decisions, conversion.x2, conversion.vref)
+            model_u = decimate.from_residue(modelled.decisions, modelled.x2_final, parameters["vref"])
+            model_code = decimate.code(modelled.decisions)
+            mark = "" if conversion.step.judged else " (not judged)"
+            print(f"* model deck {k} conversion {number}{mark}: decisions {''.join(map(str, modelled.decisions))}, code {model_code} "
+                  f"against {conversion.code}, read from the residue {1000 * model_u:+.4f} mV against {1000 * transistor_u:+.4f} mV")
+            if conversion.step.judged:
+                codes.append((model_code - conversion.code) / lsb)
+                residues.append(1000 * (model_u - transistor_u))
+    print(f"model_diff_lsb = {max(abs(value) for value in codes):.4f}")
+    print(f"residue_diff_mv = {max(abs(value) for value in residues):.4f}")
+    print(f"model_cpu_s = {sum(fixtures_cpu.values()) + sum(used for _, used in outcome.values()):.1f}")
+
+
 # COMMANDS
 def convert(fine, tight):
     """The five DC inputs back to back, with the error after end-point gain and offset removal."""
@@ -324,6 +356,7 @@ def convert(fine, tight):
     print(f"vdda_mw = {power(records):.4f}")
     common_modes(judged)
     lock(records)
+    against_model(plans, records, bits)
 
 
 def memory(fine):

@@ -410,10 +410,13 @@ def parameters(sides, logs, folder, temperature, seed):
         residue = (after[0] - after[1]) / (before[0] - before[1])
         result[f"int{j}_reset_residue"] = residue
         result[f"int{j}_reset_state"] = after[0] - residue * before[0]
-        # Sampled kT/C of the sampling and DAC capacitors in both phases, on both sides, with the
-        # OTA's own noise as .noise gives it in phase 2. Both are estimates.
+        # Sampled kT/C of the sampling and DAC capacitors in both phases, on both sides, and the OTA's
+        # noise as .noise gives it on x in phase 2. When TOPSUM opens, the sampling and DAC capacitors
+        # leave with their share of the summing node's noise charge, so x keeps (Cs + Cdac)/Ct of
+        # the OTA's output noise. Both are estimates.
         thermal = sum(4 * kt * (side.cs + sum(side.units)) / side.ci ** 2 for side in (side_p, side_n)) / 2
-        result[f"int{j}_noise_rms"] = np.sqrt(thermal + (ota[f"ota{j}_noise_uv"] * 1e-6) ** 2)
+        kept = mean((side.cs + sum(side.units)) / (side.ci + side.cp + side.cs + sum(side.units)) for side in (side_p, side_n))
+        result[f"int{j}_noise_rms"] = np.sqrt(thermal + (kept * ota[f"ota{j}_noise_uv"] * 1e-6) ** 2)
         result[f"int{j}_seed"] = (int(seed) if seed is not None else 0) * 2 + j
     return result
 
