@@ -49,10 +49,12 @@ XCIN14 SUMN OUTN cap_cmim w=13.76u l=13.76u m=1
 * tau = R Ci1. The sampler's 20u/40u TG, 336 Ohm mid-rail at slow_cold, gives tau = 1.5 ns on
 * 4.4 pF, against 23 ns of reset phase. settle reads at most 0.001 % of x1 left at the four
 * corners, where 4u/8u left 9.8 % at slow_cold.
-XMRNP SUMP RESET2 OUTP VSS sg13_lv_nmos w=20u l=0.3u ng=1 m=1
-XMRPP SUMP RESET2_B OUTP VDDA sg13_lv_pmos w=40u l=0.3u ng=1 m=1
-XMRNN SUMN RESET2 OUTN VSS sg13_lv_nmos w=20u l=0.3u ng=1 m=1
-XMRPN SUMN RESET2_B OUTN VDDA sg13_lv_pmos w=40u l=0.3u ng=1 m=1
+* Every wide switch has the fingers of the drawing. The kit's PMOS model reads one 40 um finger
+* at 9.6 kOhm (ss, 1.08 V, 0 C, 0.15 V above VCM) against 0.49 kOhm for eight 5 um fingers.
+XMRNP SUMP RESET2 OUTP VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1
+XMRPP SUMP RESET2_B OUTP VDDA sg13_lv_pmos w=40u l=0.3u ng=8 m=1
+XMRNN SUMN RESET2 OUTN VSS sg13_lv_nmos w=20u l=0.3u ng=4 m=1
+XMRPN SUMN RESET2_B OUTN VDDA sg13_lv_pmos w=40u l=0.3u ng=8 m=1
 
 * START-UP CLEAR
 * Clear of the summing nodes to VCM in the reset phase, a fifth as strong as the reset switch.
@@ -61,8 +63,8 @@ XMRPN SUMN RESET2_B OUTN VDDA sg13_lv_pmos w=40u l=0.3u ng=1 m=1
 * the conversion carries into every cycle. The reset-phase margin with both switches is 56 degrees
 * at slow_cold.
 XMCNP SUMP RESET2 VCM VSS sg13_lv_nmos w=4u l=0.3u ng=1 m=1
-XMCPP SUMP RESET2_B VCM VDDA sg13_lv_pmos w=8u l=0.3u ng=1 m=1
+XMCPP SUMP RESET2_B VCM VDDA sg13_lv_pmos w=8u l=0.3u ng=2 m=1
 XMCNN SUMN RESET2 VCM VSS sg13_lv_nmos w=4u l=0.3u ng=1 m=1
-XMCPN SUMN RESET2_B VCM VDDA sg13_lv_pmos w=8u l=0.3u ng=1 m=1
+XMCPN SUMN RESET2_B VCM VDDA sg13_lv_pmos w=8u l=0.3u ng=2 m=1
 
 .ends wavstep_int1
