@@ -1,4 +1,4 @@
-// Input sampling switch of the first integrator: the tracking lag of its on-resistance.
+// Input sampling switch of the first integrator: what it leaves of a step from VCM and its tracking lag.
 `timescale 1ns / 1ps
 
 module sampler #(parameter int POINTS = 13) (
@@ -11,11 +11,13 @@ module sampler #(parameter int POINTS = 13) (
     output real  sampled_n
 );
 
-    // TIME CONSTANT AGAINST LEVEL
-    // The network tracks a moving input with a lag of tau times its slope, and tau follows the
-    // input gate's on-resistance at the side's own level.
+    // ERROR AND TIME CONSTANT AGAINST LEVEL
+    // The bottom plate starts each phase 1 from VCM, and where the top plate opens it holds the
+    // level plus an error that the fixture reads at each level. A moving input adds a lag of tau
+    // times its slope, with tau from the input gate's on-resistance at the side's own level.
     real level_start, level_step;  // uniform grid of input levels
     real tau [0:POINTS-1];
+    real error [0:POINTS-1];
 
     initial begin
         if (!$value$plusargs("switch_start=%f", level_start)) $fatal(1, "sampler: switch_start is missing");
@@ -25,25 +27,29 @@ module sampler #(parameter int POINTS = 13) (
             if (!$value$plusargs($sformatf("switch_tau%0d=%%f", k), value)) $fatal(1, "sampler: switch_tau%0d is missing", k);
             if (value <= 0.0) $fatal(1, "sampler: switch_tau%0d is not positive", k);
             tau[k] = value;
+            if (!$value$plusargs($sformatf("switch_error%0d=%%f", k), value)) $fatal(1, "sampler: switch_error%0d is missing", k);
+            error[k] = value;
         end
     end
 
     // Held at the end values outside the grid.
-    function automatic real constant(input real u);
+    function real lookup(input real u, input logic lag);
         real position;
         int k;
         position = (u - level_start) / level_step;
-        if (position <= 0.0) return tau[0];
-        if (position >= POINTS - 1) return tau[POINTS-1];
-        k = $rtoi($floor(position));
-        return tau[k] + (tau[k+1] - tau[k]) * (position - k);
+        if (position <= 0.0) k = 0;
+        else if (position >= POINTS - 1) k = POINTS - 2;
+        else k = $rtoi($floor(position));
+        if (position < 0.0) position = 0.0;
+        if (position > POINTS - 1) position = POINTS - 1;
+        return lag ? tau[k] + (tau[k+1] - tau[k]) * (position - k) : error[k] + (error[k+1] - error[k]) * (position - k);
     endfunction
 
     // SAMPLE
     always @(posedge strobe) begin
         #0.001;
-        sampled_p = inp - constant(inp) * slope_p;
-        sampled_n = inn - constant(inn) * slope_n;
+        sampled_p = inp + lookup(inp, 1'b0) - lookup(inp, 1'b1) * slope_p;
+        sampled_n = inn + lookup(inn, 1'b0) - lookup(inn, 1'b1) * slope_n;
     end
 
 endmodule

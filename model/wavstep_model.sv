@@ -5,10 +5,10 @@ module wavstep_model;
 
     // TIMING
     // A cycle starts at the rising edge of CLK with phase 1. The comparators decide 2 ns into it, on
-    // x2 as the last phase 2 left it, and the input is taken where the top plates open, 24 ns in.
+    // x2 as the last phase 2 left it, and the input is taken where TOPCM falls, 0.46 ns after CLK.
     localparam real PERIOD = 50.0;
     localparam real DECIDE = 2.0;
-    localparam real SAMPLE = 24.0;
+    localparam real SAMPLE = 25.46;
 
     // RUN
     int conversions = 0;
@@ -43,13 +43,16 @@ module wavstep_model;
     logic decide = 1'b0;
     logic sample = 1'b0;
 
-    always begin
-        #(PERIOD / 2.0) clk = 1'b1;
-        #(DECIDE) decide = 1'b1;
-        #(SAMPLE - DECIDE) sample = 1'b1;
-        #(PERIOD / 2.0 - SAMPLE) clk = 1'b0;
-        decide = 1'b0;
-        sample = 1'b0;
+    initial begin
+        #(PERIOD / 2.0);
+        forever begin
+            clk = 1'b1;
+            #(DECIDE) decide = 1'b1;
+            #(PERIOD / 2.0 - DECIDE) clk = 1'b0;
+            decide = 1'b0;
+            #(SAMPLE - PERIOD / 2.0) sample = 1'b1;
+            #(PERIOD - SAMPLE) sample = 1'b0;
+        end
     end
 
     // SEQUENCE

@@ -13,11 +13,11 @@ COMPILED = ROOT / "build/model/wavstep_model.vvp"
 SOURCES = sorted((ROOT / "model").glob("*.sv"))
 
 # TIMING OF THE MODEL
-# The first rising edge of CLK comes half a period into the run, and the input is taken 24 ns
-# after each rising edge, as model/wavstep_model.sv does it.
+# The first rising edge of CLK comes half a period into the run, and the input is taken 25.46 ns
+# after each rising edge, where TOPCM falls, as model/wavstep_model.sv does it.
 PERIOD = 50e-9
 FIRST_EDGE = 25e-9
-SAMPLE = 24e-9
+SAMPLE = 25.46e-9
 CURVE_POINTS = 41
 SWITCH_POINTS = 13
 
@@ -46,6 +46,7 @@ def ideal(vref=loop.VREF):
     parameters["switch_step"] = 0.6 / (SWITCH_POINTS - 1)
     for k in range(SWITCH_POINTS):
         parameters[f"switch_tau{k}"] = 1e-12
+        parameters[f"switch_error{k}"] = 0.0
     for k, threshold in enumerate(loop.thresholds(vref), 1):
         parameters[f"threshold{k}"] = threshold
     for name, ci, unit in (("1", 4e-12, 2e-12 / 7), ("2", 0.5e-12, 0.5e-12 / 7)):
@@ -369,8 +370,8 @@ def parameters(sides, logs, folder, temperature, seed):
     step = figures(logs["step"], [f"step{k}_x{j}_{point}" for k in range(1, step_count + 1) for j in (1, 2) for point in "abcd"]
                    + [f"reset{r}_{when}_x{j}" for r in (1, 2) for when in ("before", "after") for j in (1, 2)], folder / "step")
     flash = figures(logs["flash"], [f"threshold{k}_mv" for k in range(1, 8)] + ["vref_mv"], folder / "flash")
-    switch = figures(logs["switch"], [f"switch_level{k}_v" for k in range(1, SWITCH_POINTS + 1)]
-                     + [f"tau{k}_ns" for k in range(1, SWITCH_POINTS + 1)], folder / "switch")
+    switch = figures(logs["switch"], [f"{name}{k}_{unit}" for name, unit in (("switch_level", "v"), ("tau", "ns"), ("sample_error", "mv"))
+                                      for k in range(1, SWITCH_POINTS + 1)], folder / "switch")
     ota = figures(logs["ota"], ["ota1_noise_uv", "ota2_noise_uv"], folder / "ota")
 
     result = {"vref": flash["vref_mv"] * 1e-3}
@@ -382,8 +383,10 @@ def parameters(sides, logs, folder, temperature, seed):
         raise ModelError(f"{folder / 'switch'}: the switch levels do not increase")
     grid = np.linspace(levels[0], levels[-1], SWITCH_POINTS)
     result["switch_start"], result["switch_step"] = grid[0], grid[1] - grid[0]
-    for k, tau in enumerate(np.interp(grid, levels, taus)):
+    errors = np.array([switch[f"sample_error{k}_mv"] for k in range(1, SWITCH_POINTS + 1)]) * 1e-3
+    for k, (tau, error) in enumerate(zip(np.interp(grid, levels, taus), np.interp(grid, levels, errors))):
         result[f"switch_tau{k}"] = tau
+        result[f"switch_error{k}"] = error
 
     kt = BOLTZMANN * (temperature + 273.15)
     for j, top in ((1, "wavstep_int1"), (2, "wavstep_int2")):
