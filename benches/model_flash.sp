@@ -105,8 +105,14 @@ xbench6 x2_6 tap18 tap10 compclk d6 vdda 0 comparator_bench
 xbench7 x2_7 tap20 tap8 compclk d7 vdda 0 comparator_bench
 
 * OUTPUT LOADS
-* The DAC drivers' OR gates on the comparator outputs moved no threshold by more than 0.001 mV
-* and cost a fifth of the run, so the outputs are left open.
+* each output's OR gate in the DAC drivers, forcing input low
+xload1 effective1 d1 0 vdda 0 sg13g2_or2_1
+xload2 effective2 d2 0 vdda 0 sg13g2_or2_1
+xload3 effective3 d3 0 vdda 0 sg13g2_or2_1
+xload4 effective4 d4 0 vdda 0 sg13g2_or2_1
+xload5 effective5 d5 0 vdda 0 sg13g2_or2_1
+xload6 effective6 d6 0 vdda 0 sg13g2_or2_1
+xload7 effective7 d7 0 vdda 0 sg13g2_or2_1
 
 * steps up to 10 ns between edges, last decision latched at the end
 .tran 1n {first_edge + (decisions - 1)*period + 21n} 0 10n

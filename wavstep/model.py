@@ -244,7 +244,8 @@ def run_fixtures(folder, header, cells):
     def write(name, body):
         (folder / name).mkdir(parents=True, exist_ok=True)
         deck = folder / name / f"{name}.sp"
-        deck.write_text("\n".join([f"* model fixture {name}", f'.include "{header}"', f'.include "{cells}"', body, ".end", ""]))
+        deck.write_text("\n".join([f"* model fixture {name}", f'.include "{header}"', f'.include "{cells}"',
+                                   f'.include "{Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / bench.KIT_CELLS}"', body, ".end", ""]))
         return deck
 
     (log, _, cpu_caps), = bench.simulate([write("caps", cap_deck(sizes))])
@@ -333,12 +334,11 @@ def step_terms(values, j, steps):
 
     x(c) against a three-point exponential extrapolation of a, b and c gives the settling error,
     and x(d) - x(c) the step across the opening of TOPSUM. The step is taken from the held value
-    of the cycle before.
+    held before the phase.
     """
     rows, settled, opened = [], [], []
-    for k in range(2, steps + 1):
-        a, b, c, d = (values[f"step{k}_x{j}_{point}"] for point in "abcd")
-        before = values[f"step{k - 1}_x{j}_d"]
+    for k in range(1, steps + 1):
+        a, b, c, d, before = (values[f"step{k}_x{j}_{point}"] for point in ("a", "b", "c", "d", "start"))
         first, second = b - a, c - b
         limit = c
         if abs(first) > 1e-7 and 0 < second / first < 0.95:
@@ -367,7 +367,8 @@ def parameters(sides, logs, folder, temperature, seed):
     generator = None if seed is None else np.random.default_rng(int(seed))
     sigma = kit_mismatch()
     step_count = sum(1 for name in values["step"] if re.fullmatch(r"step\d+_x1_c", name))
-    step = figures(logs["step"], [f"step{k}_x{j}_{point}" for k in range(1, step_count + 1) for j in (1, 2) for point in "abcd"]
+    step = figures(logs["step"], [f"step{k}_x{j}_{point}" for k in range(1, step_count + 1) for j in (1, 2)
+                                  for point in ("a", "b", "c", "d", "start")]
                    + [f"reset{r}_{when}_x{j}" for r in (1, 2) for when in ("before", "after") for j in (1, 2)], folder / "step")
     flash = figures(logs["flash"], [f"threshold{k}_mv" for k in range(1, 8)] + ["vref_mv"], folder / "flash")
     switch = figures(logs["switch"], [f"{name}{k}_{unit}" for name, unit in (("switch_level", "v"), ("tau", "ns"), ("sample_error", "mv"))
