@@ -86,12 +86,27 @@ module integrator #(parameter string PREFIX = "int1", parameter int POINTS = 41)
     // give x' and c'. E moves by a thousandth of its argument, so two fixed-point passes find x'
     // to a fraction of a microvolt.
     // Settling and the opening of TOPSUM then add their errors, and the thermal noise its sample.
+    // Both sides' equations are linear in c' and e', so they reduce to x' = a + b E(x'), with the
+    // constants below set once from the capacitors.
     real common;                   // summing-node common mode, V from its reset value
+    real gain_p, gain_n, held_p, held_n, total_p, total_n, denominator, feedback;
+    logic ready = 1'b0;
 
     initial common = 0.0;
 
     always @(posedge clk) begin
-        real e, e_next, total_p, total_n, common_next, held, step, error;
+        real e, e_next, base, sum, held, step, error;
+        if (!ready) begin
+            gain_p = 2.0 / ci_p;
+            gain_n = 2.0 / ci_n;
+            held_p = ci_p + cp_p;
+            held_n = ci_n + cp_n;
+            total_p = held_p + cs_p + dac_p;
+            total_n = held_n + cs_n + dac_n;
+            denominator = gain_p * total_p + gain_n * total_n;
+            feedback = gain_p * total_p * gain_n * total_n / denominator;
+            ready = 1'b1;
+        end
         if (reset) begin
             held = reset_state + reset_residue * x;
             common <= 0.0;
@@ -99,23 +114,19 @@ module integrator #(parameter string PREFIX = "int1", parameter int POINTS = 41)
             x_n <= -held / 2.0;
             x <= held;
         end else if (transfer) begin
-            total_p = ci_p + cp_p + cs_p + dac_p;
-            total_n = ci_n + cp_n + cs_n + dac_n;
             e = error_voltage(x);
-            e_next = e;
-            for (int k = 0; k < 2; k++) begin
-                common_next = ((2.0 / ci_n) * ((ci_n + cp_n) * (common - e / 2.0) + total_n * e_next / 2.0 - cs_n * in_n + charge_n)
-                             - (2.0 / ci_p) * (total_p * e_next / 2.0 - (ci_p + cp_p) * (common + e / 2.0) + cs_p * in_p - charge_p))
-                            / ((2.0 / ci_p) * total_p + (2.0 / ci_n) * total_n);
-                held = x + (2.0 / ci_p) * (total_p * (common_next + e_next / 2.0) - (ci_p + cp_p) * (common + e / 2.0)
-                                           + cs_p * in_p - charge_p);
-                e_next = error_voltage(held);
-            end
+            sum = gain_n * (held_n * (common - e / 2.0) - cs_n * in_n + charge_n)
+                + gain_p * (held_p * (common + e / 2.0) - cs_p * in_p + charge_p);
+            base = x + gain_p * total_p * sum / denominator - gain_p * (held_p * (common + e / 2.0) - cs_p * in_p + charge_p);
+            e_next = error_voltage(base + feedback * e);
+            held = base + feedback * e_next;
+            e_next = error_voltage(held);
+            held = base + feedback * e_next;
             step = held - x;
             error = step * (settle_linear + settle_slew * (step < 0.0 ? -step : step) + settle_level * held * held)
                   + opening_offset + opening_linear * held + opening_square * held * held;
             if (noisy) error += noise_rms * gaussian();
-            common <= common_next;
+            common <= (sum + e_next / 2.0 * (gain_n * total_n - gain_p * total_p)) / denominator;
             x_p <= (held + error) / 2.0;
             x_n <= -(held + error) / 2.0;
             x <= held + error;
