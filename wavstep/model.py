@@ -329,31 +329,55 @@ def ota_curve(path, j):
     return grid, np.interp(grid, x, e)
 
 
-def step_terms(values, j, steps):
-    """Least-squares settling and opening terms of integrator j from the step fixture's readings.
+def static_step(x, side_p, side_n, grid, curve, in_p, in_n, level, vref):
+    """The integrator's output after one phase 2 by the model's own charge equations, without
+    settling, opening or noise, from a reset summing-node common mode."""
+    def error_voltage(v):
+        return float(np.interp(v, grid, curve, left=None, right=None)) if grid[0] <= v <= grid[-1] else \
+            float(np.polyval(np.polyfit(grid[:2] if v < grid[0] else grid[-2:], curve[:2] if v < grid[0] else curve[-2:], 1), v))
 
-    x(c) against a three-point exponential extrapolation of a, b and c gives the settling error,
-    and x(d) - x(c) the step across the opening of TOPSUM. The step is taken from the held value
-    held before the phase.
+    signs = np.array([1.0 if k <= level else -1.0 for k in range(1, 8)])
+    charge_p = float(np.dot(side_p.units, signs)) * vref / 2
+    charge_n = -float(np.dot(side_n.units, signs)) * vref / 2
+    gain_p, gain_n = 2 / side_p.ci, 2 / side_n.ci
+    held_p, held_n = side_p.ci + side_p.cp, side_n.ci + side_n.cp
+    total_p, total_n = held_p + side_p.cs + sum(side_p.units), held_n + side_n.cs + sum(side_n.units)
+    denominator = gain_p * total_p + gain_n * total_n
+    feedback = gain_p * total_p * gain_n * total_n / denominator
+    e = error_voltage(x)
+    own_p = held_p * e / 2 - side_p.cs * in_p + charge_p
+    total = gain_n * (-held_n * e / 2 - side_n.cs * in_n + charge_n) + gain_p * own_p
+    base = x + gain_p * total_p * total / denominator - gain_p * own_p
+    held = base + feedback * e
+    for _ in range(3):
+        held = base + feedback * error_voltage(held)
+    return held
+
+
+def step_terms(values, j, steps, side_p, side_n, grid, curve, vref):
+    """Least-squares terms of integrator j's error against the model's own static step.
+
+    For each step of the fixture, the output held in the next phase 1 less what the model's charge
+    equations give from the same start, input and decision: settling, the opening of TOPSUM and
+    whatever else the equations leave out. Settling terms follow the step, opening terms the level.
     """
-    rows, settled, opened = [], [], []
+    rows, errors = [], []
     for k in range(1, steps + 1):
-        a, b, c, d, before = (values[f"step{k}_x{j}_{point}"] for point in ("a", "b", "c", "d", "start"))
-        first, second = b - a, c - b
-        limit = c
-        if abs(first) > 1e-7 and 0 < second / first < 0.95:
-            limit = c + second * (second / first) / (1 - second / first)
-        step = limit - before
-        rows.append([step, step * abs(step), step * c * c])
-        settled.append(c - limit)
-        opened.append((d - c, c))
-    if len(rows) < 3:
-        raise ModelError(f"the step fixture gives {len(rows)} steps of integrator {j}, three or more are needed")
-    settle, *_ = np.linalg.lstsq(np.array(rows), np.array(settled), rcond=None)
-    levels = np.array([level for _, level in opened])
-    opening, *_ = np.linalg.lstsq(np.vstack([np.ones_like(levels), levels, levels ** 2]).T,
-                                  np.array([value for value, _ in opened]), rcond=None)
-    return settle, opening
+        start, held = values[f"step{k}_x{j}_start"], values[f"step{k}_x{j}_d"]
+        if j == 1:
+            in_p, in_n = values[f"step{k}_u"] / 2, -values[f"step{k}_u"] / 2
+        else:
+            in_p, in_n = values[f"step{k}_x1_start"] / 2, -values[f"step{k}_x1_start"] / 2
+        level = int(round(values[f"step{k}_m"]))
+        predicted = static_step(start, side_p, side_n, grid, curve, in_p, in_n, level, vref)
+        step = predicted - start
+        rows.append([step, step * abs(step), step * predicted ** 2, 1.0, predicted, predicted ** 2])
+        errors.append(held - predicted)
+    if len(rows) < 8:
+        raise ModelError(f"the step fixture gives {len(rows)} steps of integrator {j}, eight or more are needed")
+    terms, *_ = np.linalg.lstsq(np.array(rows), np.array(errors), rcond=None)
+    spread = float(np.max(np.abs(np.array(rows) @ terms - np.array(errors))))
+    return terms[:3], terms[3:], spread
 
 
 def parameters(sides, logs, folder, temperature, seed):
@@ -369,7 +393,8 @@ def parameters(sides, logs, folder, temperature, seed):
     step_count = sum(1 for name in values["step"] if re.fullmatch(r"step\d+_x1_c", name))
     step = figures(logs["step"], [f"step{k}_x{j}_{point}" for k in range(1, step_count + 1) for j in (1, 2)
                                   for point in ("a", "b", "c", "d", "start")]
-                   + [f"reset{r}_{when}_x{j}" for r in (1, 2) for when in ("before", "after") for j in (1, 2)], folder / "step")
+                   + [f"step{k}_{name}" for k in range(1, step_count + 1) for name in ("u", "m")]
+                   + [f"reset{r}_{when}_x{j}" for r in (1, 2) for when in ("before", "after") for j in (1, 2)] + ["vref_mv"], folder / "step")
     flash = figures(logs["flash"], [f"threshold{k}_mv" for k in range(1, 8)] + ["vref_mv"], folder / "flash")
     switch = figures(logs["switch"], [f"{name}{k}_{unit}" for name, unit in (("switch_level", "v"), ("tau", "ns"), ("sample_error", "mv"))
                                       for k in range(1, SWITCH_POINTS + 1)], folder / "switch")
@@ -402,7 +427,9 @@ def parameters(sides, logs, folder, temperature, seed):
         result[f"int{j}_ota_start"], result[f"int{j}_ota_step"] = grid[0], grid[1] - grid[0]
         for k, e in enumerate(curve):
             result[f"int{j}_ota_e{k}"] = e
-        settle, opening = step_terms(step, j, step_count)
+        # Fitted against the netlist's own capacitors, so that a draw's mismatch stays in the model.
+        settle, opening, spread = step_terms(step, j, step_count, *sides[top], grid, curve, step["vref_mv"] * 1e-3)
+        result[f"int{j}_fit_spread"] = spread
         for name, value in zip(("settle_linear", "settle_slew", "settle_level"), settle):
             result[f"int{j}_{name}"] = value
         for name, value in zip(("opening_offset", "opening_linear", "opening_square"), opening):
@@ -499,7 +526,7 @@ def describe(result, cpu):
               f"{result[f'int{j}_ota_start'] + (CURVE_POINTS - 1) * result[f'int{j}_ota_step']:+.2f} V; settling "
               f"{result[f'int{j}_settle_linear']:+.2e}, {result[f'int{j}_settle_slew']:+.2e}/V, {result[f'int{j}_settle_level']:+.2e}/V2 "
               f"of the step; opening {1e3 * result[f'int{j}_opening_offset']:+.4f} mV {result[f'int{j}_opening_linear']:+.2e} x "
-              f"{result[f'int{j}_opening_square']:+.2e} x2; reset {1e3 * result[f'int{j}_reset_state']:+.3f} mV + "
+              f"{result[f'int{j}_opening_square']:+.2e} x2, fit within {1e3 * result[f'int{j}_fit_spread']:.4f} mV; reset {1e3 * result[f'int{j}_reset_state']:+.3f} mV + "
               f"{result[f'int{j}_reset_residue']:+.2e} x; noise {1e6 * result[f'int{j}_noise_rms']:.1f} uV rms a cycle")
     thresholds = ", ".join(f"{1e3 * result['threshold' + str(k)]:+.2f}" for k in range(1, 8))
     taus = [1e9 * result["switch_tau" + str(k)] for k in range(SWITCH_POINTS)]
@@ -515,7 +542,44 @@ def build(folder, seed=None):
     return result, cpu
 
 
+def draws(count, jobs):
+    """SFDR at P = 32 over count draws of every capacitor unit from the kit's statistic, the rest
+    of the model from one run of the fixtures at the corner. Each draw's seed is its number."""
+    setting = environment()
+    folder = Path(setting["dir"]) / "model"
+    sides, logs, cpu = run_fixtures(folder / "fixtures", setting["header"], setting["netlist"])
+    describe(parameters(sides, logs, folder / "fixtures", float(setting["temp"]), None), cpu)
+    bin, stimulus = tone_record(32)
+    found, used = [], 0.0
+    for first in range(1, count + 1, jobs):
+        runs = [start(parameters(sides, logs, folder / "fixtures", float(setting["temp"]), seed), stimulus, folder / "draws",
+                      f"draw{seed}", True) for seed in range(first, min(first + jobs, count + 1))]
+        for name, (conversions, seconds) in finish(runs).items():
+            found.append(spectrum_of(conversions, bin).sfdr_db)
+            used += seconds
+            (folder / "draws" / f"{name}.txt").unlink()
+    values = np.sort(np.array(found))
+    print(f"* {count} draws at P = {32}, bin {bin}, noise on, {used / 60:.1f} CPU min in the model")
+    for low in range(int(np.floor(values[0])), int(np.ceil(values[-1])) + 1):
+        print(f"* {low} to {low + 1} dB: {int(np.sum((values >= low) & (values < low + 1)))}")
+    print(f"sfdr_worst_db = {values[0]:.2f}")
+    print(f"sfdr_half_percent_db = {np.percentile(values, 0.5):.2f}")
+    print(f"sfdr_median_db = {np.median(values):.2f}")
+    print(f"below_70_db = {int(np.sum(values < 70))}")
+
+
 def main():
+    import argparse
+    parser = argparse.ArgumentParser(prog="python3 -m wavstep.model")
+    parser.add_argument("--draws", type=int, help="SFDR over this many capacitor draws instead of the records")
+    parser.add_argument("--jobs", type=int, default=4, help="model runs side by side for --draws")
+    args = parser.parse_args()
+    if args.draws:
+        try:
+            draws(args.draws, args.jobs)
+        except (ModelError, netlist.NetlistError, ValueError) as error:
+            raise SystemExit(f"wavstep.model: {error}")
+        return
     setting = environment()
     seed = os.environ.get("SIGNOFF_SEED") or None
     folder = Path(setting["dir"]) / "model"
