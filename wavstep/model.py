@@ -359,7 +359,8 @@ def step_terms(values, j, steps, side_p, side_n, grid, curve, vref):
 
     For each step of the fixture, the output held in the next phase 1 less what the model's charge
     equations give from the same start, input and decision: settling, the opening of TOPSUM and
-    whatever else the equations leave out. Settling terms follow the step, opening terms the level.
+    whatever else the equations leave out. Settling terms follow the step, opening terms the level,
+    and the model's level terms stay at zero.
     """
     rows, errors = [], []
     for k in range(1, steps + 1):
@@ -371,13 +372,15 @@ def step_terms(values, j, steps, side_p, side_n, grid, curve, vref):
         level = int(round(values[f"step{k}_m"]))
         predicted = static_step(start, side_p, side_n, grid, curve, in_p, in_n, level, vref)
         step = predicted - start
-        rows.append([step, step * abs(step), step * predicted ** 2, 1.0, predicted, predicted ** 2])
+        rows.append([step, step * abs(step), 1.0, predicted])
         errors.append(held - predicted)
     if len(rows) < 8:
         raise ModelError(f"the step fixture gives {len(rows)} steps of integrator {j}, eight or more are needed")
+    # Four terms from nine steps. The level terms of settling and opening stay at zero, because nine
+    # steps that scatter by about 0.2 mV about any fit do not resolve them.
     terms, *_ = np.linalg.lstsq(np.array(rows), np.array(errors), rcond=None)
     spread = float(np.max(np.abs(np.array(rows) @ terms - np.array(errors))))
-    return terms[:3], terms[3:], spread
+    return [terms[0], terms[1], 0.0], [terms[2], terms[3], 0.0], spread
 
 
 def parameters(sides, logs, folder, temperature, seed):
