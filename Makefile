@@ -10,7 +10,7 @@ PYTHON ?= python3
 CONFIG := signoff/wavstep.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists rtl model layout picture convert test signoff crossed startup-forced solver-check solver-check-blocks transfer-top offset-breakdown memory lock clean
+.PHONY: all deps netlists rtl model layout picture convert test signoff crossed startup-forced solver-check solver-check-blocks transfer-top offset-breakdown memory lock sfdr-draws clean
 
 all: deps netlists rtl model layout
 
@@ -124,6 +124,9 @@ transfer-top: build/recorded/transfer_top16.tt.log build/recorded/transfer_top32
 # Memory between conversions (design review R4 and R14), both modes at slow_cold and tt, the longer
 # P = 32 runs first.
 memory: $(foreach mode,memory32 memory16,build/recorded/$(mode).slow_cold.log build/recorded/$(mode).tt.log)
+
+# SFDR at P = 32 over 1 000 draws of the capacitor units at tt, from one run of the model's fixtures.
+sfdr-draws: build/recorded/sfdr_draws.tt.log
 
 # Reset cycles alone after the power-up at every corner, for the reset cycles of the whole-core decks.
 lock: $(foreach corner,$(CORNERS),build/recorded/lock.$(corner).log)

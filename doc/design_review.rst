@@ -76,8 +76,9 @@ that it ran and failed, and "not built" that the test does not exist yet.
      - The SFDR budget counted stage-1 DAC units only.
      - loses margin on sfdr_fine
      - Stage-2 units of 72 fF, and the model draws all 14 units of each DAC.
-     - The model unit test and the 1 000-draw make target are **not built**, because the model is
-       not.
+     - ``test_one_dac_unit_moves_the_differential_level_by_half_of_it`` in tests/test_model.py
+       (**met**): 0.1 % more on one unit of either side moves x2 by half of what it moves with both.
+       ``make sfdr-draws`` records SFDR at P = 32 over 1 000 draws at tt (README).
    * - R7
      - The CI time rested on no measured cost per cycle.
      - misses the 30 minute CI aim if the cost is high
@@ -141,8 +142,10 @@ that it ran and failed, and "not built" that the test does not exist yet.
      - The model carried no integrator offset, charge injection or reset residue.
      - loses margin on model_agreement
      - Each integrator's own offset and reset state at the corner are parameters of the model.
-     - **Not built**, because the model is not. The stage offset bench (``stage_offset``) reads
-       both integrators' own offsets and reset states, which the model can take.
+     - Built. The model takes each OTA's offset from its DC curve, each integrator's per-cycle
+       offset from the step fixture's fit, and its reset state and residue from two resets, at the
+       corner of the run. The rows on the input read from the decisions and the final x2
+       (model_residue16, model_residue32) compare the result with the transistors.
 
 Cases from the second reading of the plan
 -----------------------------------------
@@ -160,7 +163,10 @@ Cases from the second reading of the plan
        SNDR and SFDR while every row passed.
      - The model takes each OTA's gain against output voltage and the settling error against step
        size and output level.
-     - **Not built**, with the model.
+     - Built. The model takes each OTA's DC curve over +-0.8 V, the sampling network's error and time
+       constant at 13 input levels, and each integrator's error against its step and level. The
+       level terms are kept at zero, because the step fixture's nine steps do not resolve them
+       (doc/failures.rst, "Error terms from nine steps").
    * - 2
      - A control launched on the falling edge of CLK can reach the clock generator's latches too late
        in the routed logic, and act one phase 2 late.
@@ -212,7 +218,10 @@ arithmetic.
      - every row, through the CI time limit
      - The model's fixtures are built for cost, each OTA alone in DC sweeps and the switch networks
        in short transients, with one model run timed first.
-     - **Not built**, with the model.
+     - Built, and the cost is **missed**: the fixtures take 83 CPU-s at slow_cold against 30, 66 of
+       them in the step fixture, which simulates the extracted first integrator with the second for
+       12.5 cycles (doc/failures.rst, "Cost of the model's fixtures"). The README's cost table
+       holds the model bench.
    * - R16
      - The second integrator's settling was neither measured nor modelled, and a per-cycle error
        in x2 reaches the input as 4 times itself over P.
@@ -222,8 +231,8 @@ arithmetic.
      - Project row int2_settling (20 ns) in both configurations. It missed at slow_hot with
        20.09 ns, and is **met** since OTA2 takes 1.5 times its bias current: 15.4 ns at tt, 18.9 at
        slow_hot, 18.5 at slow_cold and 11.9 at fast_cold in the clean-clone CI run, with an error
-       at the end of the phase of -1.96 % at slow_hot. The model's use of the error is **not
-       built**.
+       at the end of the phase of -1.96 % at slow_hot. The model takes the second integrator's
+       error against its step from the step fixture at the corner of every run (**built**).
    * - R17
      - DATA passed through a combinational 48-bit divide in half a clock cycle, on a path that no
        constraint timed.
@@ -236,7 +245,8 @@ arithmetic.
      - the model rows rest on an unchecked model
      - Both convert benches print the input read from the decisions and the final x2 for the
        transistors and the model, held by a project row.
-     - **Not built**, with the model.
+     - Built: project rows model_residue16 (0.3 mV at every corner), model_agreement32 (2 LSB) and
+       model_residue32 (0.3 mV) at tt. Figures in the README.
 
 Two notes of the same reading were not faults. The drawn block's configuration listed its load
 blocks as cells without layout, which held its settling row open. It now lists the drawn block

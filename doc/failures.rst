@@ -1306,3 +1306,68 @@ DAC bottom plates that do not reach VCM
 * Not mended yet. The switches must grow in the DAC's schematic and in the drawing, where the row
   holds a 4 um PMOS beside them, and the second integrator's DAC switches need the same check. The
   whole-core runs and the drawing's checks come with that change.
+
+One wide PMOS finger in the kit's model
+---------------------------------------
+
+The model's switch fixture first read the sampling network's input gate at 2.9 kOhm 0.15 V above
+VCM at slow_cold, a time constant of 6.6 ns against the plan's 1.5 ns, and a sample 3.6 mV short of
+its level at +0.15 V and 6.2 mV short at +0.2 V after a phase 1 from VCM.
+
+* Cause: the schematic drew every 20/40 um switch of the first integrator as one finger. The kit's
+  PMOS model reads one 40 um finger at L = 0.3 um at 9.6 kOhm there (ss, 1.08 V, 0 C, source
+  0.69 V), against 0.49 kOhm for the same width in eight 5 um fingers, and one 10 um finger at
+  2.0 kOhm. At tt the single finger reads 1.5 kOhm against 0.32 kOhm. The drawing has eight fingers
+  (four for the NMOS), so the extracted block and every whole-core bench were right; only schematic
+  runs of the first integrator saw the weak gate.
+* Fix: the sampler's leaf and the reset and clear switches in netlist/wavstep_int1.spice take the
+  drawing's fingers. LVS still matches. The fixture now reads at most 7.5 uV of sampling error at
+  slow_cold and a time constant of 0.94 to 2.13 ns over +-0.3 V. The worst, 2.13 ns at +0.3 V,
+  still misses the plan's 1.5 ns, and the sample settles within a phase all the same.
+
+Flash fixture without its output loads
+--------------------------------------
+
+Dropping the DAC drivers' OR gates from the comparator outputs saved a fifth of the flash fixture
+and moved thresholds 1 to 3 and 5 to 7 by less than 0.001 mV at slow_cold, but at tt comparator 4
+gave the same decision at every step of its search and read -25.6 mV. The loads stay; the search
+takes eight decisions instead of nine (0.4 mV brackets), which the loop's 21 mV of tolerance allows.
+
+Model against the transistors at tt
+-----------------------------------
+
+The first model run beside ``convert16`` at tt read the input from the decisions and the final x2
+within 0.58 mV of the transistors (+0.4908 V), against the project's 0.3 mV. Its per-cycle errors
+came from a split of each step of the step fixture into a settling error, from a three-point
+extrapolation before TOPSUM falls, and the step across the opening.
+
+* Cause: the extrapolation read TOPSUM's feedthrough and the slow return of the reference pins and
+  the common mode as settling, and the split left out whatever else the transistors do that the
+  model's charge equations do not.
+* Fix: the fixture's held output in the next phase 1 is compared with the model's own static step
+  from the same start, input, decision and VREF, and the differences are fitted. Offline, on the
+  same transistor record and the step fixture's tt run, the largest difference fell to 0.23 mV
+  with the six terms of the next entry and to 0.29 mV with the four that the model keeps. What is
+  left is a gain: the model reads +-0.4908 V 0.05 % larger than the transistors. Every error term
+  of the fit follows the step, b1 u - a1 v, so it cannot tell an error in the input's share from one
+  in the DAC's, and those are what set the gain.
+
+Error terms from nine steps
+---------------------------
+
+With six fitted terms (settling in the step, its slew and the level, the opening's offset, slope and
+curvature), the step fixture's nine steps at slow_cold left 0.19 mV of scatter in x1, and the
+curvature terms took part of it. The model then read 70.9 dB of SFDR at P = 32, with 85.5 dB when
+the first integrator's terms were removed. Four terms (settling in the step and its slew, the
+opening's offset and slope) give 86.7 dB at slow_cold from the same fixture run. Nine steps do not
+resolve the level terms, so the model keeps them at zero.
+
+Cost of the model's fixtures
+----------------------------
+
+The plan allows 30 CPU-s of block simulations a model run. The fixtures took 83 CPU-s at slow_cold
+on a quiet machine (step 66.5, flash 13.3, switch 2.3, OTA 0.7, capacitors 0.2) and 95 to 112 CPU-s
+with eight other simulations running. The step fixture simulates the extracted first integrator
+and the second for 12.5 cycles at about 2 ms a Newton iteration. Gear at reltol 1e-3 with a 2 ns
+step cap took 17.8 CPU-s, but moved settling errors by up to 0.7 % of the step and openings by up to
+0.3 mV against the tight run; reltol 3e-4 with a 0.1 ns cap agrees within 0.007 % and 4 uV.
