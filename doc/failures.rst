@@ -1303,9 +1303,12 @@ DAC bottom plates that do not reach VCM
   the circuit reads 10.308 mV and code 578, and +0.0095 V after itself 9.417 mV. Its first loop
   cycle integrates 9.65 mV, against 15.83. The +0.4908 V conversion read 490.51 mV against 495.67,
   so the same slow return had also raised the gain for large inputs by 1 % at slow_cold.
-* Not mended yet. The switches must grow in the DAC's schematic and in the drawing, where the row
-  holds a 4 um PMOS beside them, and the second integrator's DAC switches need the same check. The
-  whole-core runs and the drawing's checks come with that change.
+* Fix: the 28 switches are 2/4 um (NMOS and PMOS at L = 0.3 um) in the DAC's schematic and in the
+  drawing, twice as wide, which fits the row beside its 4 um PMOS. DRC and LVS pass. ``convert16``
+  at slow_cold (``signoff sim`` on the circuits of commit 5f66557) read +0.0095 V after +0.4908 V as
+  code 512, its error 0.16 LSB at most over the five inputs against 1.17 before. The second
+  integrator's DAC units are 72 fF, so its 1/2 um switches give a time constant of about 0.85 ns at
+  slow_cold and were left as they are.
 
 One wide PMOS finger in the kit's model
 ---------------------------------------
@@ -1322,8 +1325,9 @@ its level at +0.15 V and 6.2 mV short at +0.2 V after a phase 1 from VCM.
   runs of the first integrator saw the weak gate.
 * Fix: the sampler's leaf and the reset and clear switches in netlist/wavstep_int1.spice take the
   drawing's fingers. LVS still matches. The fixture now reads at most 7.5 uV of sampling error at
-  slow_cold and a time constant of 0.94 to 2.13 ns over +-0.3 V. The worst, 2.13 ns at +0.3 V,
-  still misses the plan's 1.5 ns, and the sample settles within a phase all the same.
+  slow_cold, and a time constant of 1.27 to 2.36 ns over +-0.3 V with Cs as extracted at that
+  corner (2.21 pF). The worst, 0.1 V above VCM, still misses the plan's 1.5 ns, and the sample
+  settles within a phase all the same.
 
 Flash fixture without its output loads
 --------------------------------------

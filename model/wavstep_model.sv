@@ -5,7 +5,8 @@ module wavstep_model;
 
     // TIMING
     // A cycle starts at the rising edge of CLK with phase 1. The comparators decide 2 ns into it, on
-    // x2 as the last phase 2 left it, and the input is taken where TOPCM falls, 0.46 ns after CLK.
+    // x2 as the last phase 2 left it, and the input is taken where TOPCM falls, 0.46 ns after CLK
+    // falls, as the clock generator gives it at tt.
     localparam real PERIOD = 50.0;
     localparam real DECIDE = 2.0;
     localparam real SAMPLE = 25.46;

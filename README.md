@@ -127,6 +127,53 @@ times its bias current. Its error at the end of the phase, against the ideal ste
 slow_hot and -0.85 % at slow_cold (error2_pct), which the model will take (doc/failures.rst, "Second
 integrator settling").
 
+### Model
+
+The model is a real-number SystemVerilog copy of the loop in `model/`, one module a block (input
+source, sampling switch, DAC, integrator, flash and the conversion sequence), run under Icarus by
+the command bench `model`. Each integrator conserves the charge on both summing nodes from phase 1
+to the end of phase 2 with its OTA's DC curve, then adds its per-cycle error, its sampled noise and,
+in a reset cycle, x[0] = r + alpha x(previous end). The conversions run back to back, so a record
+carries the memory that the circuits have. Every parameter comes from block simulations at the
+corner of the run ("fixtures" in benches/model_*.sp), which `wavstep/model.py` runs side by side:
+
+| Fixture | Blocks | Parameters |
+|---|---|---|
+| capacitors | one kit cap_cmim of each size, AC | every capacitor per side from the extracted first integrator and the second's schematic, couplings included |
+| `model_ota` | OTA1 and OTA2 alone, CMFB sense tied by a huge inductor | summing-node voltage against output over +-0.8 V (offset, gain and its curvature), and the noise that x holds, from .noise |
+| `model_step` | extracted first integrator and the second, ideal clocks at the clock generator's tt edges | per-cycle error against the model's own static step (settling in the step and its slew, the opening's offset and slope), reset state and residue of each integrator |
+| `model_flash` | ladder and seven comparators with their loads, each on its own x2 | thresholds with kickback, VREF at the pins with the ladder's and the DACs' draw |
+| `model_switch` | the sampling network | sampling error from VCM and time constant at 13 levels |
+
+The DAC, sampling and integrating units of both integrators are drawn from the kit's cap_cmim
+statistic (1 % over the root of the area in um2) with the run's seed in a mismatch sample, and are
+taken as the netlist gives them otherwise. The kT/C noise of the sampling and DAC capacitors in both
+phases and the OTA's noise are estimates, because ngspice devices are silent in a transient.
+
+The bench prints sndr16_db from a record of 2 048 conversions at P = 16 with a -1 dBFS tone in bin
+921 (0.4497 of the output rate, 499.67 kHz), and sndr32_db and sfdr32_db from 2 048 conversions at
+P = 32 with the tone in bin 205 (0.1001 of the output rate, 58.88 kHz), each beside its noiseless
+SNDR. The ideal floating-point loop gives 63.99 and 79.12 dB on the same records. From `signoff sim`
+runs of the bench on commit 1d3bac6 (view "model"):
+
+| Corner | sndr16_db (noiseless) | sndr32_db (noiseless) | sfdr32_db, nominal and worst of 6 samples | Model CPU s |
+|---|---|---|---|---|
+| tt | 62.88 (63.60) | 73.61 (77.40) | 81.96, 76.75 | 137 |
+| slow_hot | 62.60 (63.10) | 73.66 (77.66) | 83.41, 76.91 | 145 |
+| slow_cold | 62.30 (62.87) | 74.33 (78.20) | 86.71, 77.18 | 138 |
+| fast_cold | 62.97 (63.55) | 73.71 (77.06) | 81.84, 77.16 | 153 |
+
+Noise costs about 4 dB at P = 32, most of it OTA1's. The first integrator's per-cycle noise
+estimate is 125 uV rms at tt on x1 (250 uV at the input), above the plan's 160 uV, and 107 uV of it
+is OTA1's. `convert16` and `convert32` run the same model on their own five inputs in the
+transistors' order and print model_diff_lsb and residue_diff_mv, the largest difference in the
+input read from the decisions and the final x2.
+
+The fixtures cost 83 CPU-s at slow_cold on a quiet machine against the plan's 30, 66 of them in the
+step fixture, and 106 to 120 CPU-s in the runs above, which shared the machine with eight other
+simulations. A record of 2 048 conversions costs 4 to 5 CPU-s at P = 16 and 8 to 10 at P = 32
+(doc/failures.rst, "Cost of the model's fixtures").
+
 ### Open items
 
 Every row that is not met stands in `signoff/pending` with its figure. The first integrator's
