@@ -226,6 +226,7 @@ Runs too long for CI are make targets. Their results are recorded, failures too.
 | `make offset-breakdown` | both integrators' own offsets over 16 mismatch samples; `corners/offset_breakdown.toml` also holds the OTA splits by mismatch group |
 | `make memory` | the whole core converts +0.4908, +0.0095, -0.4908, +0.0095 and +0.0095 V back to back at slow_cold and tt in both modes, and prints every code, how far +0.0095 V after either end lies from +0.0095 V after itself, and the share of x1 that each reset leaves |
 | `make lock` | the whole core's reset cycles alone for 10.8 cycles after the power-up at every corner, with both common modes in every phase and the cycles until they settle |
+| `make sfdr-draws` | the model's fixtures once at tt, then SFDR at P = 32 over 1 000 draws of every capacitor unit from the kit's statistic, with its distribution |
 
 The Python measurement code needs numpy, scipy and pytest from PyPI (`requirements.txt`).
 
@@ -237,8 +238,9 @@ The Python measurement code needs numpy, scipy and pytest from PyPI (`requiremen
 | `netlist/` | SPICE above the leaves: both integrators, the flash and the core |
 | `layout/` | the Magic scripts that draw and extract the first integrator, the finger merge of its extraction, and KLayout helpers |
 | `rtl/` | the conversion control and decimator in SystemVerilog, co-simulated in ngspice through d_cosim |
-| `benches/` | ngspice decks of the benches |
-| `wavstep/` | Python reference loop, integer filter, measurements, the whole-core bench commands and the crossed-corner report |
+| `model/` | the real-number SystemVerilog model of the loop, one module a block |
+| `benches/` | ngspice decks of the benches, and the model's fixtures (`model_*.sp`) |
+| `wavstep/` | Python reference loop, integer filter, measurements, the whole-core bench commands, the model's driver with its netlist reader and spectrum code, and the crossed-corner report |
 | `tests/` | pytest tests, with the planted faults in `tests/faults/`; `tests/cases/` holds inputs that the project writes itself |
 | `signoff/` | both sign-off configurations, the locked limits and the pending list |
 | `corners/` | configurations of the recorded make targets, kept out of CI |
