@@ -439,7 +439,8 @@ def parameters(sides, logs, folder, temperature, seed):
             result[f"int{j}_{name}"] = value
         before = [step[f"reset{r}_before_x{j}"] for r in (1, 2)]
         after = [step[f"reset{r}_after_x{j}"] for r in (1, 2)]
-        # Outputs 20 mV apart still resolve a residue of 1e-4 to a few parts in 1e5 of the reading.
+        # The readings agree with the tight solver within 4 uV, so outputs 20 mV apart give the residue
+        # within 2e-4.
         if abs(before[0] - before[1]) < 0.02:
             raise ModelError(f"the step fixture's resets of integrator {j} follow outputs only {before[0] - before[1]:.3f} V apart")
         residue = (after[0] - after[1]) / (before[0] - before[1])
