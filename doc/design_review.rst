@@ -78,7 +78,9 @@ that it ran and failed, and "not built" that the test does not exist yet.
      - Stage-2 units of 72 fF, and the model draws all 14 units of each DAC.
      - ``test_one_dac_unit_moves_the_differential_level_by_half_of_it`` in tests/test_model.py
        (**met**): 0.1 % more on one unit of either side moves x2 by half of what it moves with both.
-       ``make sfdr-draws`` records SFDR at P = 32 over 1 000 draws at tt (README).
+       ``make sfdr-draws`` on commit 1d3bac6 gave SFDR at P = 32 over 1 000 draws at tt from 72.82
+       dB at worst, 74.24 dB at the 0.5th percentile and 81.05 dB at the median, none below 70 dB
+       (**met**).
    * - R7
      - The CI time rested on no measured cost per cycle.
      - misses the 30 minute CI aim if the cost is high

@@ -42,7 +42,8 @@ Every figure below comes from the clean-clone CI run (`.ci/run`) on commit ccd8e
 layout, with every other block from its schematic; the whole-core benches and `settle` use it.
 "schematic" means transistor-level simulation of the xschem schematics with estimated wire loads.
 The offset row is taken on the same netlists as the whole-core benches, so its first integrator is
-extracted too. No model exists yet.
+extracted too. "model" means the real-number model of the loop with its parameters from block
+simulations at the same corner (Model, below).
 
 | Row | Limit | Result | Worst corner | View | Bench |
 |---|---|---|---|---|---|
@@ -95,15 +96,15 @@ are those of the CI run:
 | P = 32, slow_cold | +22.312, +1.312 | -22.188, -1.812 | 7.8 to 8.1 %, 0.014 % |
 | P = 32, tt | +0.375, 0 | -0.812, 0 | 0.28 %, 0.011 % |
 
-At tt the memory is gone. At slow_cold the input read from the decisions and the final x2 still
-moves with the previous input, +0.89 mV after +0.4908 V and -0.57 mV after -0.4908 V, all of it in
-the first loop cycle. The DAC bottom plates return to VCM through 1/2 um switches with a time
-constant of about 5 ns at slow_cold and are still 2.4 and 3.0 mV away when the top-plate switch
-opens, so each cycle's DAC charge carries the previous decision (doc/failures.rst, "DAC bottom plates that do not reach VCM").
-This breaks the plan's rule that every mid-rail switch settles to 0.1 % within a phase at
-slow_cold. A copy of the extracted netlist with these switches three times as wide read +0.0095 V
-after +0.4908 V within 0.03 mV of +0.0095 V after itself. The circuit and drawing are not changed
-yet, and the item is listed in `signoff/pending`.
+At tt the memory was gone. At slow_cold the input read from the decisions and the final x2 still
+moved with the previous input, +0.89 mV after +0.4908 V and -0.57 mV after -0.4908 V, all of it in
+the first loop cycle. The DAC bottom plates returned to VCM through 1/2 um switches with a time
+constant of about 5 ns at slow_cold and were still 2.4 and 3.0 mV away when the top-plate switch
+opened, so each cycle's DAC charge carried the previous decision (doc/failures.rst, "DAC bottom
+plates that do not reach VCM"). These 28 switches are now 2/4 um in the schematic and the drawing.
+On them `make memory` at P = 16 and slow_cold (commit 0ae4b11's circuits) read +0.0095 V as code 512
+after +0.4908 V, after -0.4908 V and after itself, and `convert16` at slow_cold gave 0.16 LSB
+where it gave 1.17. The P = 32 and tt runs of `make memory` have not run on the new switches.
 
 ### Drawn first integrator
 
@@ -163,6 +164,15 @@ runs of the bench on commit 1d3bac6 (view "model"):
 | slow_cold | 62.30 (62.87) | 74.33 (78.20) | 86.71, 77.18 | 138 |
 | fast_cold | 62.97 (63.55) | 73.71 (77.06) | 81.84, 77.16 | 153 |
 
+`make sfdr-draws` on commit 1d3bac6 ran the fixtures once at tt and then 1 000 records at P = 32 with
+every capacitor unit of both integrators drawn anew (182 CPU minutes in the model). SFDR was 72.82
+dB at worst, 74.24 dB at the 0.5th percentile and 81.05 dB at the median, and no draw fell below 70
+dB:
+
+| SFDR from, dB (1 dB bins) | 72 | 73 | 74 | 75 | 76 | 77 | 78 | 79 | 80 | 81 | 82 | 83 | 84 | 85 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Draws | 1 | 2 | 15 | 19 | 38 | 79 | 91 | 105 | 142 | 142 | 149 | 153 | 60 | 4 |
+
 Noise costs about 4 dB at P = 32, most of it OTA1's. The first integrator's per-cycle noise
 estimate is 125 uV rms at tt on x1 (250 uV at the input), above the plan's 160 uV, and 107 uV of it
 is OTA1's. `convert16` and `convert32` run the same model on their own five inputs in the
@@ -192,8 +202,11 @@ The plan's block budgets that the design misses, none of them a row of the speci
   slow_hot alone and OTA2 stays 5.2 to 13.4 mV high in phase 1 at every corner. Both settle within
   5 mV of their own static errors 5.35 cycles after the ramp at worst, and the whole-core decks give
   six reset cycles from that count (doc/failures.rst, "Common-mode lock in the reset cycles").
-- Every mid-rail switch settled to 0.1 % within a phase at slow_cold: the DAC bottom-plate switches
-  to VCM settle to about 1 % (above).
+- Sampling time constant of at most 1.5 ns with the 50 ohm source at slow_cold: 2.36 ns 0.1 V above
+  VCM (`model_switch`), though the sample settles to 7.5 uV within phase 1.
+- Input-referred noise of 160 uV rms a cycle: the model's estimate is 250 uV at tt, most of it
+  OTA1's (Model).
+- The model's block simulations within 30 CPU-s a run: 83 CPU-s at slow_cold (Model).
 - OTA2's DC gain at slow_hot is 57.0 dB since its bias rose, where the plan sets no figure for it.
 
 ## Set-up and use
