@@ -47,8 +47,9 @@ that it ran and failed, and "not built" that the test does not exist yet.
      - blocks model_agreement
      - The model takes VREF as measured at the pins. The ladder draws at most 100 uA.
      - ``test_reference_error_moves_the_top_code_by_its_share`` in tests/test_loop.py: **met**. The
-       flash bench measures the ladder current. model_agreement at all four corners is **not built**,
-       because the model is not.
+       flash bench measures the ladder current. The model takes VREF at the pins from its flash
+       fixture, with the ladder's and the DACs' draw, and model_agreement is **met** at all four
+       corners in the clean-clone CI run on commit d3ea70c (1.03 LSB at most).
    * - R4
      - In the reset phase 2, OTA1 drove Cs1, the DAC and Cp at beta = 1 with about 30 degrees of
        margin, and ringing left in x1[0] carried memory from one conversion into the next.
@@ -62,8 +63,9 @@ that it ran and failed, and "not built" that the test does not exist yet.
        on the 4/8 um reset switch, with 11 LSB at P = 16 and 22 LSB at P = 32 at slow_cold
        (doc/failures.rst, "Memory between conversions"). On the 20/40 um switch it moves nothing at
        tt and up to 1.03 LSB at P = 16 and 1.81 LSB at 12 bits at P = 32 at slow_cold, from the DAC
-       bottom plates (**not met**, listed, doc/failures.rst, "DAC bottom plates that do not reach
-       VCM").
+       bottom plates, whose switches to VCM are now 2/4 um. On those, P = 16 at slow_cold moves
+       nothing (0 LSB either way); P = 32 and tt have not run on them, so R4 stays listed in
+       ``signoff/pending`` (doc/failures.rst, "DAC bottom plates that do not reach VCM").
    * - R5
      - OTA1 offset refers to the input by 2.16 and OTA2's by 0.32 at P = 32, and with the first
        budgets mean plus 3 sigma exceeded 5 mV in about 40 % of seed sets.
@@ -213,14 +215,17 @@ arithmetic.
      - Project rows reset_residue1 and reset_residue2 (0.1 %) in both configurations, **met**:
        at most 0.0009 % of x1 (fast_cold) and 0.012 % of x2 (slow_cold) in the clean-clone CI run.
        ``make memory`` records the whole core (doc/failures.rst, "Reset memory of the first
-       integrator").
+       integrator"). With the DAC bottom-plate switches to VCM at 2/4 um, it read +0.0095 V as code
+       512 after either end and after itself at P = 16 and slow_cold; the P = 32 and tt runs have not
+       run on those switches.
    * - R15
      - Model parameters from clocked transients of the whole integrator would cost minutes a run, and
        CI runs the model dozens of times.
      - every row, through the CI time limit
      - The model's fixtures are built for cost, each OTA alone in DC sweeps and the switch networks
        in short transients, with one model run timed first.
-     - Built, and the cost is **missed**: the fixtures take 83 CPU-s at slow_cold against 30, 66 of
+     - Built, and the cost is **missed**: the fixtures take 83 CPU-s at slow_cold on a quiet
+       machine (135 to 152 in the CI run on commit d3ea70c) against 30, 66 of
        them in the step fixture, which simulates the extracted first integrator with the second for
        12.5 cycles (doc/failures.rst, "Cost of the model's fixtures"). The README's cost table
        holds the model bench.
@@ -248,7 +253,10 @@ arithmetic.
      - Both convert benches print the input read from the decisions and the final x2 for the
        transistors and the model, held by a project row.
      - Built: project rows model_residue16 (0.3 mV at every corner), model_agreement32 (2 LSB) and
-       model_residue32 (0.3 mV) at tt. Figures in the README.
+       model_residue32 (0.3 mV) at tt. In the clean-clone CI run on commit d3ea70c model_residue16
+       read 0.291 mV at tt, 0.162 at slow_hot, 0.181 at slow_cold and 0.368 at fast_cold, which
+       is **missed** there; model_agreement32 read 2.00 LSB and model_residue32 0.262 mV (met).
+       The model reads +-0.4908 V about 0.06 % larger than the transistors.
 
 Two notes of the same reading were not faults. The drawn block's configuration listed its load
 blocks as cells without layout, which held its settling row open. It now lists the drawn block

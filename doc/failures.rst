@@ -1045,7 +1045,7 @@ Second integrator settling
   77.4, cm2 53.1, reset 55.7 degrees at fast_cold). At slow_hot ``settle`` then reads 18.89 ns,
   -1.96 % and -2.7 mV, and the residue 0.0046 %. ``ota_offset`` gives OTA2 0.508 mV sigma at tt.
 * The DC gain of OTA2 at slow_hot fell from 62.0 to 57.0 dB with the current. No row holds it. The
-  model will take the second integrator's error at the end of the phase from ``settle``.
+  model takes the second integrator's error against its step from its own step fixture.
 * ``startup`` reads 16.4 mV for OTA2's common mode at slow_hot against 13.3 mV before, inside the
   row's 20 mV.
 

@@ -34,7 +34,7 @@ b1 = a1 = 1/2 and c1 = a2 = 1, and its matched-filter decimation (Section II.B) 
 
 ## Results
 
-Every figure below comes from the clean-clone CI run (`.ci/run`) on commit ccd8e51, which ran
+Every figure below comes from the clean-clone CI run (`.ci/run`) on commit d3ea70c, which ran
 `signoff run signoff/wavstep.toml` (SIGNOFF OPEN) and `signoff run signoff/wavstep_int1.toml`
 (SIGNOFF PASS) whole, unless a line names another run.
 
@@ -47,10 +47,10 @@ simulations at the same corner (Model, below).
 
 | Row | Limit | Result | Worst corner | View | Bench |
 |---|---|---|---|---|---|
-| dc_linearity | at most 2 LSB at 10 bits | 0.33 tt, 0.10 slow_hot, 1.17 slow_cold, 0.33 fast_cold | slow_cold | extracted | `convert16` |
+| dc_linearity | at most 2 LSB at 10 bits | 0.33 tt, 0.11 slow_hot, 0.16 slow_cold, 0.33 fast_cold | tt, fast_cold | extracted | `convert16` |
 | conversion_tt | at most 2 LSB at 12 bits, tt | 0.13 LSB | tt | extracted | `convert32` |
-| settling (both configurations) | at most 20 ns to 0.1 % | 9.2 tt, 16.7 slow_hot, 18.5 slow_cold, 12.1 fast_cold (9.2 to 18.5 in the drawn block's configuration) | slow_cold | extracted | `settle` |
-| offset | +-5 mV at mean +- 3 sigma, 16 samples, tt | mean -0.19 mV, sigma 0.96 mV, so -3.07 and +2.70 mV | tt | extracted | `offset` |
+| settling (both configurations) | at most 20 ns to 0.1 % | 9.2 tt, 16.7 slow_hot, 18.6 slow_cold, 12.1 fast_cold | slow_cold | extracted | `settle` |
+| offset | +-5 mV at mean +- 3 sigma, 16 samples, tt | mean -0.19 mV, sigma 1.15 mV, so -3.64 and +3.26 mV | tt | extracted | `offset` |
 | power | at most 2.4 mW, tt | 1.81 mW (1.49 slow_hot, 1.44 slow_cold, 2.21 fast_cold) | tt | extracted | `convert16` |
 | int1_dm_stability | at least 60 deg | 66.1 tt, 69.1 slow_hot, 70.5 slow_cold, 61.5 fast_cold | fast_cold | schematic | `stability` |
 | int2_dm_stability | at least 60 deg | 80.2 tt, 78.8 slow_hot, 83.7 slow_cold, 77.4 fast_cold | fast_cold | schematic | `stability` |
@@ -58,25 +58,31 @@ simulations at the same corner (Model, below).
 | int2_cm_stability | at least 45 deg | 53.1 deg | fast_cold | schematic | `stability` |
 | int1_reset_stability (project) | at least 45 deg | 56.1 deg | slow_cold | schematic | `stability` |
 | int2_reset_stability (project) | at least 45 deg | 55.7 deg | fast_cold | schematic | `stability` |
-| startup | at most 20 mV | 10.6 tt, 16.4 slow_hot, 7.1 slow_cold, 11.9 fast_cold | slow_hot | extracted | `startup` |
+| startup | at most 20 mV | 10.7 tt, 16.2 slow_hot, 7.1 slow_cold, 11.9 fast_cold | slow_hot | extracted | `startup` |
 | clkgen_late_controls, clkgen_force_margin (project) | late controls act as intended, margin at least 1 ns | all four corners, margin 14.1 ns at fast_cold | fast_cold | schematic | `clkgen` |
 | reset_residue1, reset_residue2 (project, both configurations) | at most 0.1 % | first 0.0009 % at most (fast_cold), second 0.012 % at most (slow_cold) | | extracted | `settle` |
-| int2_settling (project, both configurations) | at most 20 ns to 1 % | 15.4 tt, 18.9 slow_hot, 18.5 slow_cold, 11.9 fast_cold (18.8 at most in the drawn block's configuration) | slow_hot | extracted | `settle` |
-| settle_cm1, settle_cm2 (project) | at most 20 mV | first 11.8 mV, second 4.4 mV at most | fast_cold | extracted | `settle` |
-| startup_cm1, startup_cm2 (project) | at most 20 mV | first 11.9 mV, second 16.4 mV at most | fast_cold, slow_hot | extracted | `startup` |
-| convert16_cm1, convert32_cm1 (project) | at most 20 mV | -5.5 tt, 5.9 slow_hot, -12.3 slow_cold, -4.0 fast_cold at P = 16, -5.5 mV at P = 32 | slow_cold | extracted | `convert16`, `convert32` |
-| offset_cm1 (project) | at most 20 mV in every sample | **missed** in 1 of 16 samples: 21.2 mV (sample 3); the others 14.1 mV at most | tt | extracted | `offset` |
-| convert16_cm2, convert32_cm2, offset_cm2 (project) | at most 20 mV | 13.0 mV at most (offset, tt) | | extracted | whole-core benches |
+| int2_settling (project, both configurations) | at most 20 ns to 1 % | 15.5 tt, 18.9 slow_hot, 18.5 slow_cold, 11.9 fast_cold | slow_hot | extracted | `settle` |
+| settle_cm1, settle_cm2 (project) | at most 20 mV | first 11.7 mV, second 4.7 mV at most | fast_cold | extracted | `settle` |
+| startup_cm1, startup_cm2 (project) | at most 20 mV | first 11.9 mV, second 16.2 mV at most | fast_cold, slow_hot | extracted | `startup` |
+| convert16_cm1, convert32_cm1 (project) | at most 20 mV | -5.5 tt, 5.8 slow_hot, -12.2 slow_cold, -3.9 fast_cold at P = 16, -5.5 mV at P = 32 | slow_cold | extracted | `convert16`, `convert32` |
+| offset_cm1 (project) | at most 20 mV in every sample | **missed** in 3 of 16 samples: 25.5 mV (sample 9), 21.4 and 21.2 mV; the others 16.3 mV at most | tt | extracted | `offset` |
+| convert16_cm2, convert32_cm2, offset_cm2 (project) | at most 20 mV | 12.4 mV at most (convert16, slow_hot) | | extracted | whole-core benches |
 | ota1_offset_sigma (project) | at most 0.35 mV, tt | **0.487 mV (missed)**, 30 samples | tt | schematic | `ota_offset` |
 | ota2_offset_sigma (project) | at most 0.6 mV, tt | 0.508 mV, 30 samples | tt | schematic | `ota_offset` |
-| sndr_coarse, sndr_fine, sfdr_fine, model_agreement | | not built | | model | |
+| sndr_coarse | at least 56 dB | 62.88 tt, 62.60 slow_hot, 62.30 slow_cold, 62.97 fast_cold | slow_cold | model | `model` |
+| sndr_fine | at least 68 dB | 73.61 tt, 73.66 slow_hot, 74.34 slow_cold, 73.71 fast_cold | tt | model | `model` |
+| sndr_fine_stretch (stretch) | at least 72 dB | as sndr_fine, met at every corner | tt | model | `model` |
+| sfdr_fine | at least 70 dB in each of 6 samples | worst 76.76 tt, 76.90 slow_hot, 77.18 slow_cold, 77.16 fast_cold | tt | model | `model` |
+| model_agreement | at most 2 LSB at 10 bits | 1.03 tt, 0.36 slow_hot, 0.66 slow_cold, 1.03 fast_cold | tt, fast_cold | model against extracted | `convert16` |
+| model_residue16 (project) | at most 0.3 mV | 0.291 tt, 0.162 slow_hot, 0.181 slow_cold, **0.368 fast_cold (missed)** | fast_cold | model against extracted | `convert16` |
+| model_agreement32, model_residue32 (project) | at most 2 LSB at 12 bits, 0.3 mV, tt | 2.00 LSB, 0.262 mV | tt | model against extracted | `convert32` |
 | logic rows | | not built | | | |
 
 The whole-core benches convert back to back after one power-up, in the order -0.243, +0.4908,
 +0.0095, -0.4908 and +0.263 V, so that each input follows a distant one (Simulation cost). The five
 P = 16 codes at tt were -26800, -13290, 512, 14368 and 26800, against -26815, -13277, 512, 14368 and
-26815 from the ideal floating-point loop. At slow_cold +0.0095 V after +0.4908 V read 599, which
-gives that corner its 1.17 LSB (below). The RTL decimator's DATA words equalled the Python filter's
+26815 from the ideal floating-point loop. At slow_cold +0.0095 V after +0.4908 V now reads 512
+(below). The RTL decimator's DATA words equalled the Python filter's
 codes in every conversion (data_mismatches = 0).
 
 ### Memory between conversions
@@ -125,8 +131,8 @@ slow_cold). Read at the middle of the edge, as before, the same waveforms give 8
 
 The second integrator settles to 1 % of a -0.6 V step within the row's 20 ns since OTA2 takes 1.5
 times its bias current. Its error at the end of the phase, against the ideal step, is -1.96 % at
-slow_hot and -0.85 % at slow_cold (error2_pct), which the model will take (doc/failures.rst, "Second
-integrator settling").
+slow_hot and -0.85 % at slow_cold (error2_pct). The model takes this error from its step fixture
+(doc/failures.rst, "Second integrator settling").
 
 ### Model
 
@@ -154,15 +160,15 @@ phases and the OTA's noise are estimates, because ngspice devices are silent in 
 The bench prints sndr16_db from a record of 2 048 conversions at P = 16 with a -1 dBFS tone in bin
 921 (0.4497 of the output rate, 499.67 kHz), and sndr32_db and sfdr32_db from 2 048 conversions at
 P = 32 with the tone in bin 205 (0.1001 of the output rate, 58.88 kHz), each beside its noiseless
-SNDR. The ideal floating-point loop gives 63.99 and 79.12 dB on the same records. From `signoff sim`
-runs of the bench on commit 1d3bac6 (view "model"):
+SNDR. The ideal floating-point loop gives 63.99 and 79.12 dB on the same records. From the
+clean-clone CI run on commit d3ea70c (view "model"):
 
-| Corner | sndr16_db (noiseless) | sndr32_db (noiseless) | sfdr32_db, nominal and worst of 6 samples | Model CPU s |
+| Corner | sndr16_db (noiseless) | sndr32_db (noiseless) | sfdr32_db, nominal and worst of 6 samples | Model CPU s, nominal run |
 |---|---|---|---|---|
-| tt | 62.88 (63.60) | 73.61 (77.40) | 81.96, 76.75 | 137 |
-| slow_hot | 62.60 (63.10) | 73.66 (77.66) | 83.41, 76.91 | 145 |
-| slow_cold | 62.30 (62.87) | 74.33 (78.20) | 86.71, 77.18 | 138 |
-| fast_cold | 62.97 (63.55) | 73.71 (77.06) | 81.84, 77.16 | 153 |
+| tt | 62.88 (63.60) | 73.61 (77.40) | 81.95, 76.76 | 177 |
+| slow_hot | 62.60 (63.10) | 73.66 (77.66) | 83.41, 76.90 | 174 |
+| slow_cold | 62.30 (62.87) | 74.34 (78.22) | 86.72, 77.18 | 185 |
+| fast_cold | 62.97 (63.55) | 73.71 (77.08) | 81.83, 77.16 | 186 |
 
 `make sfdr-draws` on commit 1d3bac6 ran the fixtures once at tt and then 1 000 records at P = 32 with
 every capacitor unit of both integrators drawn anew (182 CPU minutes in the model). SFDR was 72.82
@@ -180,15 +186,15 @@ transistors' order and print model_diff_lsb and residue_diff_mv, the largest dif
 input read from the decisions and the final x2.
 
 The fixtures cost 83 CPU-s at slow_cold on a quiet machine against the plan's 30, 66 of them in the
-step fixture, and 106 to 120 CPU-s in the runs above, which shared the machine with eight other
+step fixture, and 135 to 152 CPU-s in the CI run above, which shared the machine with other
 simulations. A record of 2 048 conversions costs 4 to 5 CPU-s at P = 16 and 8 to 10 at P = 32
 (doc/failures.rst, "Cost of the model's fixtures").
 
 ### Open items
 
 Every row that is not met stands in `signoff/pending` with its figure. The first integrator's
-common mode at the final decision still leaves the 20 mV row in one of the 16 offset samples
-(21.2 mV), where the input sits at VCM and x1 is small, so mismatch and not the signal moves it.
+common mode at the final decision still leaves the 20 mV row in three of the 16 offset samples
+(25.5 mV at worst), where the input sits at VCM and x1 is small, so mismatch and not the signal moves it.
 
 The plan's block budgets that the design misses, none of them a row of the specification:
 
@@ -286,28 +292,30 @@ when each conversion started from its own power-up with five reset cycles.
 
 ### Clean-clone CI run
 
-The clean-clone run of `.ci/run` on commit ccd8e51, with an empty HOME, passed (exit 0, 50 tests
+The clean-clone run of `.ci/run` on commit d3ea70c, with an empty HOME, passed (exit 0, 68 tests
 passed and one listed miss, `signoff/wavstep.toml` SIGNOFF OPEN, `signoff/wavstep_int1.toml`
-SIGNOFF PASS) in 68 minutes on eight cores and took 285 CPU minutes, user and system time of the
-whole run from `/usr/bin/time`. The machine was shared with recorded runs (`make memory` and a
-timing experiment), at a load of 15 to 25. The CPU time of each bench, from its ngspice processes
-(command benches print each deck's own, the others were read from /proc during the run):
+SIGNOFF PASS) in 62 minutes on eight cores and took 381 CPU minutes, user and system time of the
+whole run from `/usr/bin/time`. The machine was shared with the last of `make sfdr-draws` for its
+first half hour, at a load of 4 to 14. The CPU time of each bench was read from its processes in
+/proc every 5 s during the run (command benches also print each deck's own):
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| `convert16` | 4 corners, one deck each | 82 min, 12.0 to 13.2 CPU s a cycle |
-| `offset` | 16 samples at tt | 82 min, 5.1 min a sample |
-| `convert32` | 2 decks at tt | 43 min, 23.0 and 19.8 min a deck |
-| `settle` | 4 corners in each configuration, 50 ps steps, with the reset after the step | 20 min in the drawn block's configuration; the other configuration's runs, the same deck on the same netlists, ended before the reading began |
+| `offset` | 16 samples at tt | 98 min, 6.1 min a sample |
+| `convert16` | 4 corners, one deck each, then the model on the same inputs | 88 min, 12.6 to 13.4 CPU s a cycle, and the model's 2 to 3 min a corner |
+| `model` | 4 corners and 6 mismatch samples at each | 68 min, 174 to 186 CPU s a nominal run and 141 to 170 s a sample |
+| `convert32` | 2 decks at tt, then the model | 44 min, 22.4 and 19.5 min a deck |
+| `settle` | 4 corners in each configuration, 50 ps steps, with the reset after the step | 18 min in one configuration, 22 min in the drawn block's |
 | `startup` | 4 corners | 18 min |
+| faults | the Miller capacitor at 4 corners, the OTA1 tail at 4 corners with and without it | 9 min |
 | `clkgen` | 4 corners | 4 min |
-| `stability`, `ota_offset`, the second `settle`, faults, DRC, LVS, netlisting, layout, tests | | about 35 min, the rest of the run |
+| `stability`, `ota_offset`, DRC, LVS, netlisting, layout, tests | | about 10 min, the rest of the run |
 
-The longest deck, the first of `convert32`, ran 51 minutes' wall. A clean-clone run of commit
-442fbc4 on the same machine, under a heavier load at a lower priority, took 362 CPU minutes, with
-three of its `settle` runs stopped by their 60 minute time-out. So the changes cut the run by about
-a fifth, but it still misses the plan's 200 CPU minutes and 35 minutes, and on a machine with two
-cores it would take about 145 minutes and not land within 120. The budget stays open in
+The model adds about 80 CPU minutes to a run: its own bench, its part of the convert benches and
+its fault. Its fixtures took 135 to 152 CPU-s a nominal run here, against 83 on a quiet machine and
+the plan's 30. The run of commit ccd8e51 before the model took 285 CPU minutes and 68 minutes on the
+same machine. The run still misses the plan's 200 CPU minutes and 35 minutes, and on a machine with
+two cores it would take about 190 minutes and not land within 120. The budget stays open in
 `signoff/pending`.
 
 A timing of one stretch of the whole core with one change at a time found that no circuit change
