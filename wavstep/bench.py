@@ -10,6 +10,7 @@ from typing import NamedTuple
 import numpy as np
 
 from . import decimate, loop, measure
+from .netlist import SCALES
 
 ROOT = Path(__file__).resolve().parent.parent
 # The core and the benches use kit cells that no listed cell holds.
@@ -26,7 +27,6 @@ LOOSE = "option reltol=1e-3"
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|Unable to open|no such vector", re.M)
 COLUMNS = ["clk", "valid", "reset", *(f"d{k}" for k in range(1, 8)), *(f"data{k}" for k in range(15, -1, -1)),
            "x1p", "x1n", "x2p", "x2n", "vcm", "vrefp", "vrefn", "inp", "inn"]
-SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 def environment():

@@ -29,8 +29,19 @@ def convert(u, cycles, **options):
     return run(u, cycles, **options)[0]
 
 
-def run(u, cycles, vref=VREF, b1=B1, a1=A1, c1=C1, a2=A2, offset1=0.0, offset2=0.0, comparator_offsets=None, start=(0.0, 0.0)):
-    """Decisions m[0..P+1] of one conversion and x2 as the final decision reads it.
+def run(u, cycles, **options):
+    """Decisions m[0..P+1] of one conversion and x2 as the final decision reads it."""
+    decisions, _, x2 = trace(u, cycles, **options)
+    return decisions, x2
+
+
+def final_x1(u, cycles, **options):
+    """x1 as the final decision of a conversion holds it, what a reset leaves part of."""
+    return trace(u, cycles, **options)[1]
+
+
+def trace(u, cycles, vref=VREF, b1=B1, a1=A1, c1=C1, a2=A2, offset1=0.0, offset2=0.0, comparator_offsets=None, start=(0.0, 0.0)):
+    """Decisions m[0..P+1] of one conversion, and x1 and x2 as the final decision reads them.
 
     cycles is P. offset1 and offset2 are the OTAs' input offsets. The reset leaves each
     integrator's output at its OTA's offset plus start, what it keeps of the previous conversion,
@@ -48,16 +59,4 @@ def run(u, cycles, vref=VREF, b1=B1, a1=A1, c1=C1, a2=A2, offset1=0.0, offset2=0
         v = feedback(m, vref)
         x1, x2 = (x1 + b1 * samples[n] - a1 * v + (b1 + a1) * offset1,
                   x2 + c1 * x1 - a2 * v + (c1 + a2) * offset2)
-    return np.array(decisions), x2
-
-
-def final_x1(u, cycles, **options):
-    """x1 as the final decision of a conversion holds it, what a reset leaves part of."""
-    samples = np.broadcast_to(np.asarray(u, dtype=float), (cycles + 1,))
-    decisions, _ = run(u, cycles, **options)
-    start = options.get("start", (0.0, 0.0))[0] + options.get("offset1", 0.0)
-    vref, b1, a1, offset1 = (options.get(name, default) for name, default in (("vref", VREF), ("b1", B1), ("a1", A1), ("offset1", 0.0)))
-    x1 = start
-    for n in range(cycles + 1):
-        x1 = x1 + b1 * samples[n] - a1 * feedback(decisions[n], vref) + (b1 + a1) * offset1
-    return x1
+    return np.array(decisions), x1, x2

@@ -332,9 +332,11 @@ def ota_curve(path, j):
 def static_step(x, side_p, side_n, grid, curve, in_p, in_n, level, vref):
     """The integrator's output after one phase 2 by the model's own charge equations, without
     settling, opening or noise, from a reset summing-node common mode."""
+    # As model/integrator.sv reads the curve: the end segments go on outside the grid.
     def error_voltage(v):
-        return float(np.interp(v, grid, curve, left=None, right=None)) if grid[0] <= v <= grid[-1] else \
-            float(np.polyval(np.polyfit(grid[:2] if v < grid[0] else grid[-2:], curve[:2] if v < grid[0] else curve[-2:], 1), v))
+        position = (v - grid[0]) / (grid[1] - grid[0])
+        k = min(max(int(np.floor(position)), 0), len(grid) - 2)
+        return curve[k] + (curve[k + 1] - curve[k]) * (position - k)
 
     signs = np.array([1.0 if k <= level else -1.0 for k in range(1, 8)])
     charge_p = float(np.dot(side_p.units, signs)) * vref / 2
@@ -575,6 +577,7 @@ def draws(count, jobs):
 
 def main():
     import argparse
+    from . import spectrum
     parser = argparse.ArgumentParser(prog="python3 -m wavstep.model")
     parser.add_argument("--draws", type=int, help="SFDR over this many capacitor draws instead of the records")
     parser.add_argument("--jobs", type=int, default=4, help="model runs side by side for --draws")
@@ -601,7 +604,7 @@ def main():
             cycles = conversions[0].cycles
             found = spectrum_of(conversions, bins[cycles])
             label = f"sndr{cycles}{'_noiseless' if name.endswith('noiseless') else ''}_db"
-            frequency = bins[cycles] * 20e6 / ((cycles + 2) * CONVERSIONS)
+            frequency = spectrum.tone_frequency(bins[cycles], CONVERSIONS, cycles)
             print(f"* {name}: P = {cycles}, {CONVERSIONS} conversions back to back, bin {bins[cycles]} "
                   f"({bins[cycles] / CONVERSIONS:.4f} of the output rate, {frequency / 1e3:.2f} kHz), amplitude "
                   f"{found.amplitude:.4f} V, {used:.1f} CPU s")
