@@ -257,6 +257,11 @@ arithmetic.
        read 0.291 mV at tt, 0.162 at slow_hot, 0.181 at slow_cold and 0.368 at fast_cold, which
        is **missed** there; model_agreement32 read 2.00 LSB and model_residue32 0.262 mV (met).
        The model reads +-0.4908 V about 0.06 % larger than the transistors.
+   * - R19
+     - With 1 nF behind 10 ohm at each reference pin, x1 settles after 20.9 ns at slow_cold.
+     - settling row
+     - None in the circuit. The README gives the pin sources.
+     - ``settle`` reads x1 where TOPSUM falls, 18.6 ns (**met**).
 
 Two notes of the same reading were not faults. The drawn block's configuration listed its load
 blocks as cells without layout, which held its settling row open. It now lists the drawn block

@@ -5,7 +5,11 @@ power manager uses to read its rails. Both integrators are reset before every co
 is sampled in each of P loop cycles, and the 16-bit result is a matched-filter sum of the loop's
 3-bit decisions. The FINE pin selects P = 16 (1.11 MS/s at a 20 MHz clock) or P = 32 (588 kS/s).
 The converter uses sg13_lv devices on a 1.08 to 1.32 V supply from 0 to 100 C, with a +-0.6 V
-differential full scale set by the reference pins.
+differential full scale set by the reference pins and a usable input range of +-0.54 V. Larger
+inputs overload the loop, and the code no longer follows the input. It does not saturate either, so
+nothing flags a rail read there. At P = 16 the ideal floating-point loop with the integer filter
+reads every input from +0.58 V to +0.6 V as code 31 496 (0.5767 V), up to 23 mV low (`wavstep.loop`
+and `wavstep.decimate` swept from +0.53 to +0.6 V in 2.5 mV steps).
 
 ## Block diagram
 
@@ -32,6 +36,27 @@ The loop follows the cascade-of-integrators structure of "A Nyquist-Rate Pipelin
 Converter" (Paul and Lee, IEEE Journal of Solid-State Circuits, December 1999, Section II.A), with
 b1 = a1 = 1/2 and c1 = a2 = 1, and its matched-filter decimation (Section II.B) in integers.
 
+## Analog pins
+
+| Pin | Level | Source |
+|---|---|---|
+| INP, INN | around VCM, +-0.6 V differential at full scale and +-0.54 V usable | 50 ohm per side |
+| VCM | VDDA/2 | 100 ohm |
+| VREFP, VREFN | VCM + 0.3 V and VCM - 0.3 V | 10 ohm each, no capacitor at the pin |
+| IBIAS | 10 uA into the pin | current source |
+
+The project's decks drive the pins in this way, except that every deck with the reference pins
+places 1 nF beside each of them behind its 10 ohm, and the figures under Results come from those
+decks. Without that capacitor the settling row holds at slow_cold against x1's settled value (Drawn
+first integrator, below). The other rows have not run without it.
+
+A VCM held at 0.6 V on a 1.08 V supply misses the settling row at slow_cold, where the first
+integrator takes 21.0 to 21.5 ns against the specification's 20 ns (`settle` with VCM held at 0.6 V
+and IBIAS at 10 uA, on the circuits of commit d3ea70c). IBIAS sets every bias current through the
+mirrors, so the power row, met at 10 uA, is missed at 20 uA. There the integrators, flash, clock
+generator and bias draw 3.19 mW from VDDA at tt, against 1.81 mW at 10 uA and the specification's
+2.4 mW (the whole core at tt with IBIAS at 20 uA, on the same circuits).
+
 ## Results
 
 Every figure below comes from the clean-clone CI run (`.ci/run`) on commit d3ea70c, which ran
@@ -49,7 +74,7 @@ simulations at the same corner (Model, below).
 |---|---|---|---|---|---|
 | dc_linearity | at most 2 LSB at 10 bits | 0.33 tt, 0.11 slow_hot, 0.16 slow_cold, 0.33 fast_cold | tt, fast_cold | extracted | `convert16` |
 | conversion_tt | at most 2 LSB at 12 bits, tt | 0.13 LSB | tt | extracted | `convert32` |
-| settling (both configurations) | at most 20 ns to 0.1 % | 9.2 tt, 16.7 slow_hot, 18.6 slow_cold, 12.1 fast_cold | slow_cold | extracted | `settle` |
+| settling (both configurations) | at most 20 ns to 0.1 % | 9.2 tt, 16.7 slow_hot, 18.6 slow_cold, 12.1 fast_cold, read against x1 where TOPSUM falls. Against x1's settled value, with 1 nF at the reference pins, **20.9 slow_cold (missed)** (Drawn first integrator) | slow_cold | extracted | `settle` |
 | offset | +-5 mV at mean +- 3 sigma, 16 samples, tt | mean -0.19 mV, sigma 1.15 mV, so -3.64 and +3.26 mV | tt | extracted | `offset` |
 | power | at most 2.4 mW, tt | 1.81 mW (1.49 slow_hot, 1.44 slow_cold, 2.21 fast_cold) | tt | extracted | `convert16` |
 | int1_dm_stability | at least 60 deg | 66.1 tt, 69.1 slow_hot, 70.5 slow_cold, 61.5 fast_cold | fast_cold | schematic | `stability` |
@@ -128,6 +153,17 @@ begin to open, and prints the step across the opening on its own (opening_step_m
 slow_cold). Read at the middle of the edge, as before, the same waveforms give 8.98, 16.99, 19.00,
 13.45 and 15.64 ns at tt, slow_hot, slow_cold, fast_cold and ss_fast_passives, against 9.18, 16.69,
 18.55, 12.05 and 15.19 ns now (doc/failures.rst, "Settling read before the switch opens").
+
+The settling figures are thus read against x1 where TOPSUM falls, not against x1's settled value.
+With 1 nF behind 10 ohm at each reference pin, as in the project's decks, x1 is still moving at the
+end of phase 2, because the capacitors recover from each DAC step with a time constant of about 10
+ns. At slow_cold, with phase 2 held longer so that x1 reaches its settled value, x1 lies 0.36 mV
+from it 20 ns after TOPSUM rises and 0.2 mV from it at the end of the normal phase, against a band
+of 0.30 mV. Against x1's settled value the settling row is therefore missed at slow_cold, with 20.9
+ns against the specification's 20 ns, where the deck reading x1 at TOPSUM's fall prints 18.6 ns. The
+same deck with no capacitor at the reference pins gives 18.0 ns against the settled value, so the
+tail is the reference network's and not the first integrator's (`settle` at slow_cold with phase 2
+held longer, on the circuits of commit d3ea70c).
 
 The second integrator settles to 1 % of a -0.6 V step within the row's 20 ns since OTA2 takes 1.5
 times its bias current. Its error at the end of the phase, against the ideal step, is -1.96 % at
