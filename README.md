@@ -347,6 +347,11 @@ first half hour, at a load of 4 to 14. The CPU time of each bench was read from 
 | `clkgen` | 4 corners | 4 min |
 | `stability`, `ota_offset`, DRC, LVS, netlisting, layout, tests | | about 10 min, the rest of the run |
 
+The clean-clone run on commit 2bb5d2c, whose changes after d3ea70c are documents and Python product
+code, passed in the same way (exit 0, 68 tests passed and one listed miss, SIGNOFF OPEN and SIGNOFF
+PASS), with the same open items and the same figures for ota1_offset_sigma, offset_cm1 and
+model_residue16. It took 58 minutes and 403 CPU minutes, with nothing else running on the machine.
+
 The model adds about 80 CPU minutes to a run: its own bench, its part of the convert benches and
 its fault. Its fixtures took 135 to 152 CPU-s a nominal run here, against 83 on a quiet machine and
 the plan's 30. The run of commit ccd8e51 before the model took 285 CPU minutes and 68 minutes on the
