@@ -51,11 +51,12 @@ decks. Without that capacitor the settling row holds at slow_cold against x1's s
 first integrator, below). The other rows have not run without it.
 
 A VCM held at 0.6 V on a 1.08 V supply misses the settling row at slow_cold, where the first
-integrator takes 21.0 to 21.5 ns against the specification's 20 ns (`settle` with VCM held at 0.6 V
-and IBIAS at 10 uA, on the circuits of commit d3ea70c). IBIAS sets every bias current through the
-mirrors, so the power row, met at 10 uA, is missed at 20 uA. There the integrators, flash, clock
-generator and bias draw 3.19 mW from VDDA at tt, against 1.81 mW at 10 uA and the specification's
-2.4 mW (the whole core at tt with IBIAS at 20 uA, on the same circuits).
+integrator takes 21.0 to 21.5 ns against the specification's 20 ns (`settle` on the extracted first
+integrator with VCM held at 0.6 V and IBIAS at 10 uA, on the circuits of commit d3ea70c). IBIAS sets
+every bias current through the mirrors, so the power row, met at 10 uA, is missed at 20 uA. There
+the integrators, flash, clock generator and bias draw 3.19 mW from VDDA at tt, against 1.81 mW at 10
+uA and the specification's 2.4 mW (the whole core at tt, its first integrator extracted, with IBIAS
+at 20 uA, on the same circuits).
 
 ## Results
 
@@ -162,8 +163,8 @@ from it 20 ns after TOPSUM rises and 0.2 mV from it at the end of the normal pha
 of 0.30 mV. Against x1's settled value the settling row is therefore missed at slow_cold, with 20.9
 ns against the specification's 20 ns, where the deck reading x1 at TOPSUM's fall prints 18.6 ns. The
 same deck with no capacitor at the reference pins gives 18.0 ns against the settled value, so the
-tail is the reference network's and not the first integrator's (`settle` at slow_cold with phase 2
-held longer, on the circuits of commit d3ea70c).
+tail is the reference network's and not the first integrator's (`settle` on the extracted first
+integrator at slow_cold with phase 2 held longer, on the circuits of commit d3ea70c).
 
 The second integrator settles to 1 % of a -0.6 V step within the row's 20 ns since OTA2 takes 1.5
 times its bias current. Its error at the end of the phase, against the ideal step, is -1.96 % at
